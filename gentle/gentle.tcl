@@ -1,0 +1,177 @@
+# GENTLE: draws one cell from its exported netlist, inside Magic
+#
+# Run through gentle/gentle.sh, which sets gentle_args and sources this file
+# in a Magic started with the kit's magicrc.  Everything is built in the run
+# folder first and copied to the output folders only when the cell is done,
+# so a stop leaves them as they were.
+
+set gentle_root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {rules netlist place route paint} {
+    source [file join $gentle_root gentle $part.tcl]
+}
+source [file join $gentle_root tech slice.tcl]
+
+namespace eval gentle {}
+
+proc gentle::say {text} {
+    puts stdout "gentle: $text"
+    flush stdout
+}
+
+proc gentle::directions {cell} {
+    set result [dict create]
+    foreach p [dict get $cell ports] {
+        if {$p in {VDD VSS}} continue
+        set kind input
+        foreach d [dict get $cell devices] {
+            if {$p eq [dict get $d drain] || $p eq [dict get $d source]} {
+                set kind output
+            }
+        }
+        dict set result $p $kind
+    }
+    return $result
+}
+
+# gentle_tap: ties under both rails, one site wide
+proc gentle::tap_shapes {width} {
+    set height [gentle::slice::get height]
+    lassign [gentle::slice::get ptap] y0 y1
+    lassign [gentle::slice::get ntap] v0 v1
+    set ca [gentle::rule Cnt_a]
+    set cx0 [expr {($width - $ca) / 2}]
+    set shapes {}
+    lappend shapes [list ptap VSS 0 $y0 $width $y1]
+    lappend shapes [list ntap VDD 0 $v0 $width $v1]
+    lappend shapes [list ptapc VSS $cx0 [expr {-$ca / 2}] [expr {$cx0 + $ca}] [expr {$ca / 2}]]
+    lappend shapes [list ntapc VDD $cx0 [expr {$height - $ca / 2}] [expr {$cx0 + $ca}] [expr {$height + $ca / 2}]]
+    set rail [expr {[gentle::slice::get rail_width] / 2}]
+    lappend shapes [list m1 VSS 0 [expr {-$rail}] $width $rail]
+    lappend shapes [list m1 VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]
+    return $shapes
+}
+
+proc gentle::fill_shapes {width} {
+    set height [gentle::slice::get height]
+    set rail [expr {[gentle::slice::get rail_width] / 2}]
+    return [list [list m1 VSS 0 [expr {-$rail}] $width $rail] \
+        [list m1 VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]]
+}
+
+proc gentle::run {arguments} {
+    set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1]
+    if {[llength $arguments] % 2 == 0} {
+        error "usage: gentle.tcl NETLIST ?-rules FILE? ?-kind logic|tap|fill? ?-out DIR? ?-sites N?"
+    }
+    set netlist [lindex $arguments 0]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $options $key]} { error "gentle: unknown option $key" }
+        dict set options $key $value
+    }
+    if {[dict get $options -rules] eq {}} {
+        gentle::rules::load
+    } else {
+        gentle::rules::load [dict get $options -rules]
+    }
+    gentle::slice::derive
+    set cell [gentle::netlist::read $netlist]
+    set name [dict get $cell cell]
+    set ports [dict get $cell ports]
+    set kind [dict get $options -kind]
+    set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source]"]
+    set site [gentle::slice::get site]
+
+    switch -- $kind {
+        tap {
+            set sites [dict get $options -sites]
+            set shapes [tap_shapes [expr {$sites * $site}]]
+            lappend report "kind tap" "candidates 0"
+        }
+        fill {
+            set sites [dict get $options -sites]
+            set shapes [fill_shapes [expr {$sites * $site}]]
+            lappend report "kind fill" "candidates 0"
+        }
+        logic {
+            set devices [dict get $cell devices]
+            if {[llength $devices] == 0} { error "gentle: $name has no devices" }
+            set fingers [gentle::place::fingers $devices]
+            set uses [gentle::place::net_uses $fingers $ports]
+            set columns [gentle::place::columns $fingers]
+            set candidates [gentle::place::candidates $columns $uses [dict get $options -limit]]
+            set widths {}
+            foreach c $candidates { lappend widths [lindex $c 1] }
+            lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
+                "candidates [llength $candidates] (mirror images counted once)" \
+                "widths found [lsort -integer -unique $widths] sites"
+            set chosen {}
+            set tried 0
+            set queue $candidates
+            foreach extra {1 2} {
+                foreach c $candidates {
+                    lappend queue {*}[gentle::place::widened $c $uses $extra]
+                }
+            }
+            set queue [lsort -integer -index 1 $queue]
+            foreach c $queue {
+                lassign $c order sites density gates
+                incr tried
+                if {[catch {gentle::route::route $order $gates $sites $ports $uses} routed]} {
+                    lappend report "candidate $tried: $sites sites, density $density: $routed"
+                    continue
+                }
+                set chosen $c
+                break
+            }
+            if {$chosen eq {}} {
+                error "gentle: $name: none of [llength $candidates] placements routes"
+            }
+            lassign $routed shapes trunks
+            lappend report "routed at try $tried of [llength $queue] (the candidates, then each widened by one and two sites)"
+            lappend report "chosen [gentle::place::signature $order]"
+            lappend report "width $sites sites, channel density $density"
+            foreach t $trunks {
+                lassign $t net y pin
+                lappend report "net $net trunk y [gentle::slice::um $y][expr {$pin eq {} ? {} : " pin x [gentle::slice::um $pin]"}]"
+            }
+        }
+        default { error "gentle: unknown kind $kind" }
+    }
+    set width [expr {$sites * $site}]
+    set height [gentle::slice::get height]
+    lappend report "area [format %.4f [expr {$width * $height / 40000.0}]] um2 ([gentle::slice::um $width] by [gentle::slice::um $height])"
+
+    # draw in the run folder
+    set work [file normalize [pwd]]
+    foreach dir {mag gds lef gentle} { file mkdir [file join $work $dir] }
+    cellname rename (UNNAMED) $name
+    load $name -silent
+    gentle::paint::bands $width
+    gentle::paint::shapes $shapes
+    gentle::paint::ports $ports [gentle::directions $cell] $shapes $width
+    gentle::paint::implant $width
+    select top cell
+    gentle::paint::abstract $name $width [file join $work lef]
+    # Magic names a cell after the path it is saved to
+    cd [file join $work mag]
+    save $name
+    cd $work
+    gds write [file join $work gds $name.gds]
+    set f [open [file join $work gentle $name.txt] w]
+    puts $f [join $report \n]
+    close $f
+
+    # copy out only now that every view is written
+    set out [dict get $options -out]
+    foreach {dir ext} {mag mag gds gds lef lef gentle txt} {
+        file mkdir [file join $out $dir]
+        file copy -force [file join $work $dir $name.$ext] [file join $out $dir $name.$ext]
+    }
+    gentle::say "$name: $sites sites, [llength $shapes] shapes"
+}
+
+if {[catch {gentle::run $gentle_args} message]} {
+    puts stderr $message
+    exit 1
+}
+exit 0

@@ -1,0 +1,345 @@
+# netlist.tcl -- GENTLE reader for one flat cell's SPICE netlist.
+#
+# Reads the LVS netlist that cells/export.sh writes with xschem (lvs_netlist
+# mode), for example
+#
+#   ** sch_path: .../cells/gentle_inv_1.sch
+#   .subckt gentle_inv_1 A Y VDD VSS
+#   *.PININFO A:I Y:O VDD:B VSS:B
+#   MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+#   MM2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+#   .ends
+#
+# and returns the cell as a dict
+#
+#   cell     subcircuit name
+#   ports    port names in .subckt order
+#   devices  list of dicts, in file order, each with the keys
+#              name    instance name as written (xschem writes MM1 for M1)
+#              type    nmos (sg13_lv_nmos) or pmos (sg13_lv_pmos)
+#              drain gate source body   net names as written
+#              w l     integers in Magic internal units (1 = 0.005 um);
+#                      w is the TOTAL width over all fingers, as written
+#              nf      number of fingers, from ng= (default 1)
+#              m       multiplier, from m= (default 1)
+#
+# Accepted input: comment lines (first character *), blank lines,
+# continuation lines (first character +), inline comments after ';' or
+# ' $ ', .subckt/.ends/.end in any case, one .subckt with M cards of the
+# models sg13_lv_nmos and sg13_lv_pmos (model names in any case), and the
+# parameters w l ng m only (w and l required).  A size is a number with an
+# optional scale suffix f p n u m (case-insensitive: 0.74u, 740n); a number
+# with no suffix is in metres (7.4e-07).  w and l must be on the 0.005 um
+# grid, and so must each finger (w divisible by ng in internal units).
+# A trailing .end ends the deck; nothing may follow it.
+#
+# Anything else is an error.  Every error message starts with "netlist:";
+# errors in the file name it and the line number of the first physical line
+# of the offending statement, as  "netlist: PATH:LINE: what is wrong".
+# A file that cannot be read gives "netlist: cannot read PATH".
+#
+# Pure Tcl 8.6; runs in tclsh and in Magic's Tcl.
+#
+# API
+#   gentle::netlist::read PATH             read a file, return the dict above
+#   gentle::netlist::parse TEXT ?SOURCE?   same for a string; SOURCE is the
+#                                          name used in messages (default
+#                                          "<string>")
+#   gentle::netlist::size TEXT             (internal) one w/l value -> units,
+#                                          or an error message without prefix
+#
+# Note: the proc named read shadows the global command inside namespace
+# gentle::netlist; code there uses ::read.
+
+package require Tcl 8.6
+
+namespace eval gentle {}
+namespace eval gentle::netlist {
+    namespace export read parse
+
+    # Kit device models this reader accepts, and the type they give.
+    variable Models {
+        sg13_lv_nmos nmos
+        sg13_lv_pmos pmos
+    }
+    # Magic internal unit in metres.
+    variable Unit 5e-9
+    # SPICE scale suffixes accepted on sizes.
+    variable Scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+}
+
+proc gentle::netlist::read {path} {
+    if {[catch {open $path r} chan]} {
+        return -code error "netlist: cannot read $path"
+    }
+    try {
+        fconfigure $chan -translation auto
+        set text [::read $chan]
+    } on error {} {
+        return -code error "netlist: cannot read $path"
+    } finally {
+        close $chan
+    }
+    return [parse $text $path]
+}
+
+# Split TEXT into statements: a list of {line words}, where line is the
+# first physical line of the statement.  Comment and blank lines vanish;
+# '+' lines join the statement before them.
+proc gentle::netlist::Statements {text source} {
+    set statements {}
+    set current {}
+    set first 0
+    set n 0
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    foreach raw $lines {
+        incr n
+        set line [string trimright $raw \r]
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        # inline comments: ';' anywhere, '$' after white space (ngspice)
+        regsub {;.*$} $line {} line
+        regsub {\s\$.*$} $line {} line
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[string index [string trimleft $line] 0] eq "+"} {
+            if {$current eq ""} {
+                Fail $source $n "continuation line with no statement before it"
+            }
+            append current " " [string range [string trimleft $line] 1 end]
+            continue
+        }
+        if {$current ne ""} {
+            lappend statements [list $first $current]
+        }
+        set current $line
+        set first $n
+    }
+    if {$current ne ""} {
+        lappend statements [list $first $current]
+    }
+    return [list $statements $n]
+}
+
+proc gentle::netlist::Fail {source line message} {
+    return -code error -level 2 -errorcode {GENTLE NETLIST} \
+        "netlist: $source:$line: $message"
+}
+
+proc gentle::netlist::parse {text {source <string>}} {
+    variable Models
+    lassign [Statements $text $source] statements nlines
+
+    set cell ""
+    set cellLine 0
+    set ports {}
+    set devices {}
+    set names {}
+    set state before   ;# before -> inside -> after (.ends) -> ended (.end)
+
+    foreach statement $statements {
+        lassign $statement n line
+        # "w = 1u" is the same as "w=1u" in SPICE
+        regsub -all {\s*=\s*} [string trim $line] {=} line
+        set words [regexp -all -inline {\S+} $line]
+        set head [lindex $words 0]
+        set key [string tolower $head]
+
+        if {$state eq "ended"} {
+            Fail $source $n "text after .end"
+        }
+        switch -glob -- $key {
+            .subckt {
+                if {$state ne "before"} {
+                    Fail $source $n "second .subckt [lindex $words 1]\
+                        (.subckt $cell is at line $cellLine): this reader\
+                        reads one flat cell per file, with no subcircuit\
+                        hierarchy"
+                }
+                if {[llength $words] < 2} {
+                    Fail $source $n ".subckt with no name"
+                }
+                set cell [lindex $words 1]
+                set cellLine $n
+                foreach port [lrange $words 2 end] {
+                    if {[string match *=* $port] ||
+                            [string tolower $port] eq "params:"} {
+                        Fail $source $n ".subckt $cell has parameters\
+                            ($port); they are not supported"
+                    }
+                    if {$port in $ports} {
+                        Fail $source $n ".subckt $cell lists port $port twice"
+                    }
+                    lappend ports $port
+                }
+                set state inside
+            }
+            .ends {
+                if {$state ne "inside"} {
+                    Fail $source $n ".ends with no .subckt before it"
+                }
+                if {[llength $words] > 2 ||
+                        ([llength $words] == 2 && [lindex $words 1] ne $cell)} {
+                    Fail $source $n "\"$line\" does not close .subckt $cell"
+                }
+                set state after
+            }
+            .end {
+                if {$state eq "inside"} {
+                    Fail $source $n ".end inside .subckt $cell (no .ends)"
+                }
+                set state ended
+            }
+            .* {
+                Fail $source $n "unsupported control line $head\
+                    (only .subckt, .ends and .end are read)"
+            }
+            m* {
+                if {$state ne "inside"} {
+                    Fail $source $n "device $head outside a .subckt"
+                }
+                set device [Device $source $n $words]
+                set lower [string tolower [dict get $device name]]
+                if {[dict exists $names $lower]} {
+                    Fail $source $n "device $head is already defined at\
+                        line [dict get $names $lower]"
+                }
+                dict set names $lower $n
+                lappend devices $device
+            }
+            x* {
+                Fail $source $n "subcircuit instance $head: X instances are\
+                    not supported (one flat cell of M devices only; an\
+                    'XM... sg13_lv_nmos' card is the simulation form, export\
+                    the LVS form with cells/export.sh)"
+            }
+            default {
+                Fail $source $n "unsupported element $head (only M devices\
+                    of [join [dict keys $Models] { and }] are read)"
+            }
+        }
+    }
+
+    if {$cell eq ""} {
+        Fail $source [expr {max(1, $nlines)}] "no .subckt in the file"
+    }
+    if {$state eq "inside"} {
+        Fail $source $cellLine ".subckt $cell has no .ends"
+    }
+    return [dict create cell $cell ports $ports devices $devices]
+}
+
+# One M card (already split into words) -> device dict.
+proc gentle::netlist::Device {source n words} {
+    variable Models
+    set name [lindex $words 0]
+    # words: name d g s b model param...
+    set nodes {}
+    set i 1
+    while {$i < [llength $words] && ![string match *=* [lindex $words $i]]} {
+        lappend nodes [lindex $words $i]
+        incr i
+    }
+    set params [lrange $words $i end]
+    if {[llength $nodes] != 5} {
+        Fail $source $n "device $name: expected drain gate source body\
+            model before the parameters, found [llength $nodes] word(s)\
+            ([join $nodes { }])"
+    }
+    lassign $nodes drain gate sourceNet body model
+    set type ""
+    foreach {m t} $Models {
+        if {[string tolower $model] eq $m} {
+            set type $t
+        }
+    }
+    if {$type eq ""} {
+        Fail $source $n "device $name has unknown model $model (known:\
+            [join [dict keys $Models] {, }])"
+    }
+
+    set seen {}
+    foreach param $params {
+        if {![regexp {^([^=]+)=(.*)$} $param -> key value]} {
+            Fail $source $n "device $name: bad parameter \"$param\""
+        }
+        set key [string tolower $key]
+        if {$key ni {w l ng m}} {
+            Fail $source $n "device $name: unknown parameter $key\
+                (only w, l, ng, m are read)"
+        }
+        if {[dict exists $seen $key]} {
+            Fail $source $n "device $name: parameter $key given twice"
+        }
+        if {$value eq ""} {
+            Fail $source $n "device $name: parameter $key has no value"
+        }
+        dict set seen $key $value
+    }
+    foreach key {w l} {
+        if {![dict exists $seen $key]} {
+            Fail $source $n "device $name has no $key= parameter"
+        }
+    }
+
+    foreach key {w l} {
+        set value [dict get $seen $key]
+        if {[catch {size $value} units]} {
+            Fail $source $n "device $name: $key=$value: $units"
+        }
+        set size($key) $units
+    }
+    foreach key {ng m} {
+        set count($key) 1
+        if {[dict exists $seen $key]} {
+            set value [dict get $seen $key]
+            if {![string is double -strict $value] || $value != floor($value)
+                    || $value < 1 || $value > 1e6} {
+                Fail $source $n "device $name: $key=$value is not a whole\
+                    number of at least 1"
+            }
+            set count($key) [expr {int($value)}]
+        }
+    }
+    if {$size(w) % $count(ng) != 0} {
+        Fail $source $n "device $name: w=[dict get $seen w] in $count(ng)\
+            fingers puts each finger off the 0.005 um grid"
+    }
+    return [dict create name $name type $type \
+        drain $drain gate $gate source $sourceNet body $body \
+        w $size(w) l $size(l) nf $count(ng) m $count(m)]
+}
+
+# A SPICE size -> integer Magic internal units (0.005 um).  Errors carry a
+# message without the "netlist:" prefix (the caller adds where it was).
+proc gentle::netlist::size {text} {
+    variable Scale
+    variable Unit
+    set number $text
+    set factor 1.0
+    if {[regexp -nocase {^(.*[0-9.])([fpnum])$} $text -> number suffix]} {
+        set factor [dict get $Scale [string tolower $suffix]]
+    }
+    if {![string is double -strict $number] ||
+            [regexp -nocase {inf|nan|^0x} $number]} {
+        return -code error "not a number (write e.g. 0.74u, 740n or 7.4e-07)"
+    }
+    set units [expr {double($number) * $factor / $Unit}]
+    if {$units <= 0} {
+        return -code error "size must be positive"
+    }
+    if {$units > 1e9} {
+        return -code error "size too large"
+    }
+    set rounded [expr {round($units)}]
+    if {abs($units - $rounded) > 1e-6} {
+        return -code error "off the 0.005 um grid\
+            ([format %.4g $units] internal units)"
+    }
+    return $rounded
+}

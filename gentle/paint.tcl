@@ -1,0 +1,106 @@
+# paint shapes into Magic, label the ports and write the abstract
+
+namespace eval gentle::paint {
+    variable magic_types {
+        ndiff ndiff pdiff pdiff ndiffc ndiffc pdiffc pdiffc poly poly
+        polycont polycont gate poly m1 metal1 via1 via1 m2 metal2
+        ntapc nsubdiffcont ptapc psubdiffcont ntap nsubdiff ptap psubdiff
+    }
+}
+
+proc gentle::paint::box_at {x0 y0 x1 y1} {
+    box [expr {$x0}]i [expr {$y0}]i [expr {$x1}]i [expr {$y1}]i
+}
+
+# wells and implant bands that every cell shares
+proc gentle::paint::bands {width} {
+    set side [gentle::slice::get nwell_side]
+    lassign [gentle::slice::get nwell] wb wt
+    box_at [expr {-$side}] $wb [expr {$width + $side}] $wt
+    paint nwell
+}
+
+# the pSD band and the strip under VSS, set once the cell is drawn
+proc gentle::paint::implant {width} {
+    lassign [gentle::slice::get psd] sb st
+    lassign [gentle::slice::get psd_strip] qb qt
+    # Magic 8.3 keeps only the first of several mask hint rectangles unless
+    # they come in internal units and from the bottom up
+    in_units internal {
+        property MASKHINTS_PSD "0 $qb $width $qt 0 $sb $width $st"
+    }
+}
+
+proc gentle::paint::in_units {units script} {
+    set saved [units]
+    units $units
+    set failed [catch {uplevel 1 $script} message]
+    units {*}$saved
+    if {$failed} { error $message }
+}
+
+# diffusion and wells first, so that poly over diffusion becomes a transistor
+proc gentle::paint::shapes {shapes} {
+    variable magic_types
+    set order {ndiff pdiff ntap ptap gate poly ndiffc pdiffc ntapc ptapc polycont m1 via1 m2}
+    foreach layer $order {
+        foreach s $shapes {
+            lassign $s l net x0 y0 x1 y1
+            if {$l ne $layer} continue
+            # Magic's via1 cut sits one grid step inside the via1 it is drawn from
+            if {$layer eq "via1"} {
+                box_at [incr x0 -1] [incr y0 -1] [incr x1] [incr y1]
+            } else {
+                box_at $x0 $y0 $x1 $y1
+            }
+            paint [dict get $magic_types $layer]
+        }
+    }
+}
+
+# ports: signals on their Metal2 pins, supplies on the rails
+proc gentle::paint::ports {ports directions shapes width} {
+    set height [gentle::slice::get height]
+    set rail [expr {[gentle::slice::get rail_width] / 2}]
+    set index 0
+    foreach p $ports {
+        incr index
+        if {$p eq "VDD"} {
+            box_at 0 [expr {$height - $rail}] $width [expr {$height + $rail}]
+            set layer metal1
+        } elseif {$p eq "VSS"} {
+            box_at 0 [expr {-$rail}] $width $rail
+            set layer metal1
+        } else {
+            set pin [lsearch -inline -index 0 [lsearch -all -inline -index 1 $shapes $p] m2]
+            if {$pin eq {}} {
+                error "paint: port $p has no Metal2 pin"
+            }
+            lassign $pin - - x0 y0 x1 y1
+            box_at $x0 $y0 $x1 $y1
+            set layer metal2
+        }
+        label $p c $layer
+        port make $index
+        switch -- $p {
+            VDD { port class inout; port use power; port shape abutment }
+            VSS { port class inout; port use ground; port shape abutment }
+            default {
+                port class [dict get $directions $p]
+                port use signal
+            }
+        }
+    }
+}
+
+# the abstract: fixed box, core class, the site and both flips
+proc gentle::paint::abstract {cell width lefdir} {
+    set height [gentle::slice::get height]
+    in_units internal {
+        property FIXED_BBOX "0 0 $width $height"
+    }
+    property LEFclass CORE
+    property LEFsite gentle_site
+    property LEFsymmetry "X Y"
+    lef write $lefdir/$cell.lef -hide
+}

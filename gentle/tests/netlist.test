@@ -1,0 +1,307 @@
+# netlist.test -- tests of gentle/netlist.tcl and cells/export.sh.
+#
+# Run alone:   tclsh gentle/tests/netlist.test
+# or through gentle/tests/all.tcl.
+#
+# The export tests run cells/export.sh, which needs xschem and the kit
+# ($PDK_ROOT, default /opt/pdk).  Without xschem they FAIL on purpose: the
+# cell netlists are the LVS reference and must be checked.
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testDir [file dirname [file normalize [info script]]]
+set repo    [file dirname [file dirname $testDir]]
+set cases   [file join $repo tests cases netlist]
+set export  [file join $repo cells export.sh]
+source [file join $testDir .. netlist.tcl]
+
+# ---------------------------------------------------------------- helpers
+
+# A fresh empty folder under the system temporary folder.
+proc tmpFolder {tag} {
+    global env
+    set base /tmp
+    if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+        set base $env(TMPDIR)
+    }
+    for {set i 0} {1} {incr i} {
+        set dir [file join $base gentle-netlist-$tag-[pid]-[clock clicks]-$i]
+        if {![file exists $dir]} {
+            file mkdir $dir
+            return $dir
+        }
+    }
+}
+
+# Run cells/export.sh NAME OUTDIR with HOME pointed at an empty folder;
+# return the exported file's path.  Errors (also xschem missing) propagate.
+# ENV is a dict of extra environment settings for this run.
+proc exportCell {name outdir {extra {}}} {
+    global env export
+    set home [tmpFolder home]
+    dict set extra HOME $home
+    # save and restore single keys: unsetting the whole env array would
+    # unlink it from the process environment
+    set saved {}
+    dict for {k v} $extra {
+        if {[info exists env($k)]} {
+            dict set saved $k $env($k)
+        }
+    }
+    try {
+        dict for {k v} $extra {
+            set env($k) $v
+        }
+        exec bash $export $name $outdir 2>@1
+    } finally {
+        dict for {k v} $extra {
+            if {[dict exists $saved $k]} {
+                set env($k) [dict get $saved $k]
+            } else {
+                unset -nocomplain env($k)
+            }
+        }
+        file delete -force $home
+    }
+    return [file join $outdir $name.spice]
+}
+
+# Export NAME to a temporary folder and read it back with the reader.
+proc exportAndRead {name} {
+    set dir [tmpFolder out]
+    try {
+        return [gentle::netlist::read [exportCell $name $dir]]
+    } finally {
+        file delete -force $dir
+    }
+}
+
+# Device list -> list of "type gate {sorted drain/source} body w l nf m".
+proc summary {cell} {
+    set out {}
+    foreach d [dict get $cell devices] {
+        lappend out [list [dict get $d type] [dict get $d gate] \
+            [lsort [list [dict get $d drain] [dict get $d source]]] \
+            [dict get $d body] [dict get $d w] [dict get $d l] \
+            [dict get $d nf] [dict get $d m]]
+    }
+    return [lsort $out]
+}
+
+# Read a case file; return its error message (or "no error: RESULT").
+proc readError {file} {
+    global cases
+    if {[catch {gentle::netlist::read [file join $cases $file]} msg]} {
+        return $msg
+    }
+    return "no error: $msg"
+}
+
+# ---------------------------------------------------------- reader: good
+
+test netlist-1.1 {good inverter: cell, ports, device values} -body {
+    set c [gentle::netlist::read [file join $cases inv_good.spice]]
+    list [dict get $c cell] [dict get $c ports] {*}[dict get $c devices]
+} -result {inv_good {A Y VDD VSS} {name MM1 type nmos drain Y gate A source VSS body VSS w 148 l 26 nf 1 m 1} {name MM2 type pmos drain Y gate A source VDD body VDD w 224 l 26 nf 1 m 1}}
+
+test netlist-1.2 {result dict has exactly the documented keys} -body {
+    set c [gentle::netlist::read [file join $cases inv_good.spice]]
+    list [dict keys $c] [dict keys [lindex [dict get $c devices] 0]]
+} -result {{cell ports devices} {name type drain gate source body w l nf m}}
+
+test netlist-1.3 {continuation lines join into one device card} -body {
+    set c [gentle::netlist::read [file join $cases continuation.spice]]
+    list [llength [dict get $c devices]] [lindex [dict get $c devices] 0]
+} -result {2 {name MM1 type nmos drain Y gate A source VSS body VSS w 296 l 26 nf 2 m 2}}
+
+test netlist-1.4 {units: u, n, metres, upper-case suffix} -body {
+    lmap v {0.74u 740n 7.4e-07 0.74U 1.12u 0.13u 130n 1.3e-7 2.24u} {
+        gentle::netlist::size $v
+    }
+} -result {148 148 148 148 224 26 26 26 448}
+
+test netlist-1.5 {parse a string; model names and keywords in any case} -body {
+    set c [gentle::netlist::parse ".Subckt s a b\nm1 a b a b SG13_LV_PMOS W=1u L=0.13u\n.Ends s\n.end\n" mem]
+    list [dict get $c cell] [dict get $c ports] [lindex [dict get $c devices] 0]
+} -result {s {a b} {name m1 type pmos drain a gate b source a body b w 200 l 26 nf 1 m 1}}
+
+test netlist-1.6 {a cell with no devices} -body {
+    gentle::netlist::parse ".subckt tap VDD VSS\n.ends\n"
+} -result {cell tap ports {VDD VSS} devices {}}
+
+# ---------------------------------------------------------- reader: bad
+
+test netlist-2.1 {garbled device line names file and line} -body {
+    readError garbled.spice
+} -match glob -result {netlist: *garbled.spice:7: device MM2: expected drain gate source body model*}
+
+test netlist-2.2 {unknown model (thick oxide) names the line} -body {
+    readError unknown_model.spice
+} -match glob -result {netlist: *unknown_model.spice:5: device MM2 has unknown model sg13_hv_pmos*}
+
+test netlist-2.3 {unknown model from no kit} -body {
+    readError nokit_model.spice
+} -match glob -result {netlist: *nokit_model.spice:3: *unknown model nokit_nfet*}
+
+test netlist-2.4 {off-grid width} -body {
+    readError offgrid.spice
+} -match glob -result {netlist: *offgrid.spice:4: device MM1: w=0.7412u: off the 0.005 um grid*}
+
+test netlist-2.5 {missing .ends points at the .subckt line} -body {
+    readError missing_ends.spice
+} -match glob -result {netlist: *missing_ends.spice:3: .subckt missing_ends has no .ends}
+
+test netlist-2.6 {missing file} -body {
+    set path [file join $cases no_such_file.spice]
+    expr {[readError no_such_file.spice] eq "netlist: cannot read $path"}
+} -result 1
+
+test netlist-2.7 {missing w} -body {
+    readError missing_w.spice
+} -match glob -result {netlist: *missing_w.spice:3: device MM1 has no w= parameter}
+
+test netlist-2.8 {parameter that is not a number} -body {
+    readError bad_number.spice
+} -match glob -result {netlist: *bad_number.spice:3: device MM1: w=abc: not a number*}
+
+test netlist-2.9 {device outside a .subckt} -body {
+    readError outside.spice
+} -match glob -result {netlist: *outside.spice:5: device MM2 outside a .subckt}
+
+test netlist-2.10 {no .subckt at all} -body {
+    readError no_subckt.spice
+} -match glob -result {netlist: *no_subckt.spice:3: no .subckt in the file}
+
+test netlist-2.11 {second .subckt: one flat cell only} -body {
+    readError two_subckts.spice
+} -match glob -result {netlist: *two_subckts.spice:6: second .subckt second*one flat cell*}
+
+test netlist-2.12 {X instance} -body {
+    readError x_instance.spice
+} -match glob -result {netlist: *x_instance.spice:3: subcircuit instance XM1: X instances are not supported*}
+
+test netlist-2.13 {more garbled cards, each with its line number} -body {
+    set out {}
+    foreach {text} {
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1u\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1u l=0.13u ng=1.5\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1u l=0.13u m=0\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1u l=0.13u as=1p\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1u w=2u l=0.13u\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1.485u l=0.13u ng=2\n.ends"
+        ".subckt c A\nMM1 A A A A A sg13_lv_nmos w=1u l=0.13u\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=-1u l=0.13u\n.ends"
+        ".subckt c A\nR1 A A 1k\n.ends"
+        ".subckt c A\n.include foo\n.ends"
+        ".subckt c A\nMM1 A A A A sg13_lv_nmos w=1u l=1u\nMM1 A A A A sg13_lv_nmos w=1u l=1u\n.ends"
+        "\n+ w=1u\n"
+        ".ends\n"
+        ".subckt c A A\n.ends\n"
+        ".subckt c A\n.ends\n.end\n.subckt d\n"
+    } {
+        catch {gentle::netlist::parse $text t} msg
+        lappend out [regexp -inline {^netlist: t:\d+:} $msg]
+    }
+    set out
+} -result {{{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:2:}} {{netlist: t:3:}} {{netlist: t:2:}} {{netlist: t:1:}} {{netlist: t:1:}} {{netlist: t:4:}}}
+
+test netlist-2.14 {errors carry the errorcode GENTLE NETLIST} -body {
+    catch {gentle::netlist::parse "" t} msg opts
+    list $msg [dict get $opts -errorcode]
+} -result {{netlist: t:1: no .subckt in the file} {GENTLE NETLIST}}
+
+# ---------------------------------------------------------- export.sh
+
+test netlist-3.1 {export gentle_inv_1 with an empty HOME and read it} -body {
+    set c [exportAndRead gentle_inv_1]
+    list [dict get $c cell] [dict get $c ports] [summary $c]
+} -result {gentle_inv_1 {A Y VDD VSS} {{nmos A {VSS Y} VSS 148 26 1 1} {pmos A {VDD Y} VDD 224 26 1 1}}}
+
+test netlist-3.2 {exported file: .subckt line first, .ends last, M cards} -body {
+    set dir [tmpFolder out]
+    try {
+        set f [open [exportCell gentle_inv_1 $dir]]
+        set lines [lsearch -all -inline -not -regexp \
+            [split [string trim [read $f]] \n] {^\*}]
+        close $f
+    } finally {
+        file delete -force $dir
+    }
+    list [lindex $lines 0] [lindex $lines end] \
+        [lmap l [lrange $lines 1 end-1] {string range $l 0 2}]
+} -result {{.subckt gentle_inv_1 A Y VDD VSS} .ends {MM1 MM2}}
+
+test netlist-3.3 {gentle_buf_2: 4 devices, second stage ng=2 at total width} -body {
+    set c [exportAndRead gentle_buf_2]
+    list [dict get $c ports] [llength [dict get $c devices]] [summary $c]
+} -result {{A X VDD VSS} 4 {{nmos A {VSS n1} VSS 128 26 1 1} {nmos n1 {VSS X} VSS 296 26 2 1} {pmos A {VDD n1} VDD 200 26 1 1} {pmos n1 {VDD X} VDD 448 26 2 1}}}
+
+test netlist-3.4 {gentle_buf_2: nf=2 on exactly two devices} -body {
+    set c [exportAndRead gentle_buf_2]
+    llength [lmap d [dict get $c devices] {
+        if {[dict get $d nf] != 2} continue
+        set d
+    }]
+} -result 2
+
+test netlist-3.5 {gentle_c2_1: ports and the two series stacks} -body {
+    set c [exportAndRead gentle_c2_1]
+    list [dict get $c ports] [llength [dict get $c devices]] [summary $c]
+} -result {{A B Y VDD VSS} 4 {{nmos A {VSS nm} VSS 148 26 1 1} {nmos B {Y nm} VSS 148 26 1 1} {pmos A {VDD pm} VDD 224 26 1 1} {pmos B {Y pm} VDD 224 26 1 1}}}
+
+test netlist-3.6 {gentle_tap has no devices} -body {
+    set c [exportAndRead gentle_tap]
+    list [dict get $c cell] [dict get $c ports] [dict get $c devices]
+} -result {gentle_tap {VDD VSS} {}}
+
+test netlist-3.7 {gentle_fill_1 has no devices} -body {
+    set c [exportAndRead gentle_fill_1]
+    list [dict get $c cell] [dict get $c ports] [dict get $c devices]
+} -result {gentle_fill_1 {VDD VSS} {}}
+
+test netlist-3.8 {export.sh fails on an unknown cell} -body {
+    set dir [tmpFolder out]
+    try {
+        list [catch {exportCell no_such_cell $dir} msg] \
+            [string match {*no schematic*no_such_cell.sch*} $msg]
+    } finally {
+        file delete -force $dir
+    }
+} -result {1 1}
+
+test netlist-3.9 {export.sh fails when xschem fails} -body {
+    set dir [tmpFolder out]
+    try {
+        list [catch {exportCell gentle_inv_1 $dir {XSCHEM false}} msg] \
+            [string match {*xschem failed*} $msg] \
+            [file exists [file join $dir gentle_inv_1.spice]]
+    } finally {
+        file delete -force $dir
+    }
+} -result {1 1 0}
+
+test netlist-3.10 {export.sh fails on a netlist with no .subckt} -body {
+    set dir [tmpFolder out]
+    set fake [file join $dir fake-xschem]
+    # a stand-in xschem that writes a flat (non-subckt) netlist to -o/-N
+    set f [open $fake w]
+    puts $f {#!/bin/sh
+while [ $# -gt 0 ]; do
+  case $1 in -o) o=$2; shift;; -N) n=$2; shift;; esac; shift
+done
+printf 'MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n.end\n' > "$o/$n"}
+    close $f
+    file attributes $fake -permissions 0755
+    try {
+        list [catch {exportCell gentle_inv_1 $dir [list XSCHEM $fake]} msg] \
+            [string match {*no .subckt gentle_inv_1*} $msg] \
+            [file exists [file join $dir gentle_inv_1.spice]]
+    } finally {
+        file delete -force $dir
+    }
+} -result {1 1 0}
+
+cleanupTests

@@ -1,0 +1,5 @@
+* A device on line 5, after the .ends.
+.subckt outside A Y VDD VSS
+MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
+MM2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1

@@ -1,0 +1,6 @@
+* A thick-oxide device on line 5 is not a model this reader knows.
+.subckt unknown_model A Y VDD VSS
+MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+
+MM2 Y A VDD VDD sg13_hv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
