@@ -15,7 +15,7 @@ command -v magic >/dev/null || { echo "gentle: magic is not on PATH" >&2; exit 1
 args=""
 while [ $# -gt 0 ]; do
     case $1 in
-        -out|-rules) mkdir -p "$(dirname "$2")"; value=$(realpath -m "$2") ;;
+        -out|-rules) value=$(realpath -m "$2") ;;
         *) value=$2 ;;
     esac
     args="$args $1 {$value}"

@@ -140,6 +140,11 @@ proc gentle::run {arguments} {
     set width [expr {$sites * $site}]
     set height [gentle::slice::get height]
     lappend report "area [format %.4f [expr {$width * $height / 40000.0}]] um2 ([gentle::slice::um $width] by [gentle::slice::um $height])"
+    # gentle_tap takes one site of every tap pitch along a row
+    set pitch [gentle::slice::get tap_pitch_sites]
+    if {$kind eq "logic"} {
+        lappend report "area with tap share [format %.4f [expr {$width * $height / 40000.0 * $pitch / ($pitch - 1)}]] um2 (one gentle_tap every $pitch sites)"
+    }
 
     # draw in the run folder
     set work [file normalize [pwd]]
@@ -152,6 +157,13 @@ proc gentle::run {arguments} {
     gentle::paint::implant $width
     select top cell
     gentle::paint::abstract $name $width [file join $work lef]
+    set lef [file join $work lef $name.lef]
+    set f [open $lef]
+    set text [read $f]
+    close $f
+    set f [open $lef w]
+    puts -nonewline $f "# Written by gentle/gentle.tcl with Magic's lef write from cells/$name.sch; do not edit.\n$text"
+    close $f
     # Magic names a cell after the path it is saved to
     cd [file join $work mag]
     save $name

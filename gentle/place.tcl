@@ -20,17 +20,19 @@ proc gentle::place::fingers {devices} {
     foreach d $devices {
         set type [dict get $d type]
         set w [dict get $d w]
-        set nf [expr {[dict get $d nf] * [dict get $d m]}]
+        # each of the m copies folds its width w into equal fingers
+        set nf [dict get $d nf]
         while {$w % $nf || $w / $nf > [dict get $room $type]} {
             incr nf
-            if {$nf > $w} {
-                error "place: [dict get $d name]: width [gentle::slice::um $w] cannot be folded into the $type row"
+            if {$w / $nf < [rule Act_a]} {
+                error "place: [dict get $d name]: width [gentle::slice::um $w] has no fold into equal fingers of Act_a or more that fit the $type row"
             }
         }
         set fw [expr {$w / $nf}]
         if {$fw < [rule Act_a]} {
             error "place: [dict get $d name]: finger width [gentle::slice::um $fw] is under Act_a"
         }
+        set nf [expr {$nf * [dict get $d m]}]
         for {set i 0} {$i < $nf} {incr i} {
             # alternate fingers swap source and drain so that neighbours share
             if {$i % 2} {

@@ -270,12 +270,13 @@ proc gentle::route::heights {} {
 
 # shapes of one net routed on a trunk at y
 proc gentle::route::net_shapes {net y straps runs choice pin} {
-    set half [expr {[rule M1_a] / 2}]
+    set lo [expr {$y - [rule M1_a] / 2}]
+    set hi [expr {$lo + [rule M1_a]}]
     set shapes {}
     set xs {}
     foreach s $straps {
         lassign $s - - x0 y0 x1 y1
-        lappend shapes [list m1 $net $x0 [expr {min($y0, $y - $half)}] $x1 [expr {max($y1, $y + $half)}]]
+        lappend shapes [list m1 $net $x0 [expr {min($y0, $lo)}] $x1 [expr {max($y1, $hi)}]]
         lappend xs $x0 $x1
     }
     set ca [rule Cnt_a]
@@ -309,7 +310,7 @@ proc gentle::route::net_shapes {net y straps runs choice pin} {
     }
     if {[llength $xs] > 2} {
         set xs [lsort -integer $xs]
-        lappend shapes [list m1 $net [lindex $xs 0] [expr {$y - $half}] [lindex $xs end] [expr {$y + $half}]]
+        lappend shapes [list m1 $net [lindex $xs 0] $lo [lindex $xs end] $hi]
     }
     return $shapes
 }

@@ -4,7 +4,7 @@
 # Heights that the rules bound are derived in gentle::slice::derive, and each
 # one keeps the names of the rules that set it.  The kit edge values are the
 # shapes that every sg13g2_stdcell row cell draws at its rails and sides; they
-# are read off the kit's GDS by tests/kit_edges.py.
+# are read off the kit's GDS by tech/kit_edges.py.
 
 namespace eval gentle::slice {
     variable given {
@@ -45,7 +45,7 @@ proc gentle::slice::derive {{overrides {}}} {
     set g [dict merge $given $overrides]
     foreach key {site track_pitch rail_width pin_offset tie_half kit_nwell_y kit_psd_y kit_tie_psd} {
         set v [dict get $g $key]
-        if {![string is double -strict $v]} {
+        if {![regexp {^-?[0-9]+(\.[0-9]+)?$} $v]} {
             error "slice: $key is not a length: $v"
         }
         set $key [u $v]
@@ -83,13 +83,13 @@ proc gentle::slice::derive {{overrides {}}} {
     set_value psd_strip [list [expr {-$kit_tie_psd}] $kit_tie_psd] {}
 
     # diffusion rows
-    set n_bottom [expr {max($kit_tie_psd + [gentle::rule pSD_j],
+    set n_bottom [expr {max($kit_tie_psd + [gentle::rule pSD_j], $ptap_top + [gentle::rule Act_b],
         $rail_half + [gentle::rule M1_b] + [gentle::rule M1_c1] - [gentle::rule Cnt_c])}]
     set n_top [expr {min($kit_nwell_y - [gentle::rule NW_d], $kit_psd_y - [gentle::rule pSD_j])}]
     set p_bottom [expr {max($kit_nwell_y + [gentle::rule NW_c], $kit_psd_y + [gentle::rule pSD_i])}]
     set p_top [expr {min($psd_top - [gentle::rule pSD_i], $ntap_bottom - [gentle::rule Act_b],
         $height - $rail_half - [gentle::rule M1_b] - [gentle::rule M1_c1] + [gentle::rule Cnt_c])}]
-    set_value nrow [list $n_bottom $n_top] {pSD_j NW_d M1_b M1_c1 Cnt_c}
+    set_value nrow [list $n_bottom $n_top] {pSD_j Act_b NW_d M1_b M1_c1 Cnt_c}
     set_value prow [list $p_bottom $p_top] {NW_c pSD_i Act_b M1_b M1_c1 Cnt_c}
 
     # free tracks between the rails
@@ -125,8 +125,13 @@ proc gentle::slice::check {} {
     if {$t(rail_width) < [gentle::rule M1_a]} {
         fail M1_a "rail width [um $t(rail_width)] is under the Metal1 width [um [gentle::rule M1_a]]"
     }
-    if {$t(site) % 2 || $t(pin_offset) % 1} {
-        fail site "site width [um $t(site)] must be an even number of grid steps"
+    if {2 * $t(pin_offset) != $t(site)} {
+        fail site "pins at [um $t(pin_offset)] are not centred on the [um $t(site)] um site"
+    }
+    lassign $t(ptap) tb tt
+    lassign $t(psd_strip) qb qt
+    if {$qt - $tt < [gentle::rule pSD_c1] || $tb - $qb < [gentle::rule pSD_c1]} {
+        fail pSD_c1 "the pSD strip under VSS encloses the substrate tie by less than [um [gentle::rule pSD_c1]]"
     }
     if {[llength $t(tracks)] == 0} {
         fail M1_b "no Metal1 track is clear of the rails"

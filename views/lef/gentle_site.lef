@@ -1,3 +1,4 @@
+# Written by gentle/site.tcl from tech/slice.tcl; do not edit.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -5,7 +6,7 @@ DIVIDERCHAR "/" ;
 SITE gentle_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.48 BY 3.78 ;
+  SIZE 0.480 BY 3.780 ;
 END gentle_site
 
 END LIBRARY

@@ -1,0 +1,45 @@
+# GENTLE cell library: `make` builds it, `make test` tests and signs it off
+
+CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_tap gentle_fill_1
+KIND_gentle_tap := -kind tap
+KIND_gentle_fill_1 := -kind fill
+GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
+PYTHON_EXE ?= python3
+
+.PHONY: all views test unit signoff clean
+.SECONDARY:
+
+all: $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
+
+build/netlist/%.spice: cells/%.sch cells/export.sh
+	cells/export.sh $* build/netlist
+
+build/gentle/%.txt: build/netlist/%.spice $(GENTLE)
+	gentle/gentle.sh $< build/run/$* -out build $(KIND_$*)
+
+build/lef/gentle_site.lef: gentle/site.tcl tech/slice.tcl gentle/rules.tcl
+	tclsh gentle/site.tcl $@
+
+# refresh the committed abstracts from a build
+views: all
+	cp build/lef/*.lef views/lef/
+
+unit:
+	tclsh gentle/tests/all.tcl
+	$(PYTHON_EXE) tests/test_kit_edges.py
+	$(PYTHON_EXE) tech/kit_edges.py
+	tclsh tests/lefcheck.tcl views/lef/*.lef
+	tclsh tests/areacheck.tcl signoff/gentle.limits.toml views/lef/gentle_inv_1.lef views/lef/gentle_buf_2.lef
+
+signoff: all
+	signoff run signoff/gentle.toml > build/signoff.txt; status=$$?; cat build/signoff.txt; exit $$status
+
+# unit tests, then the sign-off, each with its time
+test: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; \
+	echo "stage unit tests $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit 1; \
+	echo "stage signoff run $$(($$(date +%s) - start)) s"
+
+clean:
+	rm -rf build

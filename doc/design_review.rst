@@ -1,0 +1,170 @@
+Design review
+=============
+
+This table follows each finding of the plan's review (R1 to R15) and of its
+second review (S1 to S5) into the project. A finding whose covering test
+belongs to a part that is not built yet says so, and the part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Rows began with no tap for 25 um, and a first cell's P diffusion
+       0.105 um from its side broke NW.c where the NWell ended at the side.
+     - high
+     - The NWell band runs past both sides by NW.c. The template states
+       the largest device-to-tie distance with the half-pitch offset of
+       alternate rows and checks it against LU.a and LU.b. Taps at both row
+       ends come with the block.
+     - ``gentle/tests/slice.test`` (one site past the LU.a bound fails).
+       The routed block's DRC comes with the first block.
+   * - R2
+     - Metal2 pins midway between the router's tracks blocked two tracks
+       each.
+     - medium
+     - Pins are drawn at x = 0.24 + 0.48 k. The block's Metal2 tracks at
+       offset 0.24 come with the block.
+     - ``gentle/tests/lef.test`` on every committed LEF. The block comes
+       later.
+   * - R3
+     - Magic's default LEF was CLASS BLOCK with no site and no pin
+       direction.
+     - medium
+     - FIXED_BBOX, LEFclass CORE, LEFsite, LEFsymmetry and each port's
+       class and use are set before ``lef write``.
+     - ``gentle/tests/lef.test`` and signoff's lef check.
+   * - R4
+     - C-element disable arcs with no transition tables warned in OpenSTA.
+     - medium
+     - Disable arcs against a stated pull resistor, with both transition
+       tables.
+     - Comes with the Liberty views (step 4).
+   * - R5
+     - ``legal`` in [library] broke cells without CLK and NCK.
+     - low
+     - ``legal`` goes in each clocked cell's own entry.
+     - Comes with the latches (steps 2 and 7).
+   * - R6
+     - The QNUTL needs eight crossing nets against six free Metal1 tracks,
+       and two-row cells were placed on rows with the wrong rails.
+     - high
+     - One slice for every cell, with CLK, NCK and D on in-cell Metal2.
+     - Comes with the QNUTL (step 8).
+   * - R7
+     - The kit's grids made characterisation overrun the CI budget.
+     - high
+     - Smaller grids, warm-started bisection, one ngspice process per
+       table.
+     - Comes with characterisation (step 4); CI prints each stage's time.
+   * - R8
+     - ngspice ran on two threads unless its start-up file said otherwise.
+     - high
+     - Each run folder's start-up file sets one thread.
+     - Comes with characterisation (step 4).
+   * - R9
+     - Inverters and buffers only tie the kit, and the tap share was left
+       out.
+     - low
+     - Each cell report gives the area with the share of gentle_tap at the
+       template's pitch.
+     - ``build/gentle/NAME.txt``; ``tests/areacheck.tcl`` holds the
+       inverter and buffer to the locked area rows.
+   * - R10
+     - After N1, N3, N5, N7 the QNUTL lost Q after microseconds of hold.
+     - high
+     - A long-hold row reports the time to loss, with misses listed.
+     - Comes with the QNUTL replay (step 9).
+   * - R11
+     - A loader that checks every key stops on the kit's own file.
+     - high
+     - Only used keys are read, each typed as a length, area or count.
+     - ``gentle/tests/rules.test`` (the real file, a deleted key, a value
+       "x", a length one step off grid).
+   * - R12
+     - An EXP pulse delivered half its charge at a 10 ps step.
+     - high
+     - Piecewise-linear pulses and a series source that measures the
+       delivered charge.
+     - Comes with the hardening harness (step 5).
+   * - R13
+     - A latch bench driving CLK and NCK itself does not see swapped
+       phases.
+     - medium
+     - The latch timing bench drives A of the clock buffer.
+     - Comes with the clock buffer (step 7).
+   * - R14
+     - A contact shrunk by one step is dropped by Magic, so only LVS fails.
+     - medium
+     - The shrink fault names M1_a, which Magic writes as drawn and every
+       trunk sits on. Its build stops where the new GDS equals the clean
+       one.
+     - The ``rule_shrink`` fault of ``signoff/gentle.toml`` (caught by drc
+       rule M1.a).
+   * - R15
+     - With an empty HOME the transistor models did not load.
+     - medium
+     - The characteriser writes its own start-up file. The schematic
+       export makes ``$HOME/.xschem`` first.
+     - ``gentle/tests/netlist.test`` exports with an empty HOME; the
+       deck test comes with characterisation (step 4).
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of them has been
+simulated yet, because each concerns a part that is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - QNUTL setup judged only on the final Q passes a point where CE6
+       pulls Q back after the clock closes, so the Liberty setup is short.
+     - The setup search and the latch timing bench also fail a point where
+       Q leaves its new value after the clock closes, at the least and
+       greatest Q load.
+     - Pending: the latch timing bench (step 7) and QNUTL views (step 9).
+   * - S2
+     - A stiff D source hides the load that QNUTL's Q puts on the driver
+       of D through the transmission gate.
+     - Characterise the QNUTL behind the weakest permitted driver of D,
+       state it, and put Q's largest load into D's capacitance.
+     - Pending: QNUTL characterisation (step 9).
+   * - S3
+     - The template was bound by its own rules and neighbours only, so a
+       gentle cell beside or below a kit cell could break a rule.
+     - The NWell bottom, pSD band and tie strip under VSS are the kit's
+       edge shapes, measured from sg13g2_inv_1, sg13g2_buf_2 and
+       sg13g2_tiehi, and the diffusion rows keep their rules to them. The
+       gentle_site rows still cannot hold the kit's CoreSite cells.
+     - ``tech/kit_edges.py`` and signoff's abutment check with three kit
+       cells. The mixed block stays pending.
+   * - S4
+     - The C-element Verilog from a three-state Liberty gives Z where the
+       circuit holds its charge.
+     - Both C-elements get Verilog that holds the last driven value while
+       the output is off; Liberty keeps the three-state model.
+     - Pending: Verilog views (step 4).
+   * - S5
+     - QNUTL's Metal2 trunks block the vertical Metal2 jumpers that its
+       Metal1 routing needs.
+     - Vertical links are to be counted in the density estimate, and the
+       QNUTL trial-routed before its long nets are fixed to a layer.
+       Horizontal Metal3 trunks are one way, against the plan's rule that
+       cells use no Metal3, so the choice is made with the QNUTL layout.
+     - Pending: the QNUTL layout (step 8).

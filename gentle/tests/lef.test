@@ -1,0 +1,245 @@
+# lef.test -- tcltest suite for tests/lefcheck.tcl and the committed LEF views
+#
+# Run alone:  tclsh gentle/tests/lef.test
+# or with the others:  tclsh gentle/tests/all.tcl
+#
+# The cases in tests/cases/lef/ are copies of good.lef with one change each
+# (lef-3.1 checks that).  good.lef is a frozen copy of the
+# views/lef/gentle_inv_1.lef that Magic's `lef write` gave at commit 73ae144;
+# it is not compared with the view, which may be written anew.
+
+package require Tcl 8.6
+package require tcltest 2.2
+namespace import -force ::tcltest::*
+configure {*}$argv
+
+set lefTestDir [file dirname [file normalize [info script]]]
+set repo       [file dirname [file dirname $lefTestDir]]
+set checker    [file join $repo tests lefcheck.tcl]
+set cases      [file join $repo tests cases lef]
+set views      [file join $repo views lef]
+source $checker
+
+# ---------------------------------------------------------------- helpers
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# The one problem lefcheck finds in a case file; an error when it finds
+# none or more than one (so each case proves exactly its one fault).
+proc oneProblem {name} {
+    set p [lefcheck::check_file [case $name]]
+    if {[llength $p] != 1} {
+        error "[llength $p] problems in $name, want 1: [join $p { | }]"
+    }
+    return [lindex $p 0]
+}
+
+proc lines {path} {
+    set fd [open $path r]
+    set t [read $fd]
+    close $fd
+    return [split $t \n]
+}
+
+# How LINES differs from good.lef: "changed N" for one line replaced,
+# "deleted N" for one line removed, else a description.
+proc changeFromGood {name} {
+    set a [lines [case good.lef]]
+    set b [lines [case $name]]
+    if {[llength $a] == [llength $b]} {
+        set diff {}
+        foreach x $a y $b i [lsearch -all $a *] {
+            if {$x ne $y} {lappend diff [expr {$i + 1}]}
+        }
+        return "changed [llength $diff]"
+    }
+    if {[llength $a] == [llength $b] + 1} {
+        for {set i 0} {$i < [llength $b]} {incr i} {
+            if {[lindex $a $i] ne [lindex $b $i]} break
+        }
+        if {[lrange $a $i+1 end] eq [lrange $b $i end]} {
+            return "deleted 1"
+        }
+    }
+    return "differs by [expr {[llength $a] - [llength $b]}] lines"
+}
+
+proc committedViews {} {
+    return [lsort [glob -nocomplain -directory $::views gentle_*.lef]]
+}
+
+# Run the checker as a command; {status output}.
+proc runChecker {args} {
+    set status [catch {exec [info nameofexecutable] $::checker {*}$args 2>@1} out opts]
+    if {$status} {
+        set ec [lindex [dict get $opts -errorcode] 0]
+        if {$ec eq "CHILDSTATUS"} {
+            set status [lindex [dict get $opts -errorcode] 2]
+            regsub {\n?child process exited abnormally$} $out {} out
+        } else {
+            error $out
+        }
+    }
+    return [list $status $out]
+}
+
+# ---------------------------------------------------------------- 1. views
+
+test lef-1.1 {at least 5 committed views/lef/gentle_*.lef} -body {
+    expr {[llength [committedViews]] >= 5}
+} -result 1
+
+test lef-1.2 {every committed view passes} -body {
+    set all {}
+    foreach f [committedViews] {
+        foreach p [lefcheck::check_file $f] {
+            lappend all "[file tail $f]: $p"
+        }
+    }
+    set all
+} -result {}
+
+test lef-1.3 {at least 5 macros in the views, each file's macro named as the file} -body {
+    set bad {}
+    set n 0
+    foreach f [committedViews] {
+        set names [dict get [lefcheck::check $f] macros]
+        if {[file tail $f] eq "gentle_site.lef"} {
+            if {$names ne ""} {lappend bad "gentle_site.lef: $names"}
+            continue
+        }
+        incr n [llength $names]
+        if {$names ne [file rootname [file tail $f]]} {
+            lappend bad "[file tail $f]: $names"
+        }
+    }
+    list [expr {$n >= 5}] $bad
+} -result {1 {}}
+
+test lef-1.4 {the site LEF is read for the site and is no macro source} -body {
+    lefcheck::check [file join $views gentle_site.lef]
+} -result {macros {} problems {}}
+
+test lef-1.5 {command line on all views: exit 0, count of the macros read} -body {
+    set n 0
+    foreach f [committedViews] {
+        incr n [llength [dict get [lefcheck::check $f] macros]]
+    }
+    expr {[runChecker {*}[committedViews]] eq [list 0 "lefcheck: $n macros passed"]}
+} -result 1
+
+# ---------------------------------------------------------------- 2. cases
+
+test lef-2.1 {good.lef passes} -body {
+    lefcheck::check_file [case good.lef]
+} -result {}
+
+test lef-2.2 {pin centre exactly on the grid at the last site (W - 0.24) passes} -body {
+    set r [lefcheck::read_lef [case good_last_site.lef]]
+    set m [lindex [dict get $r macros] 0]
+    lassign [dict get $m size] w h
+    set centres {}
+    foreach p [dict get $m pins] {
+        foreach s [dict get $p shapes] {
+            lassign $s kind layer line xy
+            if {$layer eq "Metal2"} {
+                lassign $xy x1 y1 x2 y2
+                # doubled centre against doubled (W - 0.24)
+                lappend centres [dict get $p name] \
+                    [expr {$x1 + $x2 == 2 * ($w - 48)}] [expr {$x2 <= $w}]
+            }
+        }
+    }
+    list $centres [lefcheck::check_file [case good_last_site.lef]]
+} -result {{A 0 1 Y 1 1} {}}
+
+test lef-2.3 {SIZE one grid step off a whole site (1.445)} -body {
+    oneProblem size_off_site.lef
+} -result {gentle_inv_1: width 1.445 is not a whole number of 0.480 um sites (SIZE 1.445 BY 3.780)}
+
+test lef-2.4 {height 3.775} -body {
+    oneProblem height.lef
+} -result {gentle_inv_1: height 3.775 is not 3.780 (SIZE 1.440 BY 3.775)}
+
+test lef-2.5 {ORIGIN 0 0.22} -body {
+    oneProblem origin.lef
+} -result {gentle_inv_1: ORIGIN 0.000 0.220 is not 0 0}
+
+test lef-2.6 {no SITE} -body {
+    oneProblem no_site.lef
+} -result {gentle_inv_1: no SITE (want SITE gentle_site)}
+
+test lef-2.7 {signal pin without DIRECTION} -body {
+    oneProblem no_direction.lef
+} -result {gentle_inv_1: pin A has no DIRECTION}
+
+test lef-2.8 {pin centre one grid step off the pin grid (0.245)} -body {
+    oneProblem pin_offgrid.lef
+} -result {gentle_inv_1: pin A: Metal2 RECT (line 18) centre x = 0.245 is off the pin grid (0.240 + 0.480 k)}
+
+test lef-2.9 {pin rectangle past the right edge (centre on the grid)} -body {
+    oneProblem pin_past_edge.lef
+} -result {gentle_inv_1: pin Y: Metal2 RECT (line 27) x 0.880..1.520 is outside the cell 0..1.440}
+
+test lef-2.10 {CLASS BLOCK} -body {
+    oneProblem class_block.lef
+} -result {gentle_inv_1: CLASS BLOCK is not CORE}
+
+test lef-2.11 {garbled RECT line (3 numbers)} -body {
+    oneProblem garbled_rect.lef
+} -result {gentle_inv_1: line 18: PIN A PORT: cannot parse RECT (RECT with 3 numbers, not 4): RECT 0.140 1.260 0.340 ;}
+
+test lef-2.12 {SIZE that is not `SIZE a BY b ;`} -body {
+    oneProblem size_syntax.lef
+} -result {gentle_inv_1: line 9: cannot parse SIZE (want `SIZE a BY b ;`): SIZE 1.440 3.780 ;}
+
+test lef-2.13 {VDD not USE POWER} -body {
+    oneProblem vdd_use.lef
+} -result {gentle_inv_1: pin VDD is USE SIGNAL, not USE POWER}
+
+test lef-2.14 {empty file} -body {
+    list [file size [case empty.lef]] [oneProblem empty.lef]
+} -result {0 {(file): no MACRO}}
+
+test lef-2.15 {missing file} -body {
+    set f [case missing.lef]
+    list [file exists $f] [oneProblem missing.lef]
+} -match glob -result {0 {(file): cannot read: *no such file or directory}}
+
+test lef-2.16 {command line on a failing case: exit 1 and the message} -body {
+    set f [case class_block.lef]
+    set r [runChecker [case good.lef] $f]
+    expr {$r eq [list 1 "lefcheck: $f: gentle_inv_1: CLASS BLOCK is not CORE"]}
+} -result 1
+
+test lef-2.17 {command line without files: usage, exit 2} -body {
+    runChecker
+} -result {2 {usage: tclsh tests/lefcheck.tcl FILE...}}
+
+# ---------------------------------------------------------------- 3. cases are one change each
+
+test lef-3.1 {each case is good.lef with one line changed or deleted} -body {
+    set r {}
+    foreach name {size_off_site.lef height.lef origin.lef no_site.lef
+            no_direction.lef pin_offgrid.lef pin_past_edge.lef class_block.lef
+            garbled_rect.lef size_syntax.lef vdd_use.lef good_last_site.lef} {
+        lappend r $name [changeFromGood $name]
+    }
+    set r
+} -result {size_off_site.lef {changed 1} height.lef {changed 1} origin.lef {changed 1} no_site.lef {deleted 1} no_direction.lef {deleted 1} pin_offgrid.lef {changed 1} pin_past_edge.lef {changed 1} class_block.lef {changed 1} garbled_rect.lef {changed 1} size_syntax.lef {changed 1} vdd_use.lef {changed 1} good_last_site.lef {changed 1}}
+
+# ---------------------------------------------------------------- 4. exact lengths
+
+test lef-4.1 {lengths are read exactly into 0.005 um units} -body {
+    list [lefcheck::units 3.78] [lefcheck::units 0.35] [lefcheck::units 1.445] \
+        [lefcheck::units -0.220] [lefcheck::units 0.0800] [lefcheck::units 2]
+} -result {756 70 289 -44 16 400}
+
+test lef-4.2 {off-grid and non-numbers are errors} -body {
+    list [catch {lefcheck::units 1.443} a] $a [catch {lefcheck::units 0.0051} b] $b \
+        [catch {lefcheck::units abc} c] $c [catch {lefcheck::units .} d] $d
+} -result {1 {1.443 um is off the 0.005 um grid} 1 {0.0051 um is off the 0.005 um grid} 1 {not a number: abc} 1 {not a number: .}}
+
+cleanupTests

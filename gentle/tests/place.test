@@ -1,0 +1,166 @@
+# place.test -- tests of gentle/place.tcl (fingers, columns, measure,
+# density, candidates) on the default slice template of the kit's rules.
+#
+# Run alone:  tclsh gentle/tests/place.test
+# or with the others:  tclsh gentle/tests/all.tcl
+#
+# Without the kit's rule file ($PDK_ROOT) these tests FAIL, they do not skip.
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+configure {*}$argv
+
+set testDir [file dirname [file normalize [info script]]]
+set repo    [file dirname [file dirname $testDir]]
+set cases   [file join $repo tests cases place]
+foreach part {rules netlist place} {
+    source [file join $repo gentle $part.tcl]
+}
+source [file join $repo tech slice.tcl]
+
+set kitFailed [catch {gentle::rules::load; gentle::slice::derive} kitMessage]
+
+# ---------------------------------------------------------------- helpers
+
+# devices of one cell given as M cards
+proc devices {cards} {
+    dict get [gentle::netlist::parse ".subckt t A B Y VDD VSS\n$cards\n.ends"] devices
+}
+
+# {cell fingers uses columns} of a netlist under tests/cases/place
+proc prep {name} {
+    set cell [gentle::netlist::read [file join $::cases $name.spice]]
+    set fingers [gentle::place::fingers [dict get $cell devices]]
+    set uses [gentle::place::net_uses $fingers [dict get $cell ports]]
+    return [list $cell $fingers $uses [gentle::place::columns $fingers]]
+}
+
+# a hand-made finger
+proc fg {type gate left right} {
+    dict create type $type gate $gate left $left right $right w 148 l 26 device M$gate index 0
+}
+proc col {p n} { dict create p $p n $n }
+
+# gate nets of each column, "-" for an empty row
+proc gatesOf {columns} {
+    lmap c $columns {
+        lmap r {p n} { expr {[dict get $c $r] eq {} ? "-" : [dict get $c $r gate]} }
+    }
+}
+
+proc R {name} { gentle::rule $name }
+proc endMargin {} { expr {[R Act_b] / 2 + [R Cnt_c] + [R Cnt_a] + [R Cnt_f]} }
+
+test place-0.1 {the kit's rule file loads and the template derives} -body {
+    if {$kitFailed} { error $kitMessage }
+    gentle::slice::get height
+} -result 756
+
+# ---------------------------------------------------------------- fingers
+
+test place-1.1 {a device wider than its row folds into equal fingers} -body {
+    set w [gentle::netlist::size 2.00u]
+    lassign [gentle::slice::get nrow] nb nt
+    # the smallest fold on the grid that fits the row
+    for {set nf 1} {$w % $nf || $w / $nf > $nt - $nb} {incr nf} {}
+    set fs [gentle::place::fingers [devices "MM1 Y A VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1 m=1"]]
+    list $nf [llength $fs] [lsort -unique [lmap f $fs {dict get $f w}]] \
+        [lmap f $fs {dict get $f left}]
+} -result {4 4 100 {VSS Y VSS Y}}
+
+test place-1.2 {a width that cannot fold on the grid fails} -body {
+    # 0.965 um is 193 steps, a prime over the 192-step N row
+    gentle::place::fingers [devices "MM1 Y A VSS VSS sg13_lv_nmos w=0.965u l=0.13u"]
+} -returnCodes error -match glob -result {place: MM1: *}
+
+# w is the total width of ng fingers and m is a multiplier, so m=2 must
+# draw twice w; fingers spreads w over ng*m fingers instead
+test place-1.3 {m=2 draws twice the width} -body {
+    set fs [gentle::place::fingers [devices "MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2"]]
+    tcl::mathop::+ {*}[lmap f $fs {dict get $f w}]
+} -result 296
+
+# ---------------------------------------------------------------- columns
+
+test place-2.1 {P and N fingers pair by gate; an unpaired finger stands alone} -body {
+    gatesOf [gentle::place::columns [gentle::place::fingers [devices "
+        MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+        MM2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+        MM3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+        MM4 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+        MM5 Y Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u"]]]
+} -result {{B B} {A A} {- Y}}
+
+# ---------------------------------------------------------------- measure
+
+test place-3.1 {an inverter is 3 sites} -body {
+    lassign [prep inv] cell fs uses cols
+    gentle::place::measure $cols $uses
+} -result {89 3}
+
+test place-3.2 {stacked gates on an uncontacted node are Gat_b apart} -body {
+    # c2: P VDD-A-pm-B-Y over N VSS-A-nm-B-Y, natural order
+    lassign [prep c2] cell fs uses cols
+    set m [endMargin]
+    list [expr {[gentle::place::measure $cols $uses] eq
+        [list [list $m [expr {$m + 26 + [R Gat_b]}]] 3]}] [gentle::place::measure $cols $uses]
+} -result {1 {{89 151} 3}}
+
+test place-3.3 {a contacted shared node takes 2*Cnt_f+Cnt_a, the wider row wins} -body {
+    # nand2: N VSS-B-nm-A-Y shares nm (Gat_b), P VDD-B-Y-A-VDD shares Y
+    lassign [prep nand2] cell fs uses cols
+    lassign $cols a b
+    dict set a p [gentle::place::flip [dict get $a p]]
+    set m [endMargin]
+    set got [gentle::place::measure [list $b $a] $uses]
+    list [expr {$got eq [list [list $m [expr {$m + 26 + 2 * [R Cnt_f] + [R Cnt_a]}]] 4]}] $got
+} -result {1 {{89 191} 4}}
+
+# ---------------------------------------------------------------- density
+
+test place-4.1 {one net over three columns gives density at least 1} -body {
+    gentle::place::density [list [col [fg pmos n VDD a] {}] [col [fg pmos n b c] {}] \
+        [col [fg pmos n d VDD] {}]]
+} -result 1
+
+test place-4.2 {the worst gap is found first or last} -body {
+    # a and b join columns 0-1, c joins 1-2
+    set order [list [col [fg pmos VDD a b] {}] [col [fg pmos VDD a c] [fg nmos VSS b VSS]] \
+        [col [fg pmos VDD c VDD] {}]]
+    list [gentle::place::density $order] [gentle::place::density [lreverse $order]]
+} -result {2 2}
+
+# ---------------------------------------------------------------- candidates
+
+test place-5.1 {buffer: least width 5, sorted by width then density} -body {
+    lassign [prep buf] cell fs uses cols
+    set cs [gentle::place::candidates $cols $uses 8]
+    set keys [lmap c $cs { list [lindex $c 1] [lindex $c 2] }]
+    set sorted [expr {$keys eq [lsort -index 0 -integer [lsort -index 1 -integer $keys]]}]
+    list [lindex $cs 0 1] $sorted
+} -result {5 1}
+
+test place-5.2 {compare puts the narrower first in either order} -body {
+    lassign [prep buf] cell fs uses cols
+    set cs [gentle::place::candidates $cols $uses 8]
+    set a [lindex $cs 0]
+    set b [lindex $cs end]
+    list [lindex $a 1] [lindex $b 1] \
+        [expr {[gentle::place::compare $a $b] < 0}] [expr {[gentle::place::compare $b $a] > 0}] \
+        [expr {[lindex [lsort -command gentle::place::compare [list $a $b]] 0] eq $a}] \
+        [expr {[lindex [lsort -command gentle::place::compare [list $b $a]] 0] eq $a}]
+} -match glob -result {5 * 1 1 1 1}
+
+test place-5.3 {9 fingers are over the exhaustive limit of 8} -body {
+    lassign [prep inv_ng4_plus] cell fs uses cols
+    gentle::place::candidates $cols $uses 8
+} -returnCodes error -match glob -result {place: 9 fingers, over the exhaustive limit of 8*}
+
+test place-5.4 {8 fingers are within the limit of 8} -body {
+    lassign [prep inv_ng4] cell fs uses cols
+    set cs [gentle::place::candidates $cols $uses 8]
+    list [llength $fs] [expr {[llength $cs] > 0}]
+} -result {8 1}
+
+cleanupTests

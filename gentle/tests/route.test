@@ -1,0 +1,165 @@
+# route.test -- tests of gentle/route.tcl (spacing checks, union area and
+# the channel router) on the default slice template of the kit's rules.
+#
+# Run alone:  tclsh gentle/tests/route.test
+# or with the others:  tclsh gentle/tests/all.tcl
+#
+# Without the kit's rule file ($PDK_ROOT) these tests FAIL, they do not skip.
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+configure {*}$argv
+
+set testDir [file dirname [file normalize [info script]]]
+set repo    [file dirname [file dirname $testDir]]
+set cases   [file join $repo tests cases place]
+foreach part {rules netlist place route} {
+    source [file join $repo gentle $part.tcl]
+}
+source [file join $repo tech slice.tcl]
+
+set kitFailed [catch {gentle::rules::load; gentle::slice::derive} kitMessage]
+
+# ---------------------------------------------------------------- helpers
+
+proc R {name} { gentle::rule $name }
+
+# a box of LAYER and NET, W wide and 100 tall, its lower left at X Y
+proc box {layer net x y {w 100}} {
+    list $layer $net $x $y [expr {$x + $w}] [expr {$y + 100}]
+}
+
+# {cell uses candidates} of a netlist under tests/cases/place
+proc prep {name} {
+    set cell [gentle::netlist::read [file join $::cases $name.spice]]
+    set fingers [gentle::place::fingers [dict get $cell devices]]
+    set uses [gentle::place::net_uses $fingers [dict get $cell ports]]
+    set cs [gentle::place::candidates [gentle::place::columns $fingers] $uses 8]
+    return [list $cell $uses $cs]
+}
+
+proc routeOf {cell uses candidate} {
+    lassign $candidate order sites density gates
+    gentle::route::route $order $gates $sites [dict get $cell ports] $uses
+}
+
+# wide enough that no test shape comes near a side
+set W 960
+
+test route-0.1 {the kit's rule file loads and the template derives} -body {
+    if {$kitFailed} { error $kitMessage }
+    gentle::slice::get height
+} -result 756
+
+# ---------------------------------------------------------------- too_close
+
+test route-1.1 {Metal1 of two nets: M1_b apart passes, one step closer fails} -body {
+    set s [R M1_b]
+    set a [box m1 A 200 100]
+    list [gentle::route::too_close $a [box m1 B [expr {300 + $s}] 100] $s 1] \
+         [gentle::route::too_close $a [box m1 B [expr {299 + $s}] 100] $s 1] \
+         [gentle::route::clash [list [box m1 B [expr {300 + $s}] 100]] [list $a] $::W] \
+         [expr {[gentle::route::clash [list [box m1 B [expr {299 + $s}] 100]] [list $a] $::W] ne {}}]
+} -result {0 1 {} 1}
+
+test route-1.2 {poly of two nets: Gat_b apart passes, one step closer fails} -body {
+    set s [R Gat_b]
+    set a [box poly A 200 100 26]
+    list [gentle::route::too_close $a [box poly B [expr {226 + $s}] 100 26] $s 0] \
+         [gentle::route::too_close $a [box poly B [expr {225 + $s}] 100 26] $s 0] \
+         [gentle::route::clash [list [box gate B [expr {226 + $s}] 100 26]] [list $a] $::W] \
+         [expr {[gentle::route::clash [list [box gate B [expr {225 + $s}] 100 26]] [list $a] $::W] ne {}}]
+} -result {0 1 {} 1}
+
+# corner to corner the pair is sqrt(2)*(M1_b-1) apart, over M1_b: the check
+# is deliberately square (conservative), not Euclidean
+test route-1.3 {a diagonal pair under M1_b in both x and y fails} -body {
+    set s [R M1_b]
+    gentle::route::too_close [box m1 A 200 100] [box m1 B [expr {299 + $s}] [expr {199 + $s}]] $s 1
+} -result 1
+
+# ---------------------------------------------------------------- one net
+
+test route-2.1 {same-net Metal1 that overlaps passes} -body {
+    gentle::route::clash [list [box m1 Y 250 150]] [list [box m1 Y 200 100]] $::W
+} -result {}
+
+test route-2.2 {same-net Metal1 one step apart with nothing between fails} -body {
+    set a [box m1 Y 200 100]
+    set b [box m1 Y 301 100]
+    list [gentle::route::bridged $a $b [list $a $b]] \
+        [expr {[gentle::route::clash [list $b] [list $a] $::W] ne {}}]
+} -result {0 1}
+
+test route-2.3 {the same two with a shape of the net over the gap pass} -body {
+    set a [box m1 Y 200 100]
+    set b [box m1 Y 301 100]
+    set bridge [box m1 Y 250 100]
+    set all [list $a $b $bridge]
+    list [gentle::route::bridged $a $b $all] [gentle::route::clash $all [list $a] $::W] \
+        [gentle::route::bridged $a $b [list $a $b [box m1 Y 250 150]]]
+} -result {1 {} 0}
+
+# ---------------------------------------------------------------- union_area
+
+test route-3.1 {union area of two overlapping rectangles, either order} -body {
+    set r1 {0 0 10 10}
+    set r2 {5 5 15 20}
+    # 100 + 150 - 25 overlap
+    list [gentle::route::union_area [list $r1 $r2]] [gentle::route::union_area [list $r2 $r1]] \
+        [gentle::route::union_area [list $r1 $r1]]
+} -result {225 225 100}
+
+# ---------------------------------------------------------------- sides
+
+test route-4.1 {Metal1 must stay M1_b/2 from the cell sides} -body {
+    set e [expr {[R M1_b] / 2}]
+    set h [gentle::slice::get height]
+    set rail [expr {[gentle::slice::get rail_width] / 2}]
+    list [gentle::route::clash {} [list [box m1 Y [expr {$e - 1}] 300]] $::W] \
+         [gentle::route::clash {} [list [box m1 Y $e 300]] $::W] \
+         [gentle::route::clash {} [list [box m1 Y [expr {$::W - $e - 99}] 300]] $::W] \
+         [gentle::route::clash {} [list [box m1 Y [expr {$::W - $e - 100}] 300]] $::W] \
+         [gentle::route::clash {} [list [list m1 VDD 0 [expr {$h - $rail}] $::W [expr {$h + $rail}]]] $::W]
+} -result {{{m1 Y 17 300 117 400} side} {} {{m1 Y 843 300 943 400} side} {} {}}
+
+# ---------------------------------------------------------------- route
+
+test route-5.1 {inverter: vias on the pin grid, Metal2 pins inside the cell} -body {
+    lassign [prep inv] cell uses cs
+    set c [lindex $cs 0]
+    lassign [routeOf $cell $uses $c] shapes report
+    set width [expr {[lindex $c 1] * [gentle::slice::get site]}]
+    set height [gentle::slice::get height]
+    set site [gentle::slice::get site]
+    set bad {}
+    set vias 0
+    set pins {}
+    foreach s $shapes {
+        lassign $s layer net x0 y0 x1 y1
+        if {$layer eq "via1"} {
+            incr vias
+            set x [expr {($x0 + $x1) / 2}]
+            if {($x0 + $x1) % 2 || ($x - 48) % $site} { lappend bad $s }
+        }
+        if {$layer eq "m2"} {
+            lappend pins $net
+            if {$x0 < 0 || $y0 < 0 || $x1 > $width || $y1 > $height} { lappend bad $s }
+        }
+    }
+    list [lindex $c 1] $vias [lsort $pins] $bad
+} -result {3 2 {A Y} {}}
+
+# the C-element does not route at its natural 3 sites (a known limit of
+# the router); one site wider it routes
+test route-5.2 {C-element: fails at 3 sites, routes widened by one site} -body {
+    lassign [prep c2] cell uses cs
+    set c [lindex $cs 0]
+    set narrow [catch {routeOf $cell $uses $c} message]
+    set wide [lindex [gentle::place::widened $c $uses 1] 0]
+    lassign [routeOf $cell $uses $wide] shapes report
+    list [lindex $c 1] $narrow $message [lindex $wide 1] [lsort [lmap t $report {lindex $t 0}]]
+} -result {3 1 {route: no clean route for 3 nets in 3 sites} 4 {A B Y}}
+
+cleanupTests

@@ -1,0 +1,472 @@
+# lefcheck.tcl -- check GENTLE's LEF views against the slice template.
+#
+#   tclsh tests/lefcheck.tcl FILE...
+#
+# For every MACRO in the files: SIZE W BY 3.78 with W a whole number of
+# 0.48 um sites, ORIGIN 0 0, SITE gentle_site, CLASS CORE, a DIRECTION on
+# every signal pin (USE SIGNAL or no USE), every Metal2 PORT rectangle of a
+# signal pin centred on x = 0.24 + 0.48 k and lying inside 0..W, VDD USE
+# POWER and VSS USE GROUND.  Lengths are compared in integer units of
+# 0.005 um, never as floats.
+#
+# A file holding a SITE and no MACRO (views/lef/gentle_site.lef) is read for
+# the site: a SITE gentle_site in it must be 0.48 BY 3.78.  A file that
+# cannot be read, that holds no MACRO (and no gentle_site), or that has a
+# line the reader cannot parse inside a MACRO (a RECT with the wrong number
+# of numbers, a SIZE that is not `SIZE a BY b ;`, ...) fails.
+#
+# Each failure prints `lefcheck: FILE: MACRO: what` (MACRO is "(file)" for a
+# problem of the file as a whole) and the script exits 1.  Otherwise it
+# prints `lefcheck: N macros passed` and exits 0.  Without arguments it
+# prints its usage and exits 2.
+#
+# Tests source this file and call lefcheck::check_file PATH, which returns
+# the list of problems ("MACRO: what" each; empty when the file passes).
+
+package require Tcl 8.6
+
+namespace eval lefcheck {
+    # in units of 0.005 um
+    variable site_w     96    ;# 0.48
+    variable site_h     756   ;# 3.78
+    variable pin_offset 48    ;# 0.24
+    variable site_name  gentle_site
+    variable pin_layer  Metal2
+}
+
+# ---------------------------------------------------------------- numbers
+
+# A decimal length in um as an integer count of 0.005 um.  Errors when the
+# text is not a plain decimal number or the value is off the 0.005 um grid.
+# Exact: the text is read digit by digit, never through a float.
+proc lefcheck::units {text} {
+    if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?$} $text -> sign ip fp]
+            || ($ip eq "" && $fp eq "")} {
+        error "not a number: $text"
+    }
+    if {$ip eq ""} {set ip 0}
+    # 0.001 um steps; digits beyond the third must be zero
+    set extra [string range $fp 3 end]
+    if {[string trim $extra 0] ne ""} {
+        error "$text um is off the 0.005 um grid"
+    }
+    set fp [string range "${fp}000" 0 2]
+    scan $ip %d i
+    scan $fp %d f
+    set milli [expr {$i * 1000 + $f}]
+    if {$milli % 5} {
+        error "$text um is off the 0.005 um grid"
+    }
+    set u [expr {$milli / 5}]
+    if {$sign eq "-"} {set u [expr {-$u}]}
+    return $u
+}
+
+# Units of 0.005 um as um text (for messages).
+proc lefcheck::um {u} {
+    set s [expr {$u < 0 ? "-" : ""}]
+    set m [expr {abs($u) * 5}]
+    return [format %s%d.%03d $s [expr {$m / 1000}] [expr {$m % 1000}]]
+}
+
+# Half of U units of 0.005 um as um text: 0.0025 um steps, exact.
+proc lefcheck::halfum {u} {
+    if {$u % 2 == 0} {
+        return [um [expr {$u / 2}]]
+    }
+    set s [expr {$u < 0 ? "-" : ""}]
+    set t [expr {abs($u) * 25}]
+    return [format %s%d.%04d $s [expr {$t / 10000}] [expr {$t % 10000}]]
+}
+
+# ---------------------------------------------------------------- reader
+
+# The words of one LEF line, comments removed, a `;` glued to the last word
+# split off.
+proc lefcheck::Words {line} {
+    regsub {(^|\s)#.*$} $line {} line
+    set w [regexp -all -inline {\S+} $line]
+    if {[llength $w] > 0} {
+        set last [lindex $w end]
+        if {$last ne ";" && [string index $last end] eq ";"} {
+            set w [lreplace $w end end [string range $last 0 end-1] ";"]
+        }
+    }
+    return $w
+}
+
+# Is WORDS a statement ended by `;`?
+proc lefcheck::Stmt {words} {
+    return [expr {[llength $words] > 0 && [lindex $words end] eq ";"}]
+}
+
+# Read a RECT statement: {x1 y1 x2 y2} in units, or an error message.
+proc lefcheck::Rect {words} {
+    set nums [lrange $words 1 end-1]
+    if {[lindex $nums 0] eq "MASK"} {
+        set nums [lrange $nums 2 end]
+    }
+    if {[llength $nums] != 4} {
+        error "RECT with [llength $nums] numbers, not 4"
+    }
+    set r {}
+    foreach n $nums {
+        if {[catch {units $n} u]} {
+            error "RECT: $u"
+        }
+        lappend r $u
+    }
+    return $r
+}
+
+# Read PATH into a dict:
+#   ok        0 when the file could not be read (problems says why)
+#   macros    list of macro dicts (name line class origin size site pins)
+#   sites     dict site name -> {w h line}
+#   problems  list of "MACRO: what" found while reading
+# A pin dict: name line direction use shapes; a shape is
+#   {kind layer line coords} with kind RECT, POLYGON or PATH.
+proc lefcheck::read_lef {path} {
+    set res [dict create ok 0 macros {} sites {} problems {}]
+    if {[catch {
+        set fd [open $path r]
+        fconfigure $fd -encoding utf-8
+        set text [read $fd]
+        close $fd
+    } err]} {
+        dict lappend res problems "(file): cannot read: $err"
+        return $res
+    }
+    dict set res ok 1
+    set macros {}
+    set sites {}
+    set problems {}
+    set state top
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set w [Words $line]
+        if {[llength $w] == 0} continue
+        set k [lindex $w 0]
+        set here "line $n"
+        switch -- $state {
+            top {
+                if {$k eq "MACRO" && [llength $w] == 2} {
+                    set m [dict create name [lindex $w 1] line $n class {} \
+                        origin {} size {} size_bad 0 site {} pins {} ended 0]
+                    set state macro
+                } elseif {$k eq "SITE" && [llength $w] == 2} {
+                    set sname [lindex $w 1]
+                    set ssize {}
+                    set sline $n
+                    set state site
+                } elseif {$k eq "END" && [lindex $w 1] eq "LIBRARY"} {
+                    set state done
+                }
+                # anything else at the top (VERSION, BUSBITCHARS, ...) is
+                # not ours to check
+            }
+            done {}
+            site {
+                if {$k eq "END"} {
+                    if {[lindex $w 1] ne $sname} {
+                        lappend problems "(file): $here: SITE $sname ended by `[join $w]`"
+                    }
+                    dict set sites $sname [list {*}$ssize $sline]
+                    set state top
+                } elseif {$k eq "SIZE"} {
+                    if {[llength $w] != 5 || [lindex $w 2] ne "BY" || ![Stmt $w]
+                            || [catch {list [units [lindex $w 1]] [units [lindex $w 3]]} ssize]} {
+                        lappend problems "(file): $here: SITE $sname: cannot parse SIZE: [join $w]"
+                        set ssize {}
+                    }
+                }
+            }
+            macro {
+                set mn [dict get $m name]
+                if {$k eq "PIN" && [llength $w] == 2} {
+                    set p [dict create name [lindex $w 1] line $n direction {} \
+                        use {} shapes {}]
+                    set state pin
+                } elseif {$k eq "OBS" && [llength $w] == 1} {
+                    set state obs
+                } elseif {$k eq "END" && [llength $w] <= 2} {
+                    if {[lindex $w 1] ne $mn} {
+                        lappend problems "$mn: $here: MACRO ended by `[join $w]`, not `END $mn`"
+                    }
+                    dict set m ended 1
+                    lappend macros $m
+                    set state top
+                } elseif {![Stmt $w]} {
+                    lappend problems "$mn: $here: cannot parse: [string trim $line]"
+                } else {
+                    switch -- $k {
+                        SIZE {
+                            if {[llength $w] != 5 || [lindex $w 2] ne "BY"} {
+                                lappend problems "$mn: $here: cannot parse SIZE (want `SIZE a BY b ;`): [string trim $line]"
+                                dict set m size_bad 1
+                            } elseif {[catch {list [units [lindex $w 1]] [units [lindex $w 3]]} sz]} {
+                                lappend problems "$mn: $here: SIZE: $sz"
+                                dict set m size_bad 1
+                            } else {
+                                dict set m size $sz
+                            }
+                        }
+                        ORIGIN {
+                            if {[llength $w] != 4} {
+                                lappend problems "$mn: $here: cannot parse ORIGIN (want `ORIGIN x y ;`): [string trim $line]"
+                                dict set m origin bad
+                            } elseif {[catch {list [units [lindex $w 1]] [units [lindex $w 2]]} o]} {
+                                lappend problems "$mn: $here: ORIGIN: $o"
+                                dict set m origin bad
+                            } else {
+                                dict set m origin $o
+                            }
+                        }
+                        SITE {
+                            if {[llength $w] < 3} {
+                                lappend problems "$mn: $here: cannot parse SITE: [string trim $line]"
+                                dict set m site bad
+                            } else {
+                                dict set m site [lindex $w 1]
+                            }
+                        }
+                        CLASS {
+                            dict set m class [lrange $w 1 end-1]
+                        }
+                    }
+                }
+            }
+            pin {
+                set mn [dict get $m name]
+                set pn [dict get $p name]
+                if {$k eq "PORT" && [llength $w] == 1} {
+                    set layer {}
+                    set state port
+                } elseif {$k eq "END" && [llength $w] <= 2} {
+                    if {[lindex $w 1] ne $pn} {
+                        lappend problems "$mn: $here: PIN $pn ended by `[join $w]`, not `END $pn`"
+                    }
+                    dict lappend m pins $p
+                    set state macro
+                } elseif {![Stmt $w]} {
+                    lappend problems "$mn: $here: PIN $pn: cannot parse: [string trim $line]"
+                } elseif {$k eq "DIRECTION"} {
+                    dict set p direction [lrange $w 1 end-1]
+                } elseif {$k eq "USE"} {
+                    dict set p use [lrange $w 1 end-1]
+                }
+            }
+            port - obs {
+                set mn [dict get $m name]
+                set where [expr {$state eq "port" ? "PIN [dict get $p name] PORT" : "OBS"}]
+                if {$k eq "END" && [llength $w] == 1} {
+                    set state [expr {$state eq "port" ? "pin" : "macro"}]
+                } elseif {![Stmt $w]} {
+                    lappend problems "$mn: $here: $where: cannot parse: [string trim $line]"
+                } else {
+                    switch -- $k {
+                        LAYER {
+                            if {[llength $w] < 3} {
+                                lappend problems "$mn: $here: $where: cannot parse LAYER: [string trim $line]"
+                                set layer {}
+                            } else {
+                                set layer [lindex $w 1]
+                            }
+                        }
+                        RECT - POLYGON - PATH {
+                            if {$layer eq ""} {
+                                lappend problems "$mn: $here: $where: $k before any LAYER"
+                            } elseif {$k eq "RECT"} {
+                                if {[catch {Rect $w} r]} {
+                                    lappend problems "$mn: $here: $where: cannot parse RECT ($r): [string trim $line]"
+                                } elseif {$state eq "port"} {
+                                    dict lappend p shapes [list RECT $layer $n $r]
+                                }
+                            } elseif {$state eq "port"} {
+                                dict lappend p shapes [list $k $layer $n {}]
+                            }
+                        }
+                        VIA - WIDTH - CLASS - DESIGNRULEWIDTH - SPACING {}
+                        default {
+                            if {$state eq "port"} {
+                                lappend problems "$mn: $here: $where: cannot parse: [string trim $line]"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    switch -- $state {
+        macro - pin - port - obs {
+            set mn [dict get $m name]
+            lappend problems "$mn: MACRO $mn (line [dict get $m line]) is not ended by `END $mn`"
+            lappend macros $m
+        }
+        site {
+            lappend problems "(file): SITE $sname (line $sline) is not ended by `END $sname`"
+        }
+    }
+    dict set res macros $macros
+    dict set res sites $sites
+    dict set res problems $problems
+    return $res
+}
+
+# ---------------------------------------------------------------- checks
+
+# The problems of one macro dict M (strings "MACRO: what").
+proc lefcheck::check_macro {m} {
+    variable site_w
+    variable site_h
+    variable pin_offset
+    variable site_name
+    variable pin_layer
+    set mn [dict get $m name]
+    set out {}
+
+    # SIZE
+    set w {}
+    if {[dict get $m size] ne ""} {
+        lassign [dict get $m size] w h
+        if {$h != $site_h} {
+            lappend out "$mn: height [um $h] is not [um $site_h] (SIZE [um $w] BY [um $h])"
+        }
+        if {$w <= 0 || $w % $site_w} {
+            lappend out "$mn: width [um $w] is not a whole number of [um $site_w] um sites (SIZE [um $w] BY [um $h])"
+            set w {}
+        }
+    } elseif {![dict get $m size_bad]} {
+        lappend out "$mn: no SIZE"
+    }
+
+    # ORIGIN
+    set o [dict get $m origin]
+    if {$o eq ""} {
+        lappend out "$mn: no ORIGIN (want ORIGIN 0 0)"
+    } elseif {$o ne "bad" && ([lindex $o 0] != 0 || [lindex $o 1] != 0)} {
+        lappend out "$mn: ORIGIN [um [lindex $o 0]] [um [lindex $o 1]] is not 0 0"
+    }
+
+    # SITE
+    set s [dict get $m site]
+    if {$s eq ""} {
+        lappend out "$mn: no SITE (want SITE $site_name)"
+    } elseif {$s ne "bad" && $s ne $site_name} {
+        lappend out "$mn: SITE $s is not $site_name"
+    }
+
+    # CLASS
+    set c [dict get $m class]
+    if {$c eq ""} {
+        lappend out "$mn: no CLASS (want CLASS CORE)"
+    } elseif {$c ne "CORE"} {
+        lappend out "$mn: CLASS [join $c] is not CORE"
+    }
+
+    # pins
+    set seen {}
+    foreach p [dict get $m pins] {
+        set pn [dict get $p name]
+        set use [dict get $p use]
+        dict set seen $pn $use
+        if {$use ne "" && $use ne "SIGNAL"} continue
+        set d [dict get $p direction]
+        if {$d eq ""} {
+            lappend out "$mn: pin $pn has no DIRECTION"
+        } elseif {$d ni {INPUT OUTPUT {OUTPUT TRISTATE} INOUT FEEDTHRU}} {
+            lappend out "$mn: pin $pn has DIRECTION [join $d], not INPUT, OUTPUT, INOUT or FEEDTHRU"
+        }
+        foreach shape [dict get $p shapes] {
+            lassign $shape kind layer line r
+            if {$layer ne $pin_layer} continue
+            if {$kind ne "RECT"} {
+                lappend out "$mn: pin $pn: $pin_layer $kind (line $line) cannot be checked against the pin grid"
+                continue
+            }
+            lassign $r x1 y1 x2 y2
+            set lo [expr {min($x1, $x2)}]
+            set hi [expr {max($x1, $x2)}]
+            # centre (lo+hi)/2 on pin_offset + site_w * k, in doubled units
+            set twice [expr {$lo + $hi}]
+            if {($twice - 2 * $pin_offset) % (2 * $site_w)} {
+                set cx [halfum $twice]
+                lappend out "$mn: pin $pn: $pin_layer RECT (line $line) centre x = $cx is off the pin grid ([um $pin_offset] + [um $site_w] k)"
+            }
+            if {$w ne "" && ($lo < 0 || $hi > $w)} {
+                lappend out "$mn: pin $pn: $pin_layer RECT (line $line) x [um $lo]..[um $hi] is outside the cell 0..[um $w]"
+            }
+        }
+    }
+    foreach {pn want} {VDD POWER VSS GROUND} {
+        if {![dict exists $seen $pn]} {
+            lappend out "$mn: no pin $pn"
+        } elseif {[dict get $seen $pn] ne $want} {
+            set u [dict get $seen $pn]
+            lappend out "$mn: pin $pn is [expr {$u eq "" ? "without USE" : "USE [join $u]"}], not USE $want"
+        }
+    }
+    return $out
+}
+
+# Check one file: dict with macros (names) and problems.
+proc lefcheck::check {path} {
+    variable site_w
+    variable site_h
+    variable site_name
+    set r [read_lef $path]
+    set problems [dict get $r problems]
+    set names {}
+    if {[dict get $r ok]} {
+        foreach m [dict get $r macros] {
+            lappend names [dict get $m name]
+            lappend problems {*}[check_macro $m]
+        }
+        set sites [dict get $r sites]
+        if {[dict exists $sites $site_name]} {
+            lassign [dict get $sites $site_name] sw sh sline
+            if {$sw eq "" || $sw != $site_w || $sh != $site_h} {
+                set got [expr {$sw eq "" ? "no SIZE" : "SIZE [um $sw] BY [um $sh]"}]
+                lappend problems "(file): SITE $site_name (line $sline) has $got, not [um $site_w] BY [um $site_h]"
+            }
+        }
+        if {[llength $names] == 0 && ![dict exists $sites $site_name]} {
+            lappend problems "(file): no MACRO"
+        }
+    }
+    return [dict create macros $names problems $problems]
+}
+
+# The list of problems of the file PATH; empty when it passes.
+proc lefcheck::check_file {path} {
+    return [dict get [check $path] problems]
+}
+
+# Command line: returns the exit status.
+proc lefcheck::main {argv} {
+    if {[llength $argv] == 0} {
+        puts stderr "usage: tclsh tests/lefcheck.tcl FILE..."
+        return 2
+    }
+    set count 0
+    set failed 0
+    foreach path $argv {
+        set r [check $path]
+        incr count [llength [dict get $r macros]]
+        foreach p [dict get $r problems] {
+            puts "lefcheck: $path: $p"
+            set failed 1
+        }
+    }
+    if {$failed} {
+        return 1
+    }
+    puts "lefcheck: $count macros passed"
+    return 0
+}
+
+if {[info exists ::argv0] && [info script] ne ""
+        && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [lefcheck::main $::argv]
+}

@@ -1,0 +1,40 @@
+# GENTLE
+
+GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the layout synthesiser that draws it. The synthesiser is Tcl running inside Magic 8.3 with the kit's technology file. It reads a transistor netlist exported from an xschem schematic, takes every width, spacing and enclosure from a rule table loaded from the kit's DRC values, orders the transistors for least width, and draws straight-gate layouts into one slice template of 9 tracks (3.78 um) on a 0.48 um site.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle` |
+| `make test` | runs the unit tests, then `signoff run signoff/gentle.toml` |
+
+`make views` copies freshly built abstracts over the committed ones in `views/lef`. `.ci/run` installs what the tests use and calls `make test`.
+
+## Tools
+
+The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, Tcl with tcllib, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that cannot pass yet are listed with their reasons in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
+
+## Cells
+
+| Cell | Function | Width (sites) | Kit counterpart (sites) |
+|---|---|---|---|
+| `gentle_inv_1` | inverter | 3 | `sg13g2_inv_1` (3) |
+| `gentle_buf_2` | buffer | 5 | `sg13g2_buf_2` (5) |
+| `gentle_c2_1` | inverting 2-input C-element, no keeper | 4 | none |
+| `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
+| `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
+
+Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The latches, clock buffer, larger drives and the characterised views are not built yet, and each stands in `signoff/pending`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `gentle/` | the synthesiser and its tcltest suites |
+| `tech/` | the slice template and the check of its kit edge values |
+| `cells/` | xschem schematics and the export script |
+| `views/lef/` | committed LEF abstracts and the SITE |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | LEF and area checks, written cases and fault patches |
+| `doc/` | the design review |
