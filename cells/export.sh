@@ -1,20 +1,4 @@
 #!/usr/bin/env bash
-# Export one GENTLE cell schematic to a SPICE subcircuit for LVS.
-#
-#   cells/export.sh NAME OUTDIR
-#
-# reads cells/NAME.sch (beside this script) and writes OUTDIR/NAME.spice:
-#   .subckt NAME <ports in the schematic's sim_pinnumber order>
-#   M<inst> d g s b sg13_lv_nmos|sg13_lv_pmos w=.. l=.. ng=.. m=..
-#   .ends
-# xschem's LVS mode (lvs_netlist=1) makes the top level a .subckt and uses
-# the kit symbols' lvs_format (an M card, no X prefix); that is the netlist
-# netgen compares against Magic's extraction and gentle::netlist::read reads.
-# Note: the kit's ngspice models define sg13_lv_nmos/pmos as subcircuits, so
-# a simulation deck that includes this file must call the devices as X
-# instances (prefix each M card with X, e.g. sed 's/^M/XM/').
-#
-# Environment: PDK_ROOT (default /opt/pdk), XSCHEM (default: xschem on PATH).
 set -u
 
 prog=${0##*/}
@@ -43,15 +27,20 @@ outdir=$(cd "$outdir" && pwd) || die "cannot enter $outdir"
 out=$outdir/$name.spice
 rm -f "$out"
 
-# xschem exits 1 on some exports when ~/.xschem does not exist (empty HOME).
+# create ~/.xschem first, because xschem exits 1 on some exports without it
+# (an empty HOME)
 : "${HOME:?HOME is not set}"
 mkdir -p "$HOME/.xschem" || die "cannot create $HOME/.xschem"
 
 log=$(mktemp "${TMPDIR:-/tmp}/gentle-export.XXXXXX") || die "mktemp failed"
 trap 'rm -f "$log"' EXIT
 
-# undo_type memory: the default disk undo buffer makes runs that start
-# together collide.  lvs_netlist 1: LVS netlist with the top level as .subckt.
+# use a memory undo buffer, because the default disk buffer makes runs that
+# start together collide
+#
+# write the LVS form with plain M cards, and prefix them with X only in a
+# simulation deck (sed 's/^M/XM/'), because the kit's ngspice models define
+# sg13_lv_nmos and sg13_lv_pmos as subcircuits
 "$xschem" -n -s -q -x -r \
     --rcfile "$rc" \
     --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1' \
@@ -62,6 +51,8 @@ if [ $status -ne 0 ]; then
     cat "$log" >&2
     die "xschem failed (exit $status) on $sch"
 fi
+
+# reject an incomplete netlist
 [ -s "$out" ] || { cat "$log" >&2; die "xschem wrote no netlist $out"; }
 grep -qi "^\.subckt[[:space:]]\+$name\([[:space:]]\|\$\)" "$out" \
     || { rm -f "$out"; die "netlist of $name has no .subckt $name line"; }

@@ -1,9 +1,5 @@
-# GENTLE: draws one cell from its exported netlist, inside Magic
-#
-# Run through gentle/gentle.sh, which sets gentle_args and sources this file
-# in a Magic started with the kit's magicrc.  Everything is built in the run
-# folder first and copied to the output folders only when the cell is done,
-# so a stop leaves them as they were.
+# views are written in the run folder and copied out only once the cell is
+# done, so a stop leaves the output folders as they were
 
 set gentle_root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {rules netlist place route paint} {

@@ -1,73 +1,21 @@
-# netlist.tcl -- GENTLE reader for one flat cell's SPICE netlist.
-#
-# Reads the LVS netlist that cells/export.sh writes with xschem (lvs_netlist
-# mode), for example
-#
-#   ** sch_path: .../cells/gentle_inv_1.sch
-#   .subckt gentle_inv_1 A Y VDD VSS
-#   *.PININFO A:I Y:O VDD:B VSS:B
-#   MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-#   MM2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-#   .ends
-#
-# and returns the cell as a dict
-#
-#   cell     subcircuit name
-#   ports    port names in .subckt order
-#   devices  list of dicts, in file order, each with the keys
-#              name    instance name as written (xschem writes MM1 for M1)
-#              type    nmos (sg13_lv_nmos) or pmos (sg13_lv_pmos)
-#              drain gate source body   net names as written
-#              w l     integers in Magic internal units (1 = 0.005 um);
-#                      w is the TOTAL width over all fingers, as written
-#              nf      number of fingers, from ng= (default 1)
-#              m       multiplier, from m= (default 1)
-#
-# Accepted input: comment lines (first character *), blank lines,
-# continuation lines (first character +), inline comments after ';' or
-# ' $ ', .subckt/.ends/.end in any case, one .subckt with M cards of the
-# models sg13_lv_nmos and sg13_lv_pmos (model names in any case), and the
-# parameters w l ng m only (w and l required).  A size is a number with an
-# optional scale suffix f p n u m (case-insensitive: 0.74u, 740n); a number
-# with no suffix is in metres (7.4e-07).  w and l must be on the 0.005 um
-# grid, and so must each finger (w divisible by ng in internal units).
-# A trailing .end ends the deck; nothing may follow it.
-#
-# Anything else is an error.  Every error message starts with "netlist:";
-# errors in the file name it and the line number of the first physical line
-# of the offending statement, as  "netlist: PATH:LINE: what is wrong".
-# A file that cannot be read gives "netlist: cannot read PATH".
-#
-# Pure Tcl 8.6; runs in tclsh and in Magic's Tcl.
-#
-# API
-#   gentle::netlist::read PATH             read a file, return the dict above
-#   gentle::netlist::parse TEXT ?SOURCE?   same for a string; SOURCE is the
-#                                          name used in messages (default
-#                                          "<string>")
-#   gentle::netlist::size TEXT             (internal) one w/l value -> units,
-#                                          or an error message without prefix
-#
-# Note: the proc named read shadows the global command inside namespace
-# gentle::netlist; code there uses ::read.
-
 package require Tcl 8.6
 
 namespace eval gentle {}
 namespace eval gentle::netlist {
     namespace export read parse
 
-    # Kit device models this reader accepts, and the type they give.
+    # accepted models and their type
     variable Models {
         sg13_lv_nmos nmos
         sg13_lv_pmos pmos
     }
-    # Magic internal unit in metres.
+    # one Magic internal unit in metres
     variable Unit 5e-9
-    # SPICE scale suffixes accepted on sizes.
     variable Scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
 }
 
+# call ::read inside gentle::netlist, because this proc shadows the global
+# command there
 proc gentle::netlist::read {path} {
     if {[catch {open $path r} chan]} {
         return -code error "netlist: cannot read $path"
@@ -83,9 +31,7 @@ proc gentle::netlist::read {path} {
     return [parse $text $path]
 }
 
-# Split TEXT into statements: a list of {line words}, where line is the
-# first physical line of the statement.  Comment and blank lines vanish;
-# '+' lines join the statement before them.
+# statements with their first line number
 proc gentle::netlist::Statements {text source} {
     set statements {}
     set current {}
@@ -101,7 +47,7 @@ proc gentle::netlist::Statements {text source} {
         if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
             continue
         }
-        # inline comments: ';' anywhere, '$' after white space (ngspice)
+        # strip inline comments
         regsub {;.*$} $line {} line
         regsub {\s\$.*$} $line {} line
         if {[string trim $line] eq ""} {
@@ -140,11 +86,11 @@ proc gentle::netlist::parse {text {source <string>}} {
     set ports {}
     set devices {}
     set names {}
-    set state before   ;# before -> inside -> after (.ends) -> ended (.end)
+    set state before   ;# then inside, after (.ends), ended (.end)
 
     foreach statement $statements {
         lassign $statement n line
-        # "w = 1u" is the same as "w=1u" in SPICE
+        # join spaced assignments
         regsub -all {\s*=\s*} [string trim $line] {=} line
         set words [regexp -all -inline {\S+} $line]
         set head [lindex $words 0]
@@ -234,11 +180,13 @@ proc gentle::netlist::parse {text {source <string>}} {
     return [dict create cell $cell ports $ports devices $devices]
 }
 
-# One M card (already split into words) -> device dict.
+# one M card as a device dict, with w the total width over all fingers
 proc gentle::netlist::Device {source n words} {
     variable Models
+    # keep the name as written (xschem exports M1 as MM1)
     set name [lindex $words 0]
-    # words: name d g s b model param...
+
+    # nodes and model
     set nodes {}
     set i 1
     while {$i < [llength $words] && ![string match *=* [lindex $words $i]]} {
@@ -315,8 +263,9 @@ proc gentle::netlist::Device {source n words} {
         w $size(w) l $size(l) nf $count(ng) m $count(m)]
 }
 
-# A SPICE size -> integer Magic internal units (0.005 um).  Errors carry a
-# message without the "netlist:" prefix (the caller adds where it was).
+# SPICE size in Magic internal units
+# leave the "netlist:" prefix off errors, because the caller adds it with the
+# file and line
 proc gentle::netlist::size {text} {
     variable Scale
     variable Unit

@@ -1,8 +1,3 @@
-# fingers, columns and the least-width ordering
-#
-# All lengths are Magic internal units (0.005 um).  Rule values come from
-# gentle::rule, template values from gentle::slice::get.
-
 namespace eval gentle::place {
     variable supplies {VDD VSS}
 }

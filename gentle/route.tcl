@@ -1,9 +1,6 @@
-# shapes of one placement, and the channel router that connects them
-#
-# A shape is {layer net x0 y0 x1 y1} in internal units.  Layers: ndiff pdiff
-# ndiffc pdiffc poly polycont m1 via1 m2.  The router keeps every shape it adds
-# clear of the others by the kit's spacing rules, so that a placement either
-# routes clean or is rejected.
+# a shape is {layer net x0 y0 x1 y1} in internal units (0.005 um); every
+# shape the router adds is kept clear of the others by the kit's spacing
+# rules, so a placement either routes clean or is rejected
 
 namespace eval gentle::route {
     variable supplies {VDD VSS}
@@ -251,11 +248,10 @@ proc gentle::route::fixed {order gates width uses} {
     return [list $shapes $terminals $lines]
 }
 
-# every y the router may try for a net's trunk, template tracks first
+# trunk heights: the template's tracks, then halves, quarters, thirds and sixths of a track
 proc gentle::route::heights {} {
     set tracks [gentle::slice::get tracks]
     set pitch [gentle::slice::get track_pitch]
-    set step [expr {$pitch / 12}]
     set lo [lindex $tracks 0]
     set hi [lindex $tracks end]
     set result $tracks

@@ -1,47 +1,13 @@
-# rules.tcl -- GENTLE design-rule table for the IHP SG13G2 kit.
-#
-# Loads the kit's DRC values from the KLayout rule-deck settings file
-#   $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
-# (the object "drc_rules" inside it) and stores them as integers in Magic
-# internal units, where one unit is 0.005 um.
-#
-# Only the keys declared below are read.  The file holds many other keys,
-# some of them areas, some off the length grid (Cnt_c_sram = 0.006) and some
-# text (LBE_h = "No value"); those are never looked at.
-#
-# Pure Tcl 8.6; runs in tclsh and in Magic's Tcl.  Needs tcllib's json.
-#
-# API
-#   gentle::rules::load ?path?   load a rule file (default: the kit's file)
-#   gentle::rule NAME            stored integer (internal units, units^2, count)
-#   gentle::rules::um NAME       value in um (um2 for areas) as a double
-#   gentle::rules::kind NAME     length, area or count
-#   gentle::rules::names         declared names, in declaration order
-#   gentle::rules::source        normalized path of the loaded file
-#   gentle::rules::declare NAME KIND     (internal) declare a used key
-#   gentle::rules::undeclare NAME        (internal, for tests) drop a key
-#
-# Every error raised here has a message starting with "rules:".
-#
-# Note: the procs named load and source shadow the global commands of those
-# names for code that runs inside namespace gentle::rules; use ::load and
-# ::source there.
-
 package require Tcl 8.6
 package require json
 
 namespace eval gentle {}
 namespace eval gentle::rules {
-    # Keys GENTLE uses, with their kind, under the deck's own names.
-    #   length: um on the 0.005 um grid     -> integer internal units
-    #   area:   um2 on the 0.000025 um2 grid -> integer internal units^2
-    #   count:  whole number                 -> integer
+    # read only these keys, because the deck also holds text values (LBE_h)
+    # and values off the length grid (Cnt_c_sram)
     #
-    # Mn_c1 (Metn endcap enclosure of Vn-1) was asked for but the kit's
-    # sg13g2_tech_default.json has no such key (it has Mn_c, Vn_c and Vn_c1;
-    # Mn_c1 = 0.05 exists only in the pycell file
-    # libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json).  Declaring
-    # it would make the real deck fail to load, so it is left out here.
+    # leave out Mn_c1, because the kit's KLayout rule deck has no such key
+    # (only the pycell technology data has it) and the deck would fail to load
     variable Used {
         Act_a   length   Act_b   length
         Gat_a   length   Gat_b   length   Gat_c   length   Gat_d   length
@@ -61,20 +27,18 @@ namespace eval gentle::rules {
         pSD_k   area
     }
 
-    # Magic internal unit, in um, and the matching steps per um / um2.
+    # one Magic internal unit in um
     variable Grid        0.005
     variable PerUm       200
     variable PerUm2      40000
-    # Tolerance for "on the grid", in um (lengths) or um2 (areas).
     variable Tol         1e-6
 
     variable RelPath \
         ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 
-    # Declared table: name -> kind (rebuilt each time this file is sourced).
     variable declared [dict create]
 
-    # Loaded table: name -> integer.  Survives a re-source of this file.
+    # keep a loaded table when this file is sourced again
     if {![info exists table]} {
         variable table [dict create]
         variable loaded 0
@@ -83,9 +47,6 @@ namespace eval gentle::rules {
 
     namespace export load um kind names source
 }
-
-# ---------------------------------------------------------------------------
-# Declarations
 
 proc gentle::rules::declare {name kind} {
     variable declared
@@ -116,10 +77,7 @@ foreach {gentle::rules::N gentle::rules::K} $gentle::rules::Used {
 }
 unset gentle::rules::N gentle::rules::K
 
-# ---------------------------------------------------------------------------
-# Value checks.  Each returns the stored integer or raises a "rules:" error.
-
-# JSON number syntax only (no hex, no Inf/NaN, no blanks).
+# accept JSON number syntax only (no hex, inf or nan)
 proc gentle::rules::IsNumber {text} {
     regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text
 }
@@ -167,9 +125,6 @@ proc gentle::rules::Convert {name kind raw file} {
     return $n
 }
 
-# ---------------------------------------------------------------------------
-# Loading
-
 proc gentle::rules::DefaultPath {} {
     variable RelPath
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -179,6 +134,8 @@ proc gentle::rules::DefaultPath {} {
     return [file join $::env(PDK_ROOT) $RelPath]
 }
 
+# call ::load and ::source inside gentle::rules, because these procs shadow
+# the global commands there
 proc gentle::rules::load {args} {
     variable declared
     variable table
@@ -217,7 +174,7 @@ proc gentle::rules::load {args} {
     }
     set rules [dict get $doc drc_rules]
 
-    # Sanity: the deck's grid must be Magic's internal unit.
+    # deck grid must be the Magic unit
     if {![dict exists $rules grid]} {
         return -code error "rules: grid: missing from $file"
     }
@@ -228,7 +185,7 @@ proc gentle::rules::load {args} {
             "rules: grid: \"$g\" is not the 0.005 um grid GENTLE assumes in $file"
     }
 
-    # Check every declared key before touching the table.
+    # convert every key first, so that a failed load keeps the old table
     set new [dict create]
     dict for {name kind} $declared {
         if {![dict exists $rules $name]} {
@@ -242,9 +199,6 @@ proc gentle::rules::load {args} {
     set loaded 1
     return
 }
-
-# ---------------------------------------------------------------------------
-# Queries
 
 proc gentle::rules::Lookup {name} {
     variable declared
@@ -264,7 +218,7 @@ proc gentle::rules::Lookup {name} {
 }
 
 proc gentle::rule {name} {
-    # Fast path first; errors are sorted out by Lookup.
+    # fast path, errors are reported by Lookup
     if {[dict exists $gentle::rules::table $name]
             && [dict exists $gentle::rules::declared $name]} {
         return [dict get $gentle::rules::table $name]

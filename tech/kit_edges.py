@@ -1,31 +1,3 @@
-"""kit_edges.py -- check the kit edge values of tech/slice.tcl against the kit.
-
-    $PYTHON_EXE tech/kit_edges.py [--gds GDS] [--template SLICE_TCL]
-
-Reads the kit cells sg13g2_inv_1, sg13g2_buf_2 and sg13g2_tiehi from
-$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds and
-measures in each:
-
-  kit_nwell_y  bottom of NWell (31/0)
-  kit_psd_y    bottom of the pSD band (14/0) that lies above y = 1 um
-  kit_tie_psd  top of the pSD strip under the VSS rail (14/0 below y = 1 um)
-  tie_half     half-height of the tie Activ (1/0) under the VSS rail: the
-               Activ shape touching y = 0, centred on the rail; its bottom
-               edge at -h and the lowest top edge above the rail at +h must
-               agree (in sg13g2_tiehi the tie is merged with the device
-               Activ, so the shape's bounding box is not the tie)
-
-and compares each with the template's `variable given { ... }` value, in
-integer units of 0.005 um.  Prints one line per value and cell; exits 1 on
-a mismatch, on a missing kit file or cell, on a cell that lacks a shape, or
-on a template value that is missing or not a number (a check that cannot
-run fails).  Exits 0 when every value matches.
-
-The work is done by functions that take the paths as arguments
-(read_given, measure_cell, check) so that tests can run them on other
-inputs.
-"""
-
 import argparse
 import os
 import re
@@ -51,27 +23,21 @@ class KitEdgeError(Exception):
 
 
 def um_text(units):
-    """Units of 0.005 um as um text."""
     return "%.3f" % float(units * GRID)
 
 
 def to_units(value_um, what):
-    """An exact length in um (Fraction) as whole units of 0.005 um."""
     u = value_um / GRID
     if u.denominator != 1:
         raise KitEdgeError("%s: %s um is off the 0.005 um grid" % (what, float(value_um)))
     return int(u)
 
 
-# ------------------------------------------------------------ template
-
 NUMBER = re.compile(r"^[+-]?(\d+(\.\d*)?|\.\d+)$")
 
 
+# the `variable given { ... }` block of the template
 def parse_given(text, source="template"):
-    """The `variable given { ... }` block of the template text as a dict
-    name -> value text.  Raises KitEdgeError when there is no such block, a
-    line is not `name value`, or a name is given twice."""
     m = re.search(r"^\s*variable\s+given\s*\{", text, re.M)
     if not m:
         raise KitEdgeError("%s: no `variable given { ... }` block" % source)
@@ -96,9 +62,6 @@ def parse_given(text, source="template"):
 
 
 def read_given(template_path, keys=KEYS):
-    """The given values KEYS of the template file as dict name -> units of
-    0.005 um.  Raises KitEdgeError when the file cannot be read, or a key is
-    missing, not a number or off the grid."""
     try:
         with open(template_path, encoding="utf-8") as f:
             text = f.read()
@@ -116,10 +79,7 @@ def read_given(template_path, keys=KEYS):
     return out
 
 
-# ------------------------------------------------------------ kit
-
 def read_layout(gds_path):
-    """The layout of GDS_PATH; KitEdgeError when it is missing or unreadable."""
     if not os.path.isfile(gds_path):
         raise KitEdgeError("kit GDS is missing: %s" % gds_path)
     layout = db.Layout()
@@ -140,9 +100,6 @@ def _region(layout, cell, ld):
 
 
 def measure_cell(layout, name):
-    """Measure the edges of cell NAME in LAYOUT.  Returns dict key -> units
-    of 0.005 um, or key -> KitEdgeError for a shape the cell lacks.  Raises
-    KitEdgeError when the cell is missing."""
     cell = layout.cell(name)
     if cell is None:
         raise KitEdgeError("cell %s is missing from the kit GDS" % name)
@@ -154,6 +111,8 @@ def measure_cell(layout, name):
 
     out = {}
 
+    # keep the error of a missing shape as its value, so that the other
+    # values of the cell are still reported
     def measure(key, fn):
         try:
             out[key] = fn()
@@ -183,7 +142,7 @@ def measure_cell(layout, name):
     def tie_half():
         act = _region(layout, cell, ACTIV)
         bb = cell.bbox()
-        # a line along y = 0 across the cell (one dbu tall)
+        # probe line along y = 0
         line = db.Region(db.Box(bb.left - 1, 0, bb.right + 1, 1))
         tie = act.interacting(line)
         if tie.is_empty():
@@ -191,8 +150,9 @@ def measure_cell(layout, name):
         bottom = tie.bbox().bottom
         if bottom >= 0:
             raise KitEdgeError("%s: the Activ at y = 0 does not reach below the rail" % name)
-        # lowest top edge above the rail: a horizontal edge with Activ below
-        # (merged hulls run clockwise, so such edges run towards +x)
+        # take the lowest top edge above the rail rather than the bounding
+        # box, because sg13g2_tiehi merges the tie with the device Activ
+        # (a top edge runs towards +x in the clockwise merged hulls)
         tops = [e.p1.y for e in tie.edges()
                 if e.p1.y == e.p2.y and e.p2.x > e.p1.x and e.p1.y > 0]
         if not tops:
@@ -211,8 +171,6 @@ def measure_cell(layout, name):
 
 
 def check(gds_path, template_path, cells=CELLS):
-    """Compare the kit with the template.  Returns (ok, lines): ok is True
-    when every value of every cell matches; lines are the report."""
     lines = []
     try:
         given = read_given(template_path)

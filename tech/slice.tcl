@@ -1,10 +1,5 @@
-# slice template of every gentle cell
-#
-# Lengths are written in um and held in Magic internal units (0.005 um).
-# Heights that the rules bound are derived in gentle::slice::derive, and each
-# one keeps the names of the rules that set it.  The kit edge values are the
-# shapes that every sg13g2_stdcell row cell draws at its rails and sides; they
-# are read off the kit's GDS by tech/kit_edges.py.
+# the kit edge values are shapes that sg13g2_stdcell row cells draw at their
+# rails; tech/kit_edges.py compares them with the kit's GDS
 
 namespace eval gentle::slice {
     variable given {

@@ -1,32 +1,7 @@
-# lefcheck.tcl -- check GENTLE's LEF views against the slice template.
-#
-#   tclsh tests/lefcheck.tcl FILE...
-#
-# For every MACRO in the files: SIZE W BY 3.78 with W a whole number of
-# 0.48 um sites, ORIGIN 0 0, SITE gentle_site, CLASS CORE, a DIRECTION on
-# every signal pin (USE SIGNAL or no USE), every Metal2 PORT rectangle of a
-# signal pin centred on x = 0.24 + 0.48 k and lying inside 0..W, VDD USE
-# POWER and VSS USE GROUND.  Lengths are compared in integer units of
-# 0.005 um, never as floats.
-#
-# A file holding a SITE and no MACRO (views/lef/gentle_site.lef) is read for
-# the site: a SITE gentle_site in it must be 0.48 BY 3.78.  A file that
-# cannot be read, that holds no MACRO (and no gentle_site), or that has a
-# line the reader cannot parse inside a MACRO (a RECT with the wrong number
-# of numbers, a SIZE that is not `SIZE a BY b ;`, ...) fails.
-#
-# Each failure prints `lefcheck: FILE: MACRO: what` (MACRO is "(file)" for a
-# problem of the file as a whole) and the script exits 1.  Otherwise it
-# prints `lefcheck: N macros passed` and exits 0.  Without arguments it
-# prints its usage and exits 2.
-#
-# Tests source this file and call lefcheck::check_file PATH, which returns
-# the list of problems ("MACRO: what" each; empty when the file passes).
-
 package require Tcl 8.6
 
 namespace eval lefcheck {
-    # in units of 0.005 um
+    # lengths in units of 0.005 um
     variable site_w     96    ;# 0.48
     variable site_h     756   ;# 3.78
     variable pin_offset 48    ;# 0.24
@@ -34,18 +9,15 @@ namespace eval lefcheck {
     variable pin_layer  Metal2
 }
 
-# ---------------------------------------------------------------- numbers
-
-# A decimal length in um as an integer count of 0.005 um.  Errors when the
-# text is not a plain decimal number or the value is off the 0.005 um grid.
-# Exact: the text is read digit by digit, never through a float.
+# um text as whole units of 0.005 um
+# read the digits directly rather than through a float, to avoid rounding
 proc lefcheck::units {text} {
     if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?$} $text -> sign ip fp]
             || ($ip eq "" && $fp eq "")} {
         error "not a number: $text"
     }
     if {$ip eq ""} {set ip 0}
-    # 0.001 um steps; digits beyond the third must be zero
+    # digits past 0.001 um must be zero
     set extra [string range $fp 3 end]
     if {[string trim $extra 0] ne ""} {
         error "$text um is off the 0.005 um grid"
@@ -62,14 +34,14 @@ proc lefcheck::units {text} {
     return $u
 }
 
-# Units of 0.005 um as um text (for messages).
+# units as um text
 proc lefcheck::um {u} {
     set s [expr {$u < 0 ? "-" : ""}]
     set m [expr {abs($u) * 5}]
     return [format %s%d.%03d $s [expr {$m / 1000}] [expr {$m % 1000}]]
 }
 
-# Half of U units of 0.005 um as um text: 0.0025 um steps, exact.
+# half units as um text
 proc lefcheck::halfum {u} {
     if {$u % 2 == 0} {
         return [um [expr {$u / 2}]]
@@ -79,10 +51,7 @@ proc lefcheck::halfum {u} {
     return [format %s%d.%04d $s [expr {$t / 10000}] [expr {$t % 10000}]]
 }
 
-# ---------------------------------------------------------------- reader
-
-# The words of one LEF line, comments removed, a `;` glued to the last word
-# split off.
+# words of one LEF line, with a trailing ; split off
 proc lefcheck::Words {line} {
     regsub {(^|\s)#.*$} $line {} line
     set w [regexp -all -inline {\S+} $line]
@@ -95,12 +64,12 @@ proc lefcheck::Words {line} {
     return $w
 }
 
-# Is WORDS a statement ended by `;`?
+# statement ended by ;
 proc lefcheck::Stmt {words} {
     return [expr {[llength $words] > 0 && [lindex $words end] eq ";"}]
 }
 
-# Read a RECT statement: {x1 y1 x2 y2} in units, or an error message.
+# RECT corners in units
 proc lefcheck::Rect {words} {
     set nums [lrange $words 1 end-1]
     if {[lindex $nums 0] eq "MASK"} {
@@ -119,13 +88,7 @@ proc lefcheck::Rect {words} {
     return $r
 }
 
-# Read PATH into a dict:
-#   ok        0 when the file could not be read (problems says why)
-#   macros    list of macro dicts (name line class origin size site pins)
-#   sites     dict site name -> {w h line}
-#   problems  list of "MACRO: what" found while reading
-# A pin dict: name line direction use shapes; a shape is
-#   {kind layer line coords} with kind RECT, POLYGON or PATH.
+# macros, sites and parse problems of one LEF file
 proc lefcheck::read_lef {path} {
     set res [dict create ok 0 macros {} sites {} problems {}]
     if {[catch {
@@ -163,8 +126,7 @@ proc lefcheck::read_lef {path} {
                 } elseif {$k eq "END" && [lindex $w 1] eq "LIBRARY"} {
                     set state done
                 }
-                # anything else at the top (VERSION, BUSBITCHARS, ...) is
-                # not ours to check
+                # other top-level statements are not checked
             }
             done {}
             site {
@@ -314,9 +276,7 @@ proc lefcheck::read_lef {path} {
     return $res
 }
 
-# ---------------------------------------------------------------- checks
-
-# The problems of one macro dict M (strings "MACRO: what").
+# problems of one macro
 proc lefcheck::check_macro {m} {
     variable site_w
     variable site_h
@@ -388,7 +348,7 @@ proc lefcheck::check_macro {m} {
             lassign $r x1 y1 x2 y2
             set lo [expr {min($x1, $x2)}]
             set hi [expr {max($x1, $x2)}]
-            # centre (lo+hi)/2 on pin_offset + site_w * k, in doubled units
+            # compare doubled centres to stay in whole units
             set twice [expr {$lo + $hi}]
             if {($twice - 2 * $pin_offset) % (2 * $site_w)} {
                 set cx [halfum $twice]
@@ -410,7 +370,7 @@ proc lefcheck::check_macro {m} {
     return $out
 }
 
-# Check one file: dict with macros (names) and problems.
+# macro names and problems of one file
 proc lefcheck::check {path} {
     variable site_w
     variable site_h
@@ -438,12 +398,12 @@ proc lefcheck::check {path} {
     return [dict create macros $names problems $problems]
 }
 
-# The list of problems of the file PATH; empty when it passes.
+# problems of one file, empty when it passes
 proc lefcheck::check_file {path} {
     return [dict get [check $path] problems]
 }
 
-# Command line: returns the exit status.
+# command line, returns the exit status
 proc lefcheck::main {argv} {
     if {[llength $argv] == 0} {
         puts stderr "usage: tclsh tests/lefcheck.tcl FILE..."

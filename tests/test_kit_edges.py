@@ -1,17 +1,3 @@
-"""Tests of tech/kit_edges.py.
-
-    $PYTHON_EXE tests/test_kit_edges.py
-
-pytest is not importable by $PYTHON_EXE here, so this is a plain script: it
-runs every test_* function below, prints PASS/FAIL per case and ends with
-the line `N passed, M failed`; it exits 1 when a case failed.  The test_*
-functions use plain asserts, so `$PYTHON_EXE -m pytest tests/test_kit_edges.py`
-would collect them too where pytest exists.
-
-The real kit cases need $PDK_ROOT; without it they fail, not skip.  Made
-GDS files and template copies are written only into temporary folders.
-"""
-
 import os
 import re
 import subprocess
@@ -33,8 +19,7 @@ TEMPLATE = os.path.join(REPO, "tech", "slice.tcl")
 SCRIPT = os.path.join(REPO, "tech", "kit_edges.py")
 
 
-# ------------------------------------------------------------ helpers
-
+# fail rather than skip without the kit
 def kit_gds():
     gds = kit_edges.default_gds()
     assert gds is not None, "PDK_ROOT is not set: the kit cannot be checked"
@@ -48,7 +33,6 @@ def template_text():
 
 
 def with_value(text, key, value):
-    """TEXT with the value on KEY's line of the given block replaced."""
     out, n = re.subn(r"^(\s*%s\s+)\S+(\s*)$" % re.escape(key), r"\g<1>%s\g<2>" % value,
                      text, flags=re.M)
     assert n == 1, "test setup: %s matched %d lines" % (key, n)
@@ -68,10 +52,8 @@ def write(folder, name, text):
     return path
 
 
+# cells drawn like the kit's at the rails, in nm
 def make_gds(path, nwell_bottom=1750, cells=kit_edges.CELLS, psd_strip=True):
-    """Write a GDS (dbu 0.001) with CELLS drawn like the kit's row cells at
-    the rails: NWell from NWELL_BOTTOM (nm), a pSD band from 1.76, a pSD
-    strip to 0.18 under VSS, a tie Activ of +-0.15 about y = 0."""
     ly = db.Layout()
     ly.dbu = 0.001
     nw = ly.layer(31, 0)
@@ -93,8 +75,6 @@ def make_gds(path, nwell_bottom=1750, cells=kit_edges.CELLS, psd_strip=True):
 def fails(lines):
     return [l for l in lines if "FAIL" in l]
 
-
-# ------------------------------------------------------------ cases
 
 def test_real_kit_passes():
     ok, lines = kit_edges.check(kit_gds(), TEMPLATE)
@@ -140,8 +120,7 @@ def test_made_gds_nwell_170_fails():
 
 
 def test_made_gds_control_passes():
-    # the same made GDS with the kit's NWell bottom passes, so the failure
-    # above is the NWell's alone
+    # control for the NWell case above
     with tempfile.TemporaryDirectory() as d:
         g = make_gds(os.path.join(d, "made.gds"), nwell_bottom=1750)
         ok, lines = kit_edges.check(g, TEMPLATE)
@@ -202,8 +181,8 @@ def test_command_line():
     assert r.stdout.splitlines()[0] == "kit_edges: FAIL: kit GDS is missing: %s" % g, r.stdout
 
 
-# ------------------------------------------------------------ runner
-
+# run the cases as a plain script, because pytest cannot be imported by
+# $PYTHON_EXE (the plain asserts still let pytest collect them elsewhere)
 def main():
     cases = [(n, f) for n, f in globals().items() if n.startswith("test_") and callable(f)]
     passed = failed = 0

@@ -1,13 +1,3 @@
-# lef.test -- tcltest suite for tests/lefcheck.tcl and the committed LEF views
-#
-# Run alone:  tclsh gentle/tests/lef.test
-# or with the others:  tclsh gentle/tests/all.tcl
-#
-# The cases in tests/cases/lef/ are copies of good.lef with one change each
-# (lef-3.1 checks that).  good.lef is a frozen copy of the
-# views/lef/gentle_inv_1.lef that Magic's `lef write` gave at commit 73ae144;
-# it is not compared with the view, which may be written anew.
-
 package require Tcl 8.6
 package require tcltest 2.2
 namespace import -force ::tcltest::*
@@ -20,14 +10,11 @@ set cases      [file join $repo tests cases lef]
 set views      [file join $repo views lef]
 source $checker
 
-# ---------------------------------------------------------------- helpers
-
 proc case {name} {
     return [file join $::cases $name]
 }
 
-# The one problem lefcheck finds in a case file; an error when it finds
-# none or more than one (so each case proves exactly its one fault).
+# the one problem of a case file, an error for none or several
 proc oneProblem {name} {
     set p [lefcheck::check_file [case $name]]
     if {[llength $p] != 1} {
@@ -43,8 +30,7 @@ proc lines {path} {
     return [split $t \n]
 }
 
-# How LINES differs from good.lef: "changed N" for one line replaced,
-# "deleted N" for one line removed, else a description.
+# how a case differs from good.lef
 proc changeFromGood {name} {
     set a [lines [case good.lef]]
     set b [lines [case $name]]
@@ -70,7 +56,7 @@ proc committedViews {} {
     return [lsort [glob -nocomplain -directory $::views gentle_*.lef]]
 }
 
-# Run the checker as a command; {status output}.
+# checker as a command, returns status and output
 proc runChecker {args} {
     set status [catch {exec [info nameofexecutable] $::checker {*}$args 2>@1} out opts]
     if {$status} {
@@ -85,7 +71,7 @@ proc runChecker {args} {
     return [list $status $out]
 }
 
-# ---------------------------------------------------------------- 1. views
+# committed views
 
 test lef-1.1 {at least 5 committed views/lef/gentle_*.lef} -body {
     expr {[llength [committedViews]] >= 5}
@@ -130,7 +116,9 @@ test lef-1.5 {command line on all views: exit 0, count of the macros read} -body
     expr {[runChecker {*}[committedViews]] eq [list 0 "lefcheck: $n macros passed"]}
 } -result 1
 
-# ---------------------------------------------------------------- 2. cases
+# case files
+# keep good.lef frozen (Magic's lef write at commit 73ae144) rather than
+# comparing it with the inverter view, because the view may be written anew
 
 test lef-2.1 {good.lef passes} -body {
     lefcheck::check_file [case good.lef]
@@ -218,7 +206,7 @@ test lef-2.17 {command line without files: usage, exit 2} -body {
     runChecker
 } -result {2 {usage: tclsh tests/lefcheck.tcl FILE...}}
 
-# ---------------------------------------------------------------- 3. cases are one change each
+# one change per case
 
 test lef-3.1 {each case is good.lef with one line changed or deleted} -body {
     set r {}
@@ -230,7 +218,7 @@ test lef-3.1 {each case is good.lef with one line changed or deleted} -body {
     set r
 } -result {size_off_site.lef {changed 1} height.lef {changed 1} origin.lef {changed 1} no_site.lef {deleted 1} no_direction.lef {deleted 1} pin_offgrid.lef {changed 1} pin_past_edge.lef {changed 1} class_block.lef {changed 1} garbled_rect.lef {changed 1} size_syntax.lef {changed 1} vdd_use.lef {changed 1} good_last_site.lef {changed 1}}
 
-# ---------------------------------------------------------------- 4. exact lengths
+# exact lengths
 
 test lef-4.1 {lengths are read exactly into 0.005 um units} -body {
     list [lefcheck::units 3.78] [lefcheck::units 0.35] [lefcheck::units 1.445] \

@@ -1,12 +1,3 @@
-# netlist.test -- tests of gentle/netlist.tcl and cells/export.sh.
-#
-# Run alone:   tclsh gentle/tests/netlist.test
-# or through gentle/tests/all.tcl.
-#
-# The export tests run cells/export.sh, which needs xschem and the kit
-# ($PDK_ROOT, default /opt/pdk).  Without xschem they FAIL on purpose: the
-# cell netlists are the LVS reference and must be checked.
-
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -18,9 +9,7 @@ set cases   [file join $repo tests cases netlist]
 set export  [file join $repo cells export.sh]
 source [file join $testDir .. netlist.tcl]
 
-# ---------------------------------------------------------------- helpers
-
-# A fresh empty folder under the system temporary folder.
+# fresh empty temporary folder
 proc tmpFolder {tag} {
     global env
     set base /tmp
@@ -36,14 +25,13 @@ proc tmpFolder {tag} {
     }
 }
 
-# Run cells/export.sh NAME OUTDIR with HOME pointed at an empty folder;
-# return the exported file's path.  Errors (also xschem missing) propagate.
-# ENV is a dict of extra environment settings for this run.
+# export with an empty HOME and extra environment settings
+# let every error propagate, to fail rather than skip without xschem
 proc exportCell {name outdir {extra {}}} {
     global env export
     set home [tmpFolder home]
     dict set extra HOME $home
-    # save and restore single keys: unsetting the whole env array would
+    # restore single keys, because unsetting the whole env array would
     # unlink it from the process environment
     set saved {}
     dict for {k v} $extra {
@@ -69,7 +57,7 @@ proc exportCell {name outdir {extra {}}} {
     return [file join $outdir $name.spice]
 }
 
-# Export NAME to a temporary folder and read it back with the reader.
+# export and read back
 proc exportAndRead {name} {
     set dir [tmpFolder out]
     try {
@@ -79,7 +67,7 @@ proc exportAndRead {name} {
     }
 }
 
-# Device list -> list of "type gate {sorted drain/source} body w l nf m".
+# devices with drain and source sorted
 proc summary {cell} {
     set out {}
     foreach d [dict get $cell devices] {
@@ -91,7 +79,7 @@ proc summary {cell} {
     return [lsort $out]
 }
 
-# Read a case file; return its error message (or "no error: RESULT").
+# error message of a case file
 proc readError {file} {
     global cases
     if {[catch {gentle::netlist::read [file join $cases $file]} msg]} {
@@ -100,7 +88,7 @@ proc readError {file} {
     return "no error: $msg"
 }
 
-# ---------------------------------------------------------- reader: good
+# good netlists
 
 test netlist-1.1 {good inverter: cell, ports, device values} -body {
     set c [gentle::netlist::read [file join $cases inv_good.spice]]
@@ -132,7 +120,7 @@ test netlist-1.6 {a cell with no devices} -body {
     gentle::netlist::parse ".subckt tap VDD VSS\n.ends\n"
 } -result {cell tap ports {VDD VSS} devices {}}
 
-# ---------------------------------------------------------- reader: bad
+# bad netlists
 
 test netlist-2.1 {garbled device line names file and line} -body {
     readError garbled.spice
@@ -213,7 +201,7 @@ test netlist-2.14 {errors carry the errorcode GENTLE NETLIST} -body {
     list $msg [dict get $opts -errorcode]
 } -result {{netlist: t:1: no .subckt in the file} {GENTLE NETLIST}}
 
-# ---------------------------------------------------------- export.sh
+# export
 
 test netlist-3.1 {export gentle_inv_1 with an empty HOME and read it} -body {
     set c [exportAndRead gentle_inv_1]
@@ -286,7 +274,7 @@ test netlist-3.9 {export.sh fails when xschem fails} -body {
 test netlist-3.10 {export.sh fails on a netlist with no .subckt} -body {
     set dir [tmpFolder out]
     set fake [file join $dir fake-xschem]
-    # a stand-in xschem that writes a flat (non-subckt) netlist to -o/-N
+    # stand-in xschem writing a flat netlist
     set f [open $fake w]
     puts $f {#!/bin/sh
 while [ $# -gt 0 ]; do

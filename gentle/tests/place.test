@@ -1,11 +1,3 @@
-# place.test -- tests of gentle/place.tcl (fingers, columns, measure,
-# density, candidates) on the default slice template of the kit's rules.
-#
-# Run alone:  tclsh gentle/tests/place.test
-# or with the others:  tclsh gentle/tests/all.tcl
-#
-# Without the kit's rule file ($PDK_ROOT) these tests FAIL, they do not skip.
-
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -19,16 +11,15 @@ foreach part {rules netlist place} {
 }
 source [file join $repo tech slice.tcl]
 
+# fail rather than skip without the kit rule file
 set kitFailed [catch {gentle::rules::load; gentle::slice::derive} kitMessage]
-
-# ---------------------------------------------------------------- helpers
 
 # devices of one cell given as M cards
 proc devices {cards} {
     dict get [gentle::netlist::parse ".subckt t A B Y VDD VSS\n$cards\n.ends"] devices
 }
 
-# {cell fingers uses columns} of a netlist under tests/cases/place
+# cell, fingers, uses and columns of a case netlist
 proc prep {name} {
     set cell [gentle::netlist::read [file join $::cases $name.spice]]
     set fingers [gentle::place::fingers [dict get $cell devices]]
@@ -57,7 +48,7 @@ test place-0.1 {the kit's rule file loads and the template derives} -body {
     gentle::slice::get height
 } -result 756
 
-# ---------------------------------------------------------------- fingers
+# fingers
 
 test place-1.1 {a device wider than its row folds into equal fingers} -body {
     set w [gentle::netlist::size 2.00u]
@@ -74,14 +65,14 @@ test place-1.2 {a width that cannot fold on the grid fails} -body {
     gentle::place::fingers [devices "MM1 Y A VSS VSS sg13_lv_nmos w=0.965u l=0.13u"]
 } -returnCodes error -match glob -result {place: MM1: *}
 
-# w is the total width of ng fingers and m is a multiplier, so m=2 must
-# draw twice w; fingers spreads w over ng*m fingers instead
+# m copies the whole device (twice w for m=2) rather than spreading w over
+# ng*m fingers
 test place-1.3 {m=2 draws twice the width} -body {
     set fs [gentle::place::fingers [devices "MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2"]]
     tcl::mathop::+ {*}[lmap f $fs {dict get $f w}]
 } -result 296
 
-# ---------------------------------------------------------------- columns
+# columns
 
 test place-2.1 {P and N fingers pair by gate; an unpaired finger stands alone} -body {
     gatesOf [gentle::place::columns [gentle::place::fingers [devices "
@@ -92,7 +83,7 @@ test place-2.1 {P and N fingers pair by gate; an unpaired finger stands alone} -
         MM5 Y Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u"]]]
 } -result {{B B} {A A} {- Y}}
 
-# ---------------------------------------------------------------- measure
+# measure
 
 test place-3.1 {an inverter is 3 sites} -body {
     lassign [prep inv] cell fs uses cols
@@ -117,7 +108,7 @@ test place-3.3 {a contacted shared node takes 2*Cnt_f+Cnt_a, the wider row wins}
     list [expr {$got eq [list [list $m [expr {$m + 26 + 2 * [R Cnt_f] + [R Cnt_a]}]] 4]}] $got
 } -result {1 {{89 191} 4}}
 
-# ---------------------------------------------------------------- density
+# density
 
 test place-4.1 {one net over three columns gives density at least 1} -body {
     gentle::place::density [list [col [fg pmos n VDD a] {}] [col [fg pmos n b c] {}] \
@@ -131,7 +122,7 @@ test place-4.2 {the worst gap is found first or last} -body {
     list [gentle::place::density $order] [gentle::place::density [lreverse $order]]
 } -result {2 2}
 
-# ---------------------------------------------------------------- candidates
+# candidates
 
 test place-5.1 {buffer: least width 5, sorted by width then density} -body {
     lassign [prep buf] cell fs uses cols

@@ -1,11 +1,3 @@
-# route.test -- tests of gentle/route.tcl (spacing checks, union area and
-# the channel router) on the default slice template of the kit's rules.
-#
-# Run alone:  tclsh gentle/tests/route.test
-# or with the others:  tclsh gentle/tests/all.tcl
-#
-# Without the kit's rule file ($PDK_ROOT) these tests FAIL, they do not skip.
-
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -19,18 +11,17 @@ foreach part {rules netlist place route} {
 }
 source [file join $repo tech slice.tcl]
 
+# fail rather than skip without the kit rule file
 set kitFailed [catch {gentle::rules::load; gentle::slice::derive} kitMessage]
-
-# ---------------------------------------------------------------- helpers
 
 proc R {name} { gentle::rule $name }
 
-# a box of LAYER and NET, W wide and 100 tall, its lower left at X Y
+# box W wide and 100 tall at X Y
 proc box {layer net x y {w 100}} {
     list $layer $net $x $y [expr {$x + $w}] [expr {$y + 100}]
 }
 
-# {cell uses candidates} of a netlist under tests/cases/place
+# cell, uses and candidates of a case netlist
 proc prep {name} {
     set cell [gentle::netlist::read [file join $::cases $name.spice]]
     set fingers [gentle::place::fingers [dict get $cell devices]]
@@ -52,7 +43,7 @@ test route-0.1 {the kit's rule file loads and the template derives} -body {
     gentle::slice::get height
 } -result 756
 
-# ---------------------------------------------------------------- too_close
+# too_close
 
 test route-1.1 {Metal1 of two nets: M1_b apart passes, one step closer fails} -body {
     set s [R M1_b]
@@ -72,14 +63,14 @@ test route-1.2 {poly of two nets: Gat_b apart passes, one step closer fails} -bo
          [expr {[gentle::route::clash [list [box gate B [expr {225 + $s}] 100 26]] [list $a] $::W] ne {}}]
 } -result {0 1 {} 1}
 
-# corner to corner the pair is sqrt(2)*(M1_b-1) apart, over M1_b: the check
-# is deliberately square (conservative), not Euclidean
+# keep the check square rather than Euclidean to stay conservative (the
+# corners here are sqrt(2)*(M1_b-1) apart, over M1_b)
 test route-1.3 {a diagonal pair under M1_b in both x and y fails} -body {
     set s [R M1_b]
     gentle::route::too_close [box m1 A 200 100] [box m1 B [expr {299 + $s}] [expr {199 + $s}]] $s 1
 } -result 1
 
-# ---------------------------------------------------------------- one net
+# one net
 
 test route-2.1 {same-net Metal1 that overlaps passes} -body {
     gentle::route::clash [list [box m1 Y 250 150]] [list [box m1 Y 200 100]] $::W
@@ -101,7 +92,7 @@ test route-2.3 {the same two with a shape of the net over the gap pass} -body {
         [gentle::route::bridged $a $b [list $a $b [box m1 Y 250 150]]]
 } -result {1 {} 0}
 
-# ---------------------------------------------------------------- union_area
+# union_area
 
 test route-3.1 {union area of two overlapping rectangles, either order} -body {
     set r1 {0 0 10 10}
@@ -111,7 +102,7 @@ test route-3.1 {union area of two overlapping rectangles, either order} -body {
         [gentle::route::union_area [list $r1 $r1]]
 } -result {225 225 100}
 
-# ---------------------------------------------------------------- sides
+# sides
 
 test route-4.1 {Metal1 must stay M1_b/2 from the cell sides} -body {
     set e [expr {[R M1_b] / 2}]
@@ -124,7 +115,7 @@ test route-4.1 {Metal1 must stay M1_b/2 from the cell sides} -body {
          [gentle::route::clash {} [list [list m1 VDD 0 [expr {$h - $rail}] $::W [expr {$h + $rail}]]] $::W]
 } -result {{{m1 Y 17 300 117 400} side} {} {{m1 Y 843 300 943 400} side} {} {}}
 
-# ---------------------------------------------------------------- route
+# route
 
 test route-5.1 {inverter: vias on the pin grid, Metal2 pins inside the cell} -body {
     lassign [prep inv] cell uses cs
@@ -151,8 +142,8 @@ test route-5.1 {inverter: vias on the pin grid, Metal2 pins inside the cell} -bo
     list [lindex $c 1] $vias [lsort $pins] $bad
 } -result {3 2 {A Y} {}}
 
-# the C-element does not route at its natural 3 sites (a known limit of
-# the router); one site wider it routes
+# the C-element routes only one site wider than its natural 3 sites, a known
+# limit of the router
 test route-5.2 {C-element: fails at 3 sites, routes widened by one site} -body {
     lassign [prep c2] cell uses cs
     set c [lindex $cs 0]

@@ -1,11 +1,3 @@
-# rules.test -- tcltest suite for gentle/rules.tcl
-#
-# Run alone:  tclsh gentle/tests/rules.test
-# or with the others:  tclsh gentle/tests/all.tcl
-#
-# Copies of the kit's rule file are written only into a temporary folder made
-# below (under the system temporary directory), never into the repository.
-
 package require tcltest 2.2
 namespace import -force ::tcltest::*
 
@@ -13,10 +5,7 @@ set rulesTestDir [file dirname [file normalize [info script]]]
 set rulesFile    [file normalize [file join $rulesTestDir .. rules.tcl]]
 source $rulesFile
 
-# ---------------------------------------------------------------------------
-# Helpers
-
-# The kit's rule file, or "" when PDK_ROOT is unset.
+# kit rule file, empty without PDK_ROOT
 proc kitPath {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         return ""
@@ -27,7 +16,7 @@ proc kitPath {} {
 
 testConstraint kitFile [expr {[kitPath] ne "" && [file readable [kitPath]]}]
 
-# Fails (not skips) when the kit file cannot be had.
+# fail rather than skip without the kit
 proc requireKit {} {
     set f [kitPath]
     if {$f eq ""} {
@@ -47,7 +36,7 @@ proc kitText {} {
     return $text
 }
 
-# A temporary folder of our own, outside the repository.
+# temporary folder outside the repository
 close [file tempfile rulesTmpProbe]
 set rulesTmp [file join [file dirname $rulesTmpProbe] \
     gentle-rules-test-[pid]-[clock clicks]]
@@ -63,7 +52,7 @@ proc writeCopy {name text} {
     return $f
 }
 
-# The kit text with the value on KEY's line replaced (exactly one line).
+# kit text with the value of KEY replaced
 proc withValue {text key value} {
     set n [regsub -line -- "^(\\s*\"$key\":\\s*)\[^,\]*?(,?)\\s*\$" \
         $text "\\1$value\\2" out]
@@ -73,7 +62,7 @@ proc withValue {text key value} {
     return $out
 }
 
-# The kit text with KEY's line deleted (exactly one line).
+# kit text without the line of KEY
 proc withoutKey {text key} {
     set n [regsub -line -- "^\\s*\"$key\":\[^\n\]*\n" $text {} out]
     if {$n != 1} {
@@ -86,9 +75,7 @@ proc loadKit {} {
     gentle::rules::load [requireKit]
 }
 
-# ---------------------------------------------------------------------------
-# 1. The real kit file.  Deliberately not constrained: without the kit these
-#    fail rather than skip.
+# real kit file, unconstrained so that it fails rather than skips
 
 test rules-1.1 {the kit's real rule file loads; spot values} -body {
     loadKit
@@ -131,9 +118,7 @@ test rules-1.5 {no path and no PDK_ROOT fails} -setup {
     array set ::env $saved
 } -returnCodes error -match glob -result {rules: PDK_ROOT is not set*}
 
-# ---------------------------------------------------------------------------
-# 10. Unused awkward keys are really in the file (so 1.1 means something).
-#     Also unconstrained: needs the real file.
+# awkward undeclared keys of the real file
 
 test rules-10.1 {raw kit file holds text, off-grid and area keys} -body {
     set text [kitText]
@@ -152,16 +137,14 @@ test rules-10.2 {LBE_h and Cnt_c_sram are not declared, and would fail} -body {
         [catch {gentle::rules::Convert Cnt_c_sram length 0.006 f}]
 } -result {0 0 1 1}
 
-# ---------------------------------------------------------------------------
-# 2. A used key deleted.
+# deleted key
 
 test rules-2.1 {copy with M1_b deleted fails naming M1_b and the file} \
     -constraints kitFile -body {
     gentle::rules::load [writeCopy no-m1b.json [withoutKey [kitText] M1_b]]
 } -returnCodes error -match glob -result {rules: M1_b: missing from */no-m1b.json}
 
-# ---------------------------------------------------------------------------
-# 3. A used value that is text.
+# text value
 
 test rules-3.1 {copy with Cnt_a = "x" fails naming Cnt_a} \
     -constraints kitFile -body {
@@ -175,8 +158,7 @@ test rules-3.2 {copy with an area set to null fails naming it} \
 } -returnCodes error \
     -match glob -result {rules: Gat_e: "null" is not a number (area) in */gate-null.json}
 
-# ---------------------------------------------------------------------------
-# 4. Length grid.
+# length grid
 
 test rules-4.1 {copy with M1_b = 0.163 fails naming M1_b} \
     -constraints kitFile -body {
@@ -218,8 +200,7 @@ test rules-4.5 {a negative length fails naming it} \
 } -returnCodes error \
     -match glob -result {rules: NW_a: -0.62 um is negative in */nwa-neg.json}
 
-# ---------------------------------------------------------------------------
-# 5. Area grid.
+# area grid
 
 test rules-5.1 {copy with Act_d = 0.12201 fails naming Act_d} \
     -constraints kitFile -body {
@@ -235,8 +216,7 @@ test rules-5.2 {copy with Act_d = 0.122025 (one unit more) loads} \
     loadKit
 } -result {4881 0.122025}
 
-# ---------------------------------------------------------------------------
-# 6. Count kind, through declare (V1_b1_nr is a real count key, value 3).
+# count kind through declare (V1_b1_nr is a real count of 3)
 
 test rules-6.1 {a declared count given 2.5 fails} -constraints kitFile -setup {
     gentle::rules::declare V1_b1_nr count
@@ -279,8 +259,7 @@ test rules-6.5 {declare rejects an unknown kind} -body {
     gentle::rules::declare Foo_a width
 } -returnCodes error -result {rules: Foo_a: kind "width" must be length, area or count}
 
-# ---------------------------------------------------------------------------
-# 7. Files that are not rule files.
+# not rule files
 
 test rules-7.1 {a missing file fails} -body {
     gentle::rules::load [file join $::rulesTmp no-such-file.json]
@@ -322,8 +301,7 @@ test rules-7.8 {a directory is not readable as a rule file} -body {
     gentle::rules::load $::rulesTmp
 } -returnCodes error -match glob -result {rules: cannot read *}
 
-# ---------------------------------------------------------------------------
-# 8. A failed load keeps the earlier table.
+# failed loads
 
 test rules-8.1 {after failed loads the good table is unchanged} \
     -constraints kitFile -setup {
@@ -331,8 +309,8 @@ test rules-8.1 {after failed loads the good table is unchanged} \
 } -body {
     set text [kitText]
     set fails 0
-    # The bad key sits after Cnt_a and M1_b in the file, so those were
-    # already converted when the load gave up.
+    # the bad keys come after Cnt_a and M1_b in the file, so those were
+    # already converted when each load gave up
     incr fails [catch {gentle::rules::load [writeCopy bad1.json \
         [withValue [withValue $text Cnt_a 0.2] pSD_k 0.25001]]}]
     incr fails [catch {gentle::rules::load [writeCopy bad2.json \
@@ -355,8 +333,7 @@ test rules-8.2 {a failed first load leaves no table} -setup {
     interp delete $i
 } -match glob -result {1 {rules: Act_a: missing from */bad3.json} 1 {rules: no rule table loaded} 1 {rules: no rule table loaded}}
 
-# ---------------------------------------------------------------------------
-# 9. Names that are not rules.
+# names that are not rules
 
 test rules-9.1 {an unknown name to gentle::rule fails} -constraints kitFile -setup {
     loadKit
@@ -384,8 +361,6 @@ test rules-9.4 {gentle::rule before any load fails} -setup {
 } -cleanup {
     interp delete $i
 } -returnCodes error -result {rules: no rule table loaded}
-
-# ---------------------------------------------------------------------------
 
 file delete -force $rulesTmp
 cleanupTests

@@ -1,12 +1,3 @@
-# slice.test -- tests of tech/slice.tcl (the slice template) against the
-# kit's real rule file.
-#
-# Run alone:  tclsh gentle/tests/slice.test
-# or with the others:  tclsh gentle/tests/all.tcl
-#
-# The kit's rule file ($PDK_ROOT/...) must be there: without it these tests
-# FAIL (the rule table is empty and every derive raises), they do not skip.
-
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -17,9 +8,10 @@ set repo    [file dirname [file dirname $testDir]]
 source [file join $repo gentle rules.tcl]
 source [file join $repo tech slice.tcl]
 
+# fail rather than skip without the kit rule file
 set kitFailed [catch {gentle::rules::load} kitMessage]
 
-# derive with OVERRIDES and return the error message, or "ok"
+# error message of a derive, or ok
 proc deriveMsg {{overrides {}}} {
     if {[catch {gentle::slice::derive $overrides} msg]} { return $msg }
     return ok
@@ -33,7 +25,7 @@ test slice-0.1 {the kit's rule file loads (fails when PDK_ROOT or the file is mi
     file tail [gentle::rules::source]
 } -result sg13g2_tech_default.json
 
-# ------------------------------------------------------------ the template
+# template
 
 test slice-1.1 {derived heights, site and free Metal1 tracks} -setup reset -body {
     list [gentle::slice::get height] [gentle::slice::get site] \
@@ -69,10 +61,10 @@ test slice-1.4 {every value bounded by rules lists them} -setup reset -body {
     {tap_reach_n LU_b} {site {}} {height {}} {track_pitch {}} {pin_offset {}}\
     {pin_pitch {}} {ptap {}} {ntap {}} {psd_strip {}}}
 
-# ------------------------------------------------------------ tap pitch
+# tap pitch
 
-# the largest pitch (sites) with both tap reaches inside LU_a / LU_b, from
-# the formula in derive: reach = pitch*site/2 + row-to-tie height
+# largest pitch in sites with both tap reaches inside LU_a and LU_b
+# (reach = pitch * site / 2 + row-to-tie height)
 test slice-2.1 {largest tap pitch passes, one site more fails on LU_a} -setup reset -body {
     set half [expr {[gentle::slice::get site] / 2}]
     lassign [gentle::slice::get prow] pb -
@@ -86,7 +78,7 @@ test slice-2.1 {largest tap pitch passes, one site more fails on LU_a} -setup re
         [string match {slice: LU_a: *} [deriveMsg [list tap_pitch [expr {$max + 1}]]]]
 } -cleanup reset -result {1 76 ok 1}
 
-# ------------------------------------------------------------ rail width
+# rail width
 
 test slice-3.1 {a rail as wide as M1_a passes} -body {
     set w [gentle::slice::um [gentle::rule M1_a]]
@@ -97,7 +89,7 @@ test slice-3.2 {a rail one grid step under M1_a fails naming M1_a} -body {
     deriveMsg [list rail_width [gentle::slice::um [expr {[gentle::rule M1_a] - 1}]]]
 } -cleanup reset -match glob -result {slice: M1_a: *}
 
-# ------------------------------------------------------------ bad given values
+# bad given values
 
 test slice-4.1 {a garbled rail width fails} -body {
     deriveMsg {rail_width x}
@@ -112,11 +104,10 @@ test slice-4.3 {a non-finite length fails with a slice: message} -body {
     list [deriveMsg {rail_width Inf}] [deriveMsg {kit_nwell_y NaN}]
 } -cleanup reset -match glob -result {{slice: rail_width *} {slice: kit_nwell_y *}}
 
-# ------------------------------------------------------------ kit edges
+# kit edges
 
-# derive puts the P row NW_c inside the NWell edge whatever kit_nwell_y is,
-# so raising the edge squeezes the P row until it is under Act_a: the
-# first failing edge is p_top - NW_c - Act_a + 1 step.
+# the first failing edge is one step above p_top - NW_c - Act_a, because
+# derive keeps the P row NW_c inside the NWell edge
 test slice-5.1 {raising kit_nwell_y keeps NW_c, then fails on the row height} -setup reset -body {
     set pt [lindex [gentle::slice::get prow] 1]
     set edge [expr {$pt - [gentle::rule NW_c] - [gentle::rule Act_a]}]
@@ -126,9 +117,8 @@ test slice-5.1 {raising kit_nwell_y keeps NW_c, then fails on the row height} -s
     list $last [expr {$inside == [gentle::rule NW_c]}] $next
 } -cleanup reset -match glob -result {ok 1 {slice: Act_a: prow is 0.145 um tall*}}
 
-# the ptap grows with tie_half but the N row bottom does not move: at 0.30
-# the tie is 0.18 um from the N row (Act_b is 0.21) and sticks out of its
-# pSD strip (pSD_c1), yet derive raises nothing.
+# at tie_half 0.30 the tie is 0.18 um from the N row (Act_b is 0.21) and
+# leaves its pSD strip (pSD_c1), because the N row bottom does not move
 test slice-5.2 {a taller tie that crowds the N row fails} -body {
     deriveMsg {tie_half 0.30}
 } -cleanup reset -match glob -result {slice: *}
