@@ -124,6 +124,9 @@ proc gentle::slice::check {} {
         fail site "pins at [um $t(pin_offset)] are not centred on the [um $t(site)] um site"
     }
     lassign $t(ptap) tb tt
+    if {$tt - $tb < [gentle::rule Cnt_a] + 2 * [gentle::rule Cnt_c]} {
+        fail Cnt_c "a tie [um [expr {$tt - $tb}]] um tall cannot enclose its contact"
+    }
     lassign $t(psd_strip) qb qt
     if {$qt - $tt < [gentle::rule pSD_c1] || $tb - $qb < [gentle::rule pSD_c1]} {
         fail pSD_c1 "the pSD strip under VSS encloses the substrate tie by less than [um [gentle::rule pSD_c1]]"

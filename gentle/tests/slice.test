@@ -123,4 +123,11 @@ test slice-5.2 {a taller tie that crowds the N row fails} -body {
     deriveMsg {tie_half 0.30}
 } -cleanup reset -match glob -result {slice: *}
 
+test slice-5.3 {a tie just tall enough for its contact passes, one step less fails} -body {
+    gentle::slice::derive {tie_half 0.15}
+    list [catch {gentle::slice::derive {tie_half 0.145}} message] $message
+} -cleanup {
+    gentle::slice::derive
+} -result {1 {slice: Cnt_c: a tie 0.290 um tall cannot enclose its contact}}
+
 cleanupTests
