@@ -6,7 +6,7 @@ KIND_gentle_fill_1 := -kind fill
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
 
-.PHONY: all views test unit signoff clean
+.PHONY: all views test unit misses signoff clean
 .SECONDARY:
 
 all: $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
@@ -26,10 +26,17 @@ views: all
 
 unit:
 	tclsh gentle/tests/all.tcl
+	$(PYTHON_EXE) tests/test_gds_probe.py
+	$(PYTHON_EXE) benches/dice_write/test_run.py
 	$(PYTHON_EXE) tests/test_kit_edges.py
 	$(PYTHON_EXE) tech/kit_edges.py
 	tclsh tests/lefcheck.tcl views/lef/*.lef
 	tclsh tests/areacheck.tcl signoff/gentle.limits.toml views/lef/gentle_inv_1.lef views/lef/gentle_buf_2.lef
+
+# the listed misses of signoff/pending, run and printed; they do not stop a build
+misses:
+	-tclsh gentle/tests/all.tcl -file layout.test -constraints listedMiss -match layout-3.1
+	-$(PYTHON_EXE) benches/dice_write/run.py
 
 signoff: all
 	signoff run signoff/gentle.toml > build/signoff.txt; status=$$?; cat build/signoff.txt; exit $$status

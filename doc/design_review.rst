@@ -168,3 +168,77 @@ simulated yet, because each concerns a part that is not built.
        Horizontal Metal3 trunks are one way, against the plan's rule that
        cells use no Metal3, so the choice is made with the QNUTL layout.
      - Pending: the QNUTL layout (step 8).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - Rounding a half width up would hide a one-step shrink of an
+       even-step rule and disable the rule-shrink fault.
+     - Every shape is drawn exactly its rule wide, from c - floor(W/2) to
+       c - floor(W/2) + W (``gentle::route::around``).
+     - ``gentle/tests/layout.test`` (Mn_a one step wider gives pins
+       0.205 um wide, M1_a one step short gives trunks 0.155 um tall on
+       the transmission-gate case) and the ``rule_shrink`` fault.
+   * - T2
+     - Merged LEF obstructions would hide the QNUTL's Metal3 trunks and
+       most of its Metal2.
+     - Not built: the QNUTL and its Metal3 trunks come with step 8.
+     - Pending (``plan:route:qnutl_metal3``).
+   * - T3
+     - The widest nets of the DICE latch are storage nodes, which must not
+       go on Metal3.
+     - Only CLK, NCK and D may go on Metal3. The DICE latch does not route
+       yet, so no net of it is on Metal3.
+     - Pending (``plan:route:dice_metal3``).
+   * - T4
+     - The estimate counted only Metal1.
+     - The estimate counts the nets and P-to-N links crossing each contact
+       place, one more at a split-gate column, and the Metal2 pieces
+       (pins and jumpers) against the pin columns. Both are printed in
+       ``build/gentle/NAME.txt``.
+     - ``gentle/tests/route.test`` (route-6.1 to route-6.5).
+   * - T5
+     - A well label would let a cell whose well no tap reaches pass a
+       user's LVS.
+     - No well labels. Internal nets are labelled on Metal1 only.
+     - signoff's lvs on every cell.
+
+DICE latch step
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - The input-split inverters pair into split-gate columns with the gate
+       nets swapped: the driver of N1 has N4 above N2 and the driver of N3
+       has N2 above N4, and likewise N1 and N3 for the drivers of N2 and
+       N4. Each net's gate contact must sit above its partner's in one
+       column and below it in the other, so the two nets cross between the
+       columns. A crossing needs a layer change at a terminal of one of the
+       nets (a jumper or a shared gate line) or a Metal2 jog. With Metal1
+       trunks, poly jogs and Metal2 jumpers, no ordering tried routed.
+     - Not fixed. Metal2 jogs between the pairs and Metal3 for CLK, NCK
+       and D are the next candidates.
+     - Pending (``plan:cell:gentle_dice_1``, ``plan:route:dice_metal3``).
+   * - D2
+     - Behind a minimum-inverter driver (3.10 kohm at tt, 4.82 kohm at ss)
+       the DICE latch writes 0 but not 1, because D must hold N2 and N4 up
+       against the two storage N devices. Wider write gates barely help.
+     - Not decided: a stated minimum D driver, gated pull-downs, or an
+       input buffer.
+     - ``benches/dice_write/run.py``, a listed miss (``make misses``).

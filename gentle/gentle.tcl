@@ -2,7 +2,7 @@
 # done, so a stop leaves the output folders as they were
 
 set gentle_root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {rules netlist place route paint} {
+foreach part {rules cuts netlist place route paint} {
     source [file join $gentle_root gentle $part.tcl]
 }
 source [file join $gentle_root tech slice.tcl]
@@ -34,24 +34,23 @@ proc gentle::tap_shapes {width} {
     set height [gentle::slice::get height]
     lassign [gentle::slice::get ptap] y0 y1
     lassign [gentle::slice::get ntap] v0 v1
-    set ca [gentle::rule Cnt_a]
-    set cx0 [expr {($width - $ca) / 2}]
+    set ca [gentle::cuts::paint cont]
+    set rail [gentle::slice::get rail_width]
     set shapes {}
     lappend shapes [list ptap VSS 0 $y0 $width $y1]
     lappend shapes [list ntap VDD 0 $v0 $width $v1]
-    lappend shapes [list ptapc VSS $cx0 [expr {-$ca / 2}] [expr {$cx0 + $ca}] [expr {$ca / 2}]]
-    lappend shapes [list ntapc VDD $cx0 [expr {$height - $ca / 2}] [expr {$cx0 + $ca}] [expr {$height + $ca / 2}]]
-    set rail [expr {[gentle::slice::get rail_width] / 2}]
-    lappend shapes [list m1 VSS 0 [expr {-$rail}] $width $rail]
-    lappend shapes [list m1 VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]
+    lappend shapes [gentle::route::box ptapc VSS [expr {$width / 2}] 0 $ca $ca]
+    lappend shapes [gentle::route::box ntapc VDD [expr {$width / 2}] $height $ca $ca]
+    lappend shapes [gentle::route::box m1 VSS [expr {$width / 2}] 0 $width $rail]
+    lappend shapes [gentle::route::box m1 VDD [expr {$width / 2}] $height $width $rail]
     return $shapes
 }
 
 proc gentle::fill_shapes {width} {
     set height [gentle::slice::get height]
-    set rail [expr {[gentle::slice::get rail_width] / 2}]
-    return [list [list m1 VSS 0 [expr {-$rail}] $width $rail] \
-        [list m1 VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]]
+    set rail [gentle::slice::get rail_width]
+    return [list [gentle::route::box m1 VSS [expr {$width / 2}] 0 $width $rail] \
+        [gentle::route::box m1 VDD [expr {$width / 2}] $height $width $rail]]
 }
 
 proc gentle::run {arguments} {
@@ -69,12 +68,15 @@ proc gentle::run {arguments} {
     } else {
         gentle::rules::load [dict get $options -rules]
     }
+    gentle::cuts::load
+    gentle::cuts::check
     gentle::slice::derive
     set cell [gentle::netlist::read $netlist]
     set name [dict get $cell cell]
     set ports [dict get $cell ports]
     set kind [dict get $options -kind]
-    set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source]"]
+    set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source] and [gentle::rules::source tech]" \
+        "cuts [gentle::cuts::source]"]
     set site [gentle::slice::get site]
 
     switch -- $kind {
@@ -100,6 +102,11 @@ proc gentle::run {arguments} {
             lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
                 "candidates [llength $candidates] (mirror images counted once)" \
                 "widths found [lsort -integer -unique $widths] sites"
+            if {[info exists gentle::place::last_search] && [llength $fingers] > [dict get $options -limit]} {
+                lappend report "search $gentle::place::last_search"
+            }
+            lassign [lindex $candidates 0] best best_sites
+            lappend report {*}[gentle::route::estimate_lines [gentle::route::estimate $best $ports $uses $best_sites]]
             set chosen {}
             set tried 0
             set queue $candidates
@@ -130,6 +137,12 @@ proc gentle::run {arguments} {
                 lassign $t net y pin
                 lappend report "net $net trunk y [gentle::slice::um $y][expr {$pin eq {} ? {} : " pin x [gentle::slice::um $pin]"}]"
             }
+            foreach s $shapes {
+                lassign $s layer net x0 y0 x1 y1
+                if {$layer eq "m2" && $y1 - $y0 > 0} {
+                    lappend report "metal2 $net x [gentle::slice::um [expr {($x0 + $x1) / 2}]] y [gentle::slice::um $y0] to [gentle::slice::um $y1]"
+                }
+            }
         }
         default { error "gentle: unknown kind $kind" }
     }
@@ -150,6 +163,7 @@ proc gentle::run {arguments} {
     gentle::paint::bands $width
     gentle::paint::shapes $shapes
     gentle::paint::ports $ports [gentle::directions $cell] $shapes $width
+    gentle::paint::labels $shapes $ports
     gentle::paint::implant $width
     select top cell
     gentle::paint::abstract $name $width [file join $work lef]

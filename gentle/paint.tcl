@@ -47,9 +47,11 @@ proc gentle::paint::shapes {shapes} {
         foreach s $shapes {
             lassign $s l net x0 y0 x1 y1
             if {$l ne $layer} continue
-            # Magic's via1 cut sits one grid step inside the via1 it is drawn from
+            # Magic writes a via1 cut a border inside the via1 it is painted
+            # from, so the paint grows by that border around the drawn cut
             if {$layer eq "via1"} {
-                box_at [incr x0 -1] [incr y0 -1] [incr x1] [incr y1]
+                set border [lindex [gentle::cuts::squares via1] 0]
+                box_at [expr {$x0 - $border}] [expr {$y0 - $border}] [expr {$x1 + $border}] [expr {$y1 + $border}]
             } else {
                 box_at $x0 $y0 $x1 $y1
             }
@@ -61,15 +63,15 @@ proc gentle::paint::shapes {shapes} {
 # ports: signals on their Metal2 pins, supplies on the rails
 proc gentle::paint::ports {ports directions shapes width} {
     set height [gentle::slice::get height]
-    set rail [expr {[gentle::slice::get rail_width] / 2}]
+    set rail [gentle::slice::get rail_width]
     set index 0
     foreach p $ports {
         incr index
         if {$p eq "VDD"} {
-            box_at 0 [expr {$height - $rail}] $width [expr {$height + $rail}]
+            box_at {*}[lrange [gentle::route::box m1 VDD [expr {$width / 2}] $height $width $rail] 2 5]
             set layer metal1
         } elseif {$p eq "VSS"} {
-            box_at 0 [expr {-$rail}] $width $rail
+            box_at {*}[lrange [gentle::route::box m1 VSS [expr {$width / 2}] 0 $width $rail] 2 5]
             set layer metal1
         } else {
             set pin [lsearch -inline -index 0 [lsearch -all -inline -index 1 $shapes $p] m2]
@@ -104,3 +106,23 @@ proc gentle::paint::abstract {cell width lefdir} {
     property LEFsymmetry "X Y"
     lef write $lefdir/$cell.lef -hide
 }
+
+# internal nets keep their schematic names through extraction, so each is
+# labelled on its widest Metal1 shape
+proc gentle::paint::labels {shapes ports} {
+    set best [dict create]
+    foreach s $shapes {
+        lassign $s layer net x0 y0 x1 y1
+        if {$layer ne "m1" || $net in $ports || $net in {VDD VSS}} continue
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        if {![dict exists $best $net] || $area > [lindex [dict get $best $net] 0]} {
+            dict set best $net [list $area $x0 $y0 $x1 $y1]
+        }
+    }
+    dict for {net entry} $best {
+        lassign $entry - x0 y0 x1 y1
+        box_at $x0 $y0 $x1 $y1
+        label $net c metal1
+    }
+}
+

@@ -4,7 +4,6 @@
 
 namespace eval gentle::route {
     variable supplies {VDD VSS}
-    variable keep 24
 }
 
 proc gentle::route::rule {name} {
@@ -58,6 +57,7 @@ proc gentle::route::clash {shapes fresh width} {
     set contdiff [rule Cnt_e]
     set via [rule V1_b]
     set m2 [rule Mn_b]
+    set all [concat $shapes $fresh]
     foreach s $fresh {
         lassign $s layer net x0 y0 x1 y1
         # clear of the cell sides, so that any neighbour may abut
@@ -74,7 +74,7 @@ proc gentle::route::clash {shapes fresh width} {
             set olayer [lindex $o 0]
             switch -- $layer,$olayer {
                 m1,m1 {
-                    if {[too_close $s $o $m1 1] && !([lindex $o 1] eq $net && [bridged $s $o $shapes])} {
+                    if {[too_close $s $o $m1 1] && !([lindex $o 1] eq $net && [bridged $s $o $all])} {
                         return [list $s $o]
                     }
                 }
@@ -82,7 +82,7 @@ proc gentle::route::clash {shapes fresh width} {
                     if {[lindex $s 1] ne [lindex $o 1] && [too_close $s $o $poly 0]} {
                         return [list $s $o]
                     }
-                    if {[too_close $s $o $poly 1] && ![bridged $s $o $shapes]} { return [list $s $o] }
+                    if {[too_close $s $o $poly 1] && ![bridged $s $o $all]} { return [list $s $o] }
                 }
                 poly,ndiff - poly,pdiff {
                     if {[too_close $s $o $polydiff 0]} { return [list $s $o] }
@@ -135,15 +135,29 @@ proc gentle::route::union_area {rects} {
     return $area
 }
 
+# a shape of width w about centre c, exactly w wide: an odd w sits half a
+# step low rather than being drawn short
+proc gentle::route::around {c w} {
+    set lo [expr {$c - $w / 2}]
+    return [list $lo [expr {$lo + $w}]]
+}
+
+proc gentle::route::box {layer net cx cy w h} {
+    lassign [around $cx $w] x0 x1
+    lassign [around $cy $h] y0 y1
+    return [list $layer $net $x0 $y0 $x1 $y1]
+}
+
 # fixed shapes of a placement: diffusion, gates, diffusion contacts and straps
 proc gentle::route::fixed {order gates width uses} {
     lassign [gentle::slice::get nrow] nb nt
     lassign [gentle::slice::get prow] pb pt
     set height [gentle::slice::get height]
-    set rail [expr {[gentle::slice::get rail_width] / 2}]
+    set rail [gentle::slice::get rail_width]
     set shapes [list \
-        [list m1 VSS 0 [expr {-$rail}] $width $rail] \
-        [list m1 VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]]
+        [box m1 VSS [expr {$width / 2}] 0 $width $rail] \
+        [box m1 VDD [expr {$width / 2}] $height $width $rail]]
+    set ca [rule Cnt_a]
     set terminals {}
     set lines {}
     set n [llength $order]
@@ -169,11 +183,12 @@ proc gentle::route::fixed {order gates width uses} {
                 set gp [expr {[lindex $gates [expr {$i - 1}]] + [dict get $prev l]}]
                 set xl [expr {($gp + $gx) / 2}]
                 if {![gentle::place::internal [dict get $f left] $uses]} {
-                    set xl [expr {max($gp + [rule Gat_d], $xl - [rule Cnt_a] / 2 - [rule Cnt_c])}]
+                    lassign [around [expr {($gp + $gx) / 2}] $ca] cx0 cx1
+                    set xl [expr {max($gp + [rule Gat_d], $cx0 - [rule Cnt_c])}]
                 }
             } else {
                 set cx1 [expr {$gx - [rule Cnt_f]}]
-                set cx0 [expr {$cx1 - [rule Cnt_a]}]
+                set cx0 [expr {$cx1 - $ca}]
                 set xl [expr {$cx0 - [rule Cnt_c]}]
                 lappend terminals [list $row [dict get $f left] $cx0 [expr {$y0 + [rule Cnt_c]}] $cx1 [expr {$y1 - [rule Cnt_c]}] $cont]
             }
@@ -183,8 +198,7 @@ proc gentle::route::fixed {order gates width uses} {
                 set gn [lindex $gates [expr {$i + 1}]]
                 set xr [expr {($gx + $l + $gn) / 2}]
                 if {![gentle::place::internal [dict get $f right] $uses]} {
-                    set cx0 [expr {$xr - [rule Cnt_a] / 2}]
-                    set cx1 [expr {$cx0 + [rule Cnt_a]}]
+                    lassign [around $xr $ca] cx0 cx1
                     set xr [expr {min($gn - [rule Gat_d], $cx1 + [rule Cnt_c])}]
                     set w2 [dict get $next w]
                     if {$row eq "p"} {
@@ -196,17 +210,18 @@ proc gentle::route::fixed {order gates width uses} {
                 }
             } else {
                 set cx0 [expr {$gx + $l + [rule Cnt_f]}]
-                set cx1 [expr {$cx0 + [rule Cnt_a]}]
+                set cx1 [expr {$cx0 + $ca}]
                 set xr [expr {$cx1 + [rule Cnt_c]}]
                 lappend terminals [list $row [dict get $f right] $cx0 [expr {$y0 + [rule Cnt_c]}] $cx1 [expr {$y1 - [rule Cnt_c]}] $cont]
             }
             lappend shapes [list $layer [expr {$row eq "p" ? "pdiff" : "ndiff"}] $xl $y0 $xr $y1]
         }
     }
+
     # contacts and straps; supply straps run to their rail
     foreach t $terminals {
         lassign $t row net x0 y0 x1 y1 cont
-        if {$y1 - $y0 < [rule Cnt_a]} {
+        if {$y1 - $y0 < $ca} {
             error "route: contact on $net is [gentle::slice::um [expr {$y1 - $y0}]] um tall, under Cnt_a"
         }
         lappend shapes [list $cont $net $x0 $y0 $x1 $y1]
@@ -219,161 +234,765 @@ proc gentle::route::fixed {order gates width uses} {
         }
         lappend shapes [list m1 $net $x0 $sy0 $x1 $sy1]
     }
-    # gate lines over the fingers of each column
+
+    # gate lines; a column whose rows have different gates gets two
+    # segments with a cut between them
     for {set i 0} {$i < $n} {incr i} {
         set col [lindex $order $i]
         set gx [lindex $gates $i]
         set p [dict get $col p]
         set q [dict get $col n]
-        if {$p ne {} && $q ne {} && [dict get $p gate] ne [dict get $q gate]} {
-            error "route: split gate columns are not built yet"
-        }
-        set f [expr {$p ne {} ? $p : $q}]
-        set l [dict get $f l]
-        if {$q ne {}} {
-            set y0 [expr {$nb - [rule Gat_c]}]
-            set top [expr {$nb + [dict get $q w] + [rule Gat_c]}]
+        set segments {}
+        if {$p ne {} && $q ne {} && [dict get $p gate] eq [dict get $q gate]} {
+            lappend segments [list both $p [expr {$nb - [rule Gat_c]}] [expr {$pt + [rule Gat_c]}]]
         } else {
-            set y0 [expr {$pt - [dict get $p w] - [rule Gat_c]}]
-            set top $y0
+            if {$p ne {}} {
+                lappend segments [list p $p [expr {$pt - [dict get $p w] - [rule Gat_c]}] [expr {$pt + [rule Gat_c]}]]
+            }
+            if {$q ne {}} {
+                lappend segments [list n $q [expr {$nb - [rule Gat_c]}] [expr {$nb + [dict get $q w] + [rule Gat_c]}]]
+            }
         }
-        if {$p ne {}} {
-            set y1 [expr {$pt + [rule Gat_c]}]
-        } else {
-            set y1 $top
+        foreach s $segments {
+            lassign $s side f y0 y1
+            set net [dict get $f gate]
+            set x1 [expr {$gx + [dict get $f l]}]
+            lappend lines [list $i $net $gx $y0 $x1 $y1 $side]
+            lappend shapes [list gate $net $gx $y0 $x1 $y1]
         }
-        lappend lines [list $i [dict get $f gate] $gx $y0 [expr {$gx + $l}] $y1]
-        lappend shapes [list gate [dict get $f gate] $gx $y0 [expr {$gx + $l}] $y1]
     }
     return [list $shapes $terminals $lines]
 }
 
-# trunk heights: the template's tracks, then halves, quarters, thirds and sixths of a track
-proc gentle::route::heights {} {
-    set tracks [gentle::slice::get tracks]
-    set pitch [gentle::slice::get track_pitch]
-    set lo [lindex $tracks 0]
-    set hi [lindex $tracks end]
-    set result $tracks
-    foreach k {2 4 3 6} {
-        set sub [expr {$pitch / $k}]
-        for {set y $lo} {$y <= $hi} {incr y $sub} {
-            if {$y ni $result} { lappend result $y }
+# gates of one net on one side of adjacent columns share one poly bar
+proc gentle::route::runs {lines net} {
+    set runs {}
+    foreach side {both p n} {
+        set current {}
+        set last -2
+        foreach line [lsort -integer -index 0 $lines] {
+            lassign $line i lnet - - - - lside
+            if {$lnet ne $net || $lside ne $side} continue
+            if {$i != $last + 1 && [llength $current]} {
+                lappend runs $current
+                set current {}
+            }
+            lappend current $line
+            set last $i
         }
+        if {[llength $current]} { lappend runs $current }
     }
-    return $result
+    return $runs
 }
 
-# shapes of one net routed on a trunk at y
-proc gentle::route::net_shapes {net y straps runs choice pin} {
-    set lo [expr {$y - [rule M1_a] / 2}]
-    set hi [expr {$lo + [rule M1_a]}]
+# the pad of a gate run: which line carries it and its centre. The pad is
+# kept Gat_b from every other net's gate line beside it, and its Metal1
+# landing is moved off the signal contacts and links of other nets where it
+# can be, because those run into the channel
+proc gentle::route::pad_site {run lines terminals} {
+    variable supplies
+    set pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
+    set landing [expr {[rule Cnt_a] + 2 * [rule M1_c1]}]
+    set space [rule Gat_b]
+    set net [lindex $run 0 1]
+    set best {}
+    set best_clearance {}
+    foreach line $run {
+        lassign $line i - gx0 - gx1 -
+        set centre [expr {($gx0 + $gx1) / 2}]
+        set room_left 1000000
+        set room_right 1000000
+        foreach other $lines {
+            lassign $other - onet ox0 - ox1 -
+            if {$onet eq $net} continue
+            if {$ox1 <= $gx0} { set room_left [expr {min($room_left, $gx0 - $ox1)}] }
+            if {$ox0 >= $gx1} { set room_right [expr {min($room_right, $ox0 - $gx1)}] }
+        }
+        # centred, flush with one gate edge, or out to the gate's centre line
+        set flush [expr {$pad / 2 - ($gx1 - $gx0) / 2}]
+        set half [expr {$pad / 2}]
+        foreach shift [list 0 [expr {-$flush}] $flush [expr {-$half}] $half] {
+            set cx [expr {$centre + $shift}]
+            lassign [around $cx $pad] px0 px1
+            if {$gx0 - $px0 + $space > $room_left || $px1 - $gx1 + $space > $room_right} continue
+            # the landing's endcaps lie along the trunk, or across it
+            foreach across {0 1} {
+                lassign [around $cx [expr {$across ? [rule Cnt_a] : $landing}]] lx0 lx1
+                set clearance 1000000
+                foreach t $terminals {
+                    lassign $t - tnet tx0 - tx1 -
+                    if {$tnet eq $net || $tnet in $supplies} continue
+                    set clearance [expr {min($clearance, max($tx0 - $lx1, $lx0 - $tx1))}]
+                }
+                if {$clearance >= [rule M1_b]} { return [list $line $cx $across] }
+                if {$best eq {} || $clearance > $best_clearance} {
+                    set best [list $line $cx $across]
+                    set best_clearance $clearance
+                }
+            }
+        }
+    }
+    return $best
+}
+
+# Metal1 reach of a terminal along a trunk: x0 x1
+proc gentle::route::reach {term} {
+    return [list [dict get $term x0] [dict get $term x1]]
+}
+
+# terminals of every signal net: diffusion contacts, links of a P and an N
+# contact at one place, gate runs and pins
+proc gentle::route::terminals {terminals lines ports jumpers_everywhere} {
+    variable supplies
+    set terms {}
+    set nets {}
+    foreach t $terminals { lappend nets [lindex $t 1] }
+    foreach l $lines { lappend nets [lindex $l 1] }
+    foreach p $ports { lappend nets $p }
+    set nets [lsort -unique $nets]
+    set signal {}
+    foreach net $nets { if {$net ni $supplies} { lappend signal $net } }
+
+    foreach net $signal {
+        set ps {}
+        set ns {}
+        foreach t $terminals {
+            lassign $t row tnet x0 y0 x1 y1
+            if {$tnet ne $net} continue
+            if {$row eq "p"} { lappend ps $t } else { lappend ns $t }
+        }
+        foreach t $ps {
+            lassign $t - - x0 y0 x1 y1
+            set partner [lsearch -inline -index 2 $ns $x0]
+            if {$partner ne {} && [lindex $partner 4] == $x1} {
+                set ns [lsearch -all -inline -not -exact $ns $partner]
+                lappend terms [dict create kind link net $net x0 $x0 x1 $x1 \
+                    top [lrange $t 2 5] bottom [lrange $partner 2 5]]
+            } else {
+                lappend terms [dict create kind diff row p net $net x0 $x0 x1 $x1 box [lrange $t 2 5]]
+            }
+        }
+        foreach t $ns {
+            lassign $t - - x0 y0 x1 y1
+            lappend terms [dict create kind diff row n net $net x0 $x0 x1 $x1 box [lrange $t 2 5]]
+        }
+        foreach run [runs $lines $net] {
+            set spot [pad_site $run $lines $terminals]
+            if {$spot eq {}} {
+                error "route: no room for a gate contact on $net"
+            }
+            lassign $spot line centre across
+            set landing [expr {$across ? [rule Cnt_a] : [rule Cnt_a] + 2 * [rule M1_c1]}]
+            lassign [around $centre $landing] x0 x1
+            lappend terms [dict create kind gate net $net side [lindex $run 0 6] run $run line $line \
+                centre $centre across $across x0 $x0 x1 $x1]
+        }
+    }
+
+    # a link that another net must pass becomes a Metal2 jumper, because a
+    # Metal1 link would cut every trunk that crosses it
+    set extents [dict create]
+    foreach term $terms {
+        set net [dict get $term net]
+        lassign [reach $term] x0 x1
+        if {[dict exists $extents $net]} {
+            lassign [dict get $extents $net] lo hi
+            dict set extents $net [list [expr {min($lo, $x0)}] [expr {max($hi, $x1)}]]
+        } else {
+            dict set extents $net [list $x0 $x1]
+        }
+    }
+    set result {}
+    foreach term $terms {
+        if {[dict get $term kind] eq "link"} {
+            set crossed $jumpers_everywhere
+            dict for {other span} $extents {
+                if {$other eq [dict get $term net]} continue
+                lassign $span lo hi
+                if {$lo < [dict get $term x0] && $hi > [dict get $term x1]} { set crossed 1 }
+            }
+            if {$crossed} {
+                dict set term kind jump
+                dict set term pin 0
+            }
+        }
+        lappend result $term
+    }
+    return [list $signal $result]
+}
+
+# the shapes of a jumper: a Via1 on each contact at x, at the heights
+# given, and Metal2 between them, run up column x where that differs, with
+# a stub from each via to it
+proc gentle::route::jumper_shapes {net x ty by {column {}}} {
+    if {$column eq {}} { set column $x }
+    set va [rule V1_a]
     set shapes {}
-    set xs {}
-    foreach s $straps {
-        lassign $s - - x0 y0 x1 y1
-        lappend shapes [list m1 $net $x0 [expr {min($y0, $lo)}] $x1 [expr {max($y1, $hi)}]]
-        lappend xs $x0 $x1
+    foreach y [list $ty $by] {
+        lappend shapes [box via1 $net $x $y $va $va]
+        lappend shapes [box m1 $net $x $y [expr {$va + 2 * [rule V1_c]}] [expr {$va + 2 * [rule V1_c1]}]]
     }
-    set ca [rule Cnt_a]
-    set pad [expr {$ca / 2 + [rule Cnt_d]}]
-    foreach run $runs offset $choice {
-        lassign $offset gate shift across
-        lassign $gate - - gx0 - gx1 -
-        set cx [expr {($gx0 + $gx1) / 2 + $shift}]
-        # poly pad, and a bar over every gate of the run
-        set first [lindex $run 0]
-        set last [lindex $run end]
-        lappend shapes [list poly $net [expr {min($cx - $pad, [lindex $first 2])}] [expr {$y - $pad}] \
-            [expr {max($cx + $pad, [lindex $last 4])}] [expr {$y + $pad}]]
-        lappend shapes [list polycont $net [expr {$cx - $ca / 2}] [expr {$y - $ca / 2}] [expr {$cx + $ca / 2}] [expr {$y + $ca / 2}]]
-        # the landing's endcaps lie along the trunk, or across it
-        set along [expr {$across ? 0 : [rule M1_c1]}]
-        set lx0 [expr {$cx - $ca / 2 - $along}]
-        set lx1 [expr {$cx + $ca / 2 + $along}]
-        set ly [expr {$ca / 2 + [rule M1_c1] - $along}]
-        lappend shapes [list m1 $net $lx0 [expr {$y - $ly}] $lx1 [expr {$y + $ly}]]
-        lappend xs $lx0 $lx1
-    }
-    if {$pin ne {}} {
-        set va [rule V1_a]
-        set vx0 [expr {$pin - $va / 2 - [rule V1_c1]}]
-        set vx1 [expr {$pin + $va / 2 + [rule V1_c1]}]
-        lappend shapes [list via1 $net [expr {$pin - $va / 2}] [expr {$y - $va / 2}] [expr {$pin + $va / 2}] [expr {$y + $va / 2}]]
-        lappend shapes [list m1 $net $vx0 [expr {$y - $va / 2 - [rule V1_c]}] $vx1 [expr {$y + $va / 2 + [rule V1_c]}]]
-        lappend xs $vx0 $vx1
-        lappend shapes [pin_shape $net $pin $y]
-    }
-    if {[llength $xs] > 2} {
-        set xs [lsort -integer $xs]
-        lappend shapes [list m1 $net [lindex $xs 0] $lo [lindex $xs end] $hi]
+    set mw [expr {max([rule Mn_a], $va + 2 * [rule Mn_c])}]
+    lassign [around $by $va] ylo -
+    lassign [around $ty $va] - yhi
+    set ylo [expr {$ylo - [rule Mn_c1]}]
+    set yhi [expr {$yhi + [rule Mn_c1]}]
+    lassign [around $column $mw] x0 x1
+    lappend shapes [list m2 $net $x0 $ylo $x1 $yhi]
+    if {$column != $x} {
+        lassign [around $x [expr {$va + 2 * [rule Mn_c1]}]] vx0 vx1
+        set sx0 [expr {min($x0, $vx0)}]
+        set sx1 [expr {max($x1, $vx1)}]
+        set tall [expr {$va + 2 * [rule Mn_c]}]
+        lassign [around $by $tall] b0 b1
+        lassign [around $ty $tall] t0 t1
+        lappend shapes [list m2 $net $sx0 [expr {min($b0, $ylo)}] $sx1 $b1]
+        lappend shapes [list m2 $net $sx0 $t0 $sx1 [expr {max($t1, $yhi)}]]
     }
     return $shapes
 }
 
-# the Metal2 pin: long enough for Mn_d, kept off the top and bottom edges
+# place every jumper: on a pin column where its Via1 landings still meet the
+# contacts, so that it takes one Metal2 column and a port's jumper is its
+# pin; else with its vias on the contacts and Metal2 stubs out to a column;
+# each Via1 sits at the middle or an end of its contact. The jumpers are
+# chosen together, by a search bounded by a count
+proc gentle::route::place_jumpers {terms base ports width} {
+    set va [rule V1_a]
+    set land [expr {$va + 2 * [rule V1_c]}]
+    set tall [expr {$va + 2 * [rule V1_c1]}]
+    set site [gentle::slice::get site]
+    set offset [gentle::slice::get pin_offset]
+    set choices {}
+    set index 0
+    foreach term $terms {
+        if {[dict get $term kind] ne "jump"} {
+            incr index
+            continue
+        }
+        set net [dict get $term net]
+        set cx [expr {([dict get $term x0] + [dict get $term x1]) / 2}]
+        set xs {}
+        set near {}
+        set columns {}
+        for {set x $offset} {$x < $width} {incr x $site} {
+            lassign [around $x $land] lx0 lx1
+            if {$lx0 <= [dict get $term x1] && $lx1 >= [dict get $term x0]} {
+                lappend near [list $x [expr {abs($x - $cx)}]]
+            }
+            lappend columns [list $x [expr {abs($x - $cx)}]]
+        }
+        foreach n [lsort -integer -index 1 $near] { lappend xs [list [lindex $n 0] [expr {$net in $ports}] {}] }
+        foreach n [lrange [lsort -integer -index 1 $columns] 0 1] {
+            lappend xs [list $cx [expr {$net in $ports}] [lindex $n 0]]
+        }
+        lappend xs [list $cx 0 {}]
+        lassign [dict get $term top] - ty0 - ty1
+        lassign [dict get $term bottom] - by0 - by1
+        set tys [lsort -unique -integer [list [expr {($ty0 + $ty1) / 2}] [expr {$ty1 + [rule M1_c1] - $tall / 2}] \
+            [expr {$ty0 - [rule M1_c1] + $tall / 2}]]]
+        set bys [lsort -unique -integer [list [expr {($by0 + $by1) / 2}] [expr {$by0 - [rule M1_c1] + $tall / 2}] \
+            [expr {$by1 + [rule M1_c1] - $tall / 2}]]]
+        set options {}
+        set heights {}
+        foreach ty $tys { foreach by $bys { lappend heights [list $ty $by [expr {abs($ty - ($ty0 + $ty1) / 2) + abs($by - ($by0 + $by1) / 2)}]] } }
+        set heights [lsort -integer -index 2 $heights]
+        foreach option $xs {
+            lassign $option x pin column
+            foreach pair $heights {
+                lassign $pair ty by
+                set fresh [jumper_shapes $net $x $ty $by $column]
+                if {[clash $base $fresh $width] ne {}} continue
+                lassign [around $x [expr {$va + 2 * [rule V1_c1]}]] x0 x1
+                set placed $term
+                dict set placed centre $x
+                dict set placed column [expr {$column eq {} ? $x : $column}]
+                dict set placed vias [list $ty $by]
+                dict set placed pin $pin
+                dict set placed x0 $x0
+                dict set placed x1 $x1
+                lappend options [list $placed $fresh]
+            }
+        }
+        if {![llength $options]} {
+            error "route: no clear place for the jumper of $net"
+        }
+        lappend choices [list $index $options $cx]
+        incr index
+    }
+    if {![llength $choices]} { return [list $terms $base] }
+    variable trials 5000
+    set found [JumperSearch [lsort -integer -index 2 $choices] {} $width]
+    if {$found eq {}} {
+        error "route: no clear place for every jumper together"
+    }
+    foreach pick $found {
+        lassign $pick index placed fresh
+        lset terms $index $placed
+        lappend base {*}$fresh
+    }
+    return [list $terms $base]
+}
+
+proc gentle::route::JumperSearch {choices chosen width} {
+    variable trials
+    if {![llength $choices]} { return $chosen }
+    lassign [lindex $choices 0] index options
+    set taken {}
+    foreach pick $chosen { lappend taken {*}[lindex $pick 2] }
+    foreach option $options {
+        if {[incr trials -1] < 0} { return {} }
+        lassign $option placed fresh
+        if {[llength $taken] && [clash $taken $fresh $width] ne {}} continue
+        set result [JumperSearch [lrange $choices 1 end] [concat $chosen [list [list $index $placed $fresh]]] $width]
+        if {$result ne {}} { return $result }
+    }
+    return {}
+}
+
+# a Via1 on a trunk at x, with its Metal1 landing along the trunk
+proc gentle::route::trunk_via {net x y} {
+    set va [rule V1_a]
+    return [list [box via1 $net $x $y $va $va] \
+        [box m1 $net $x $y [expr {$va + 2 * [rule V1_c1]}] [expr {$va + 2 * [rule V1_c]}]]]
+}
+
+# the Metal2 pin: at least Mn_a wide, long enough for Mn_d and two tracks,
+# enclosing its Via1 by Mn_c on the sides and Mn_c1 at the ends
 proc gentle::route::pin_shape {net x y} {
     set height [gentle::slice::get height]
-    set w [rule Mn_a]
-    set length [expr {max(([rule Mn_d] + $w - 1) / $w, [rule V1_a] + 2 * [rule Mn_c])}]
+    set va [rule V1_a]
+    set w [expr {max([rule Mn_a], $va + 2 * [rule Mn_c])}]
+    set length [expr {max(([rule Mn_d] + $w - 1) / $w, $va + 2 * [rule Mn_c1])}]
     set length [expr {max($length, [gentle::slice::get track_pitch] * 2)}]
-    set length [expr {($length + 1) / 2 * 2}]
     set margin [expr {([rule Mn_b] + 1) / 2}]
-    set y0 [expr {$y - $length / 2}]
-    set y1 [expr {$y + $length / 2}]
+    lassign [around $y $length] y0 y1
     if {$y0 < $margin} { set y1 [expr {$y1 + $margin - $y0}]; set y0 $margin }
     if {$y1 > $height - $margin} { set y0 [expr {$y0 - ($y1 - $height + $margin)}]; set y1 [expr {$height - $margin}] }
-    return [list m2 $net [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1]
+    lassign [around $x $w] x0 x1
+    return [list m2 $net $x0 $y0 $x1 $y1]
 }
 
-# gates of one net that no other gate separates can share one poly bar
-proc gentle::route::runs {lines net} {
-    set runs {}
-    set current {}
-    foreach line $lines {
-        if {[lindex $line 1] eq $net} {
-            lappend current $line
-        } elseif {[llength $current]} {
-            lappend runs $current
-            set current {}
+# pin columns for the ports: the free column nearest each net's middle,
+# clear of the jumpers' Metal2
+proc gentle::route::pins {signal terms ports width} {
+    set site [gentle::slice::get site]
+    set offset [gentle::slice::get pin_offset]
+    set mw [expr {max([rule Mn_a], [rule V1_a] + 2 * [rule Mn_c])}]
+    set clear [expr {$mw + [rule Mn_b]}]
+    set columns {}
+    for {set x $offset} {$x < $width} {incr x $site} { lappend columns $x }
+    set jumps {}
+    set links {}
+    foreach term $terms {
+        switch -- [dict get $term kind] {
+            jump { lappend jumps [list [dict get $term net] [dict get $term column]] }
+            link { lappend links [list [dict get $term net] [dict get $term x0] [dict get $term x1]] }
         }
     }
-    if {[llength $current]} { lappend runs $current }
-    return $runs
-}
-
-# every way to contact each run: which gate, and the pad centred or pushed aside
-proc gentle::route::choices {runs} {
-    set result {{}}
-    foreach run $runs {
-        set options {}
-        foreach line $run {
-            lassign $line - - gx0 - gx1 -
-            # centred, flush with one gate edge, or out to the gate's centre line
-            set pad [expr {[rule Cnt_a] / 2 + [rule Cnt_d]}]
-            set flush [expr {$pad - ($gx1 - $gx0) / 2}]
-            set shifts [list 0]
-            foreach k [lsort -integer -unique [list $flush [expr {($flush + $pad) / 2}] $pad]] {
-                lappend shifts [expr {-$k}] $k
-            }
-            foreach s $shifts {
-                lappend options [list $line $s 0] [list $line $s 1]
-            }
+    set reach [expr {[rule V1_a] / 2 + [rule V1_c1] + [rule M1_b]}]
+    set result [dict create]
+    set taken {}
+    foreach term $terms {
+        if {[dict get $term kind] eq "jump" && [dict get $term pin]} {
+            dict set result [dict get $term net] [dict get $term column]
+            lappend taken [dict get $term column]
         }
-        set next {}
-        foreach r $result {
-            foreach o $options {
-                lappend next [concat $r [list $o]]
-            }
+    }
+    # nets with the fewest free columns choose first
+    set wanted {}
+    foreach net $signal {
+        if {$net ni $ports || [dict exists $result $net]} continue
+        set xs {}
+        foreach term $terms {
+            if {[dict get $term net] eq $net} { lappend xs [dict get $term x0] [dict get $term x1] }
         }
-        set result $next
+        set mid [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2 : $width / 2}]
+        set lo [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $mid}]
+        set hi [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $mid}]
+        set free {}
+        foreach x $columns {
+            set ok 1
+            foreach j $jumps {
+                lassign $j jnet jx
+                if {$jnet ne $net && abs($jx - $x) < $clear} { set ok 0 }
+            }
+            # a trunk out to the pin must not cross another net's Metal1 link
+            set from [expr {min($lo, $x - $reach)}]
+            set to [expr {max($hi, $x + $reach)}]
+            foreach link $links {
+                lassign $link lnet lx0 lx1
+                if {$lnet ne $net && $lx0 < $to && $lx1 > $from} { set ok 0 }
+            }
+            if {$ok} { lappend free [list $x [expr {abs($x - $mid)}]] }
+        }
+        lappend wanted [list $net [lsort -integer -index 1 $free]]
+    }
+    foreach pair [lsort -command {apply {{a b} {expr {[llength [lindex $a 1]] - [llength [lindex $b 1]]}}}} $wanted] {
+        lassign $pair net free
+        set chosen {}
+        foreach option $free {
+            set x [lindex $option 0]
+            if {$x ni $taken} { set chosen $x; break }
+        }
+        if {$chosen eq {}} {
+            error "route: no free Metal2 column for the pin of $net"
+        }
+        lappend taken $chosen
+        dict set result $net $chosen
     }
     return $result
 }
 
-# route one placement; returns {shapes report} or raises "route: ..." on failure
-proc gentle::route::route {order gates sites ports uses {tries 20000}} {
-    variable supplies
+# a net's trunk segments: one for the whole net, or one between each two
+# neighbouring terminals (doglegs), with the pin in the segment over it
+proc gentle::route::segments {signal terms pins doglegs} {
+    set segments {}
+    foreach net $signal {
+        set mine {}
+        set k 0
+        foreach term $terms {
+            if {[dict get $term net] eq $net} { lappend mine [list $k [dict get $term x0]] }
+            incr k
+        }
+        set mine [lsort -integer -index 1 $mine]
+        set ids [lmap m $mine {lindex $m 0}]
+        set pin [expr {[dict exists $pins $net] ? [dict get $pins $net] : {}}]
+        foreach id $ids {
+            set term [lindex $terms $id]
+            if {[dict get $term kind] eq "jump" && [dict get $term pin]} { set pin {} }
+        }
+        if {[llength $ids] + ($pin ne {}) < 2} continue
+        if {!$doglegs || [llength $ids] < 3} {
+            set groups [list $ids]
+        } else {
+            set groups {}
+            for {set i 0} {$i < [llength $ids] - 1} {incr i} {
+                lappend groups [lrange $ids $i [expr {$i + 1}]]
+            }
+        }
+        set first [llength $segments]
+        foreach g $groups {
+            lappend segments [dict create net $net terms $g pin {}]
+        }
+        if {$pin ne {}} {
+            # the segment whose span holds the pin, else the nearest
+            set best $first
+            set distance {}
+            for {set s $first} {$s < [llength $segments]} {incr s} {
+                set xs {}
+                foreach id [dict get [lindex $segments $s] terms] {
+                    lappend xs {*}[reach [lindex $terms $id]]
+                }
+                set lo [tcl::mathfunc::min {*}$xs]
+                set hi [tcl::mathfunc::max {*}$xs]
+                set d [expr {$pin < $lo ? $lo - $pin : ($pin > $hi ? $pin - $hi : 0)}]
+                if {$distance eq {} || $d < $distance} { set distance $d; set best $s }
+            }
+            set chosen [lindex $segments $best]
+            dict set chosen pin $pin
+            lset segments $best $chosen
+        }
+    }
+    # Metal1 extent of each segment along its trunk
+    set va [rule V1_a]
+    set result {}
+    foreach s $segments {
+        set xs {}
+        foreach id [dict get $s terms] { lappend xs {*}[reach [lindex $terms $id]] }
+        if {[dict get $s pin] ne {}} {
+            lappend xs {*}[around [dict get $s pin] [expr {$va + 2 * [rule V1_c1]}]]
+        }
+        dict set s x0 [tcl::mathfunc::min {*}$xs]
+        dict set s x1 [tcl::mathfunc::max {*}$xs]
+        lappend result $s
+    }
+    return $result
+}
+
+# vertical constraints: {upper lower gap} where segment upper must lie at
+# least gap above segment lower
+proc gentle::route::constraints {segments terms lines} {
+    set space [rule M1_b]
+    set pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
+    set cut [expr {$pad + [rule Gat_b]}]
+    set apart [expr {[rule M1_a] + $space}]
+    # segments that touch each terminal
+    set touching [dict create]
+    set k 0
+    foreach s $segments {
+        foreach id [dict get $s terms] { dict lappend touching $id $k }
+        incr k
+    }
+    set edges {}
+    set k 0
+    foreach s $segments {
+        set net [dict get $s net]
+        set id 0
+        foreach term $terms {
+            if {[dict get $term net] ne $net && [dict exists $touching $id]} {
+                lassign [reach $term] x0 x1
+                set over [expr {[dict get $s x0] < $x1 + $space && [dict get $s x1] > $x0 - $space}]
+                if {$over} {
+                    switch -- [dict get $term kind] {
+                        link {
+                            error "route: [dict get $term net] links its rows across the trunk of $net"
+                        }
+                        diff {
+                            foreach t [dict get $touching $id] {
+                                if {[dict get $term row] eq "p"} {
+                                    lappend edges [list $t $k $apart]
+                                } else {
+                                    lappend edges [list $k $t $apart]
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+            incr id
+        }
+        incr k
+    }
+    # split columns: the P gate's contact above the N gate's, a poly space apart
+    set gate_terms {}
+    set id 0
+    foreach term $terms {
+        if {[dict get $term kind] eq "gate"} {
+            foreach line [dict get $term run] { dict lappend gate_terms [lindex $line 0] [list $id [lindex $line 6]] }
+        }
+        incr id
+    }
+    dict for {column entries} $gate_terms {
+        set upper [lsearch -inline -index 1 $entries p]
+        set lower [lsearch -inline -index 1 $entries n]
+        if {$upper eq {} || $lower eq {}} continue
+        set uid [lindex $upper 0]
+        set lid [lindex $lower 0]
+        if {![dict exists $touching $uid] || ![dict exists $touching $lid]} continue
+        foreach a [dict get $touching $uid] {
+            foreach b [dict get $touching $lid] {
+                lappend edges [list $a $b $cut]
+            }
+        }
+    }
+    return [lsort -unique $edges]
+}
+
+# shapes of one segment on a trunk at y: the trunk, straps and vias to its
+# terminals, gate pads and the pin
+proc gentle::route::segment_shapes {segment terms y width} {
+    set net [dict get $segment net]
+    lassign [around $y [rule M1_a]] lo hi
+    set ca [rule Cnt_a]
+    set pad [expr {$ca + 2 * [rule Cnt_d]}]
+    set shapes [list [list m1 $net [dict get $segment x0] $lo [dict get $segment x1] $hi]]
+    foreach id [dict get $segment terms] {
+        set term [lindex $terms $id]
+        switch -- [dict get $term kind] {
+            diff {
+                lassign [dict get $term box] x0 y0 x1 y1
+                set sy0 [expr {min($y0 - [rule M1_c1], $lo)}]
+                set sy1 [expr {max($y1 + [rule M1_c1], $hi)}]
+                lappend shapes [list m1 $net $x0 $sy0 $x1 $sy1]
+            }
+            link {
+                lassign [dict get $term top] x0 - x1 ty1
+                lassign [dict get $term bottom] - by0 - -
+                lappend shapes [list m1 $net $x0 [expr {min($by0 - [rule M1_c1], $lo)}] $x1 \
+                    [expr {max($ty1 + [rule M1_c1], $hi)}]]
+            }
+            jump {
+                # a trunk near a contact meets the jumper's landing there in
+                # Metal1, because a second Via1 would sit too close
+                set x [dict get $term centre]
+                set near {}
+                foreach v [dict get $term vias] {
+                    if {abs($v - $y) < [rule V1_a] + [rule V1_b]} { set near $v }
+                }
+                if {$near eq {}} {
+                    lappend shapes {*}[trunk_via $net $x $y]
+                } else {
+                    set land [expr {[rule V1_a] + 2 * [rule V1_c]}]
+                    lassign [around $x $land] x0 x1
+                    lappend shapes [list m1 $net $x0 [expr {min($y, $near) - [rule M1_a] / 2}] $x1 \
+                        [expr {max($y, $near) + [rule M1_a] - [rule M1_a] / 2}]]
+                }
+            }
+            gate {
+                set cx [dict get $term centre]
+                set run [dict get $term run]
+                lassign [lindex $run 0] - - rx0
+                lassign [lindex $run end] - - - - rx1
+                lassign [around $cx $pad] px0 px1
+                lassign [around $y $pad] py0 py1
+                lappend shapes [list poly $net [expr {min($px0, $rx0)}] $py0 [expr {max($px1, $rx1)}] $py1]
+                lappend shapes [box polycont $net $cx $y $ca $ca]
+                if {[dict get $term across]} {
+                    lappend shapes [box m1 $net $cx $y $ca [expr {$ca + 2 * [rule M1_c1]}]]
+                } else {
+                    lappend shapes [box m1 $net $cx $y [expr {$ca + 2 * [rule M1_c1]}] $ca]
+                }
+                # each gate of the run grows to the pad
+                foreach line $run {
+                    lassign $line - - gx0 gy0 gx1 gy1
+                    if {$py0 < $gy0} { lappend shapes [list poly $net $gx0 $py0 $gx1 $gy0] }
+                    if {$py1 > $gy1} { lappend shapes [list poly $net $gx0 $gy1 $gx1 $py1] }
+                }
+            }
+        }
+    }
+    if {[dict get $segment pin] ne {}} {
+        set x [dict get $segment pin]
+        lappend shapes {*}[trunk_via $net $x $y] [pin_shape $net $x $y]
+    }
+    return $shapes
+}
+
+# heights a trunk may take: the template's tracks and the sixths between
+# them, so that a channel narrowed by wide fingers still takes two trunks
+proc gentle::route::heights {} {
+    set tracks [gentle::slice::get tracks]
+    set step [expr {[gentle::slice::get track_pitch] / 6}]
+    set result {}
+    for {set y [lindex $tracks 0]} {$y <= [lindex $tracks end]} {incr y $step} { lappend result $y }
+    return $result
+}
+
+# constrained left-edge: heights are swept from one side, and at each the
+# segments whose constraints are met are placed, leftmost first
+proc gentle::route::left_edge {segments terms edges base width downward} {
+    set heights [lsort -integer [heights]]
+    if {$downward} { set heights [lreverse $heights] }
+    set count [llength $segments]
+    set track [dict create]
+    set placed $base
+    set order {}
+    for {set k 0} {$k < $count} {incr k} { lappend order [list $k [dict get [lindex $segments $k] x0]] }
+    set order [lsort -integer -index 1 $order]
+    foreach y $heights {
+        foreach entry $order {
+            set k [lindex $entry 0]
+            if {[dict exists $track $k]} continue
+            set ready 1
+            foreach e $edges {
+                lassign $e upper lower gap
+                if {$downward && $lower == $k} {
+                    # what must lie above is placed, far enough up
+                    if {![dict exists $track $upper] || [dict get $track $upper] - $y < $gap} { set ready 0; break }
+                } elseif {!$downward && $upper == $k} {
+                    if {![dict exists $track $lower] || $y - [dict get $track $lower] < $gap} { set ready 0; break }
+                } elseif {$downward && $upper == $k && [dict exists $track $lower]} {
+                    set ready 0; break
+                } elseif {!$downward && $lower == $k && [dict exists $track $upper]} {
+                    set ready 0; break
+                }
+            }
+            if {!$ready} continue
+            set fresh [segment_shapes [lindex $segments $k] $terms $y $width]
+            if {[clash $placed $fresh $width] ne {}} continue
+            set placed [concat $placed $fresh]
+            dict set track $k $y
+        }
+    }
+    set missing {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {![dict exists $track $k]} { lappend missing [dict get [lindex $segments $k] net] }
+    }
+    if {[llength $missing]} {
+        error "route: no track for [join [lsort -unique $missing] {, }]"
+    }
+    return [list $placed $track]
+}
+
+# bounded backtracking over the segments' heights, for channels where the
+# left-edge fill leaves a segment without a place; a count of trials, never a
+# time, bounds it
+proc gentle::route::backtrack {segments terms edges base width budget} {
+    set heights [lreverse [lsort -integer [heights]]]
+    set count [llength $segments]
+    # heights clear of the fixed shapes, and each segment's reach in x
+    set allowed {}
+    set spans {}
+    for {set k 0} {$k < $count} {incr k} {
+        set ok {}
+        set shapes_at [dict create]
+        foreach y $heights {
+            set fresh [segment_shapes [lindex $segments $k] $terms $y $width]
+            if {[clash $base $fresh $width] eq {}} {
+                lappend ok $y
+                dict set shapes_at $y $fresh
+            }
+        }
+        if {![llength $ok]} {
+            error "route: no height clear of the cell for [dict get [lindex $segments $k] net]"
+        }
+        lappend allowed [list $ok $shapes_at]
+        set xs {}
+        dict for {y fresh} $shapes_at {
+            foreach sh $fresh { lappend xs [lindex $sh 2] [lindex $sh 4] }
+            break
+        }
+        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    # fewest heights first, then the longest
+    set order {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $spans $k] x0 x1
+        lappend order [list $k [llength [lindex $allowed $k 0]] [expr {$x0 - $x1}]]
+    }
+    set order [lmap e [lsort -integer -index 1 [lsort -integer -index 2 $order]] {lindex $e 0}]
+    set margin [expr {2 * [rule Gat_b] + [rule Cnt_a]}]
+    variable trials $budget
+    set found [Descend $order {} $allowed $spans $edges $width $margin]
+    if {$found eq {}} {
+        error "route: no heights for every segment within $budget trials"
+    }
+    set placed $base
+    set track [dict create]
+    dict for {k y} $found {
+        lappend placed {*}[dict get [lindex $allowed $k 1] $y]
+        dict set track $k $y
+    }
+    return [list $placed $track]
+}
+
+proc gentle::route::Descend {order assigned allowed spans edges width margin} {
+    variable trials
+    if {![llength $order]} { return $assigned }
+    set k [lindex $order 0]
+    lassign [lindex $spans $k] kx0 kx1
+    lassign [lindex $allowed $k] heights shapes_at
+    foreach y $heights {
+        if {[incr trials -1] < 0} { return {} }
+        set ok 1
+        foreach e $edges {
+            lassign $e upper lower gap
+            if {$upper == $k && [dict exists $assigned $lower]} {
+                if {$y - [dict get $assigned $lower] < $gap} { set ok 0; break }
+            } elseif {$lower == $k && [dict exists $assigned $upper]} {
+                if {[dict get $assigned $upper] - $y < $gap} { set ok 0; break }
+            }
+        }
+        if {!$ok} continue
+        set fresh [dict get $shapes_at $y]
+        dict for {other oy} $assigned {
+            lassign [lindex $spans $other] ox0 ox1
+            if {$ox0 > $kx1 + $margin || $ox1 < $kx0 - $margin} continue
+            if {[clash [dict get [lindex $allowed $other 1] $oy] $fresh $width] ne {}} { set ok 0; break }
+        }
+        if {!$ok} continue
+        set result [Descend [lrange $order 1 end] [dict merge $assigned [dict create $k $y]] \
+            $allowed $spans $edges $width $margin]
+        if {$result ne {}} { return $result }
+        if {$trials < 0} { return {} }
+    }
+    return {}
+}
+
+# route one placement; returns {shapes trunks}, each trunk {net y pin}, or
+# raises "route: ..." naming what failed
+proc gentle::route::route {order gates sites ports uses} {
     set width [expr {$sites * [gentle::slice::get site]}]
     lassign [fixed $order $gates $width $uses] shapes terminals lines
     foreach s $shapes {
@@ -381,135 +1000,143 @@ proc gentle::route::route {order gates sites ports uses {tries 20000}} {
             error "route: placement clash [lindex $c 1] with $s"
         }
     }
-    set nets {}
-    foreach t $terminals { lappend nets [lindex $t 1] }
-    foreach l $lines { lappend nets [lindex $l 1] }
-    foreach p $ports { if {$p ni $supplies} { lappend nets $p } }
-    set nets [lsort -unique $nets]
-    set signal {}
-    foreach net $nets {
-        if {$net ni $supplies} { lappend signal $net }
-    }
-    # nets with the most terminals go first
-    set weighted {}
-    foreach net $signal {
-        set k 0
-        foreach t $terminals { if {[lindex $t 1] eq $net} { incr k } }
-        foreach l $lines { if {[lindex $l 1] eq $net} { incr k } }
-        lappend weighted [list $net $k]
-    }
-    set signal {}
-    foreach pair [lsort -integer -decreasing -index 1 $weighted] { lappend signal [lindex $pair 0] }
-
-    variable budget $tries
-    set result [place_nets $signal $shapes $terminals $lines $ports $width]
-    if {$result eq {}} {
-        error "route: no clean route for [llength $signal] nets in $sites sites"
-    }
-    return $result
-}
-
-proc gentle::route::pins_free {shapes width} {
-    set site [gentle::slice::get site]
-    set offset [gentle::slice::get pin_offset]
-    set used {}
-    foreach s $shapes {
-        if {[lindex $s 0] eq "via1"} {
-            lappend used [expr {([lindex $s 2] + [lindex $s 4]) / 2}]
+    set reasons {}
+    # whole trunks before doglegs, Metal1 links before jumpers, top down first
+    foreach {doglegs jumpers downward} {0 0 1  0 0 0  1 0 1  1 0 0  0 1 1  0 1 0  1 1 1  1 1 0} {
+        if {[catch {
+            lassign [terminals $terminals $lines $ports $jumpers] signal terms
+            lassign [place_jumpers $terms $shapes $ports $width] terms base
+            set pins [pins $signal $terms $ports $width]
+            set segments [segments $signal $terms $pins $doglegs]
+            set edges [constraints $segments $terms $lines]
+            if {[catch {left_edge $segments $terms $edges $base $width $downward} filled]} {
+                if {!$downward} { error $filled }
+                set filled [backtrack $segments $terms $edges $base $width 20000]
+            }
+            lassign $filled placed track
+            # whole-cell check, then each net's Metal1 area
+            if {[set c [clash $placed $placed $width]] ne {}} {
+                error "route: clash [lindex $c 0] with [lindex $c 1]"
+            }
+            foreach net $signal {
+                if {[net_area $net $placed] >= [rule M1_d]} continue
+                set own {}
+                foreach s $placed {
+                    if {[lindex $s 0] eq "m1" && [lindex $s 1] eq $net && $s ni $base} { lappend own $s }
+                }
+                set grown [fill_area $net $placed $own $width]
+                if {$grown eq {}} {
+                    error "route: $net is under M1_d and cannot grow"
+                }
+                set placed [concat [lsearch -all -inline -not -regexp $placed "^m1 $net "] \
+                    [lsearch -all -inline -regexp $base "^m1 $net "] $grown]
+            }
+            set trunks {}
+            set k 0
+            foreach s $segments {
+                lappend trunks [list [dict get $s net] [dict get $track $k] [dict get $s pin]]
+                incr k
+            }
+            set result [list $placed $trunks]
+        } message]} {
+            lappend reasons $message
+            continue
         }
+        return $result
     }
-    set free {}
-    for {set x $offset} {$x < $width} {incr x $site} {
-        if {$x ni $used} { lappend free $x }
-    }
-    return $free
+    error "route: no clean route in $sites sites: [join [lsort -unique $reasons] {; }]"
 }
 
-# depth-first over nets; each net keeps its first clean options
-proc gentle::route::place_nets {nets shapes terminals lines ports width} {
-    variable budget
-    variable keep
-    if {[llength $nets] == 0} {
-        return [list $shapes {}]
+proc gentle::route::net_area {net shapes} {
+    set rects {}
+    foreach s $shapes {
+        if {[lindex $s 0] eq "m1" && [lindex $s 1] eq $net} { lappend rects [lrange $s 2 5] }
     }
-    set net [lindex $nets 0]
-    set rest [lrange $nets 1 end]
-    set straps {}
-    foreach t $terminals {
-        if {[lindex $t 1] eq $net} {
-            foreach s $shapes {
-                lassign $s layer snet x0 y0 x1 y1
-                if {$layer eq "m1" && $snet eq $net && $x0 == [lindex $t 2] && $x1 == [lindex $t 4]} {
-                    lappend straps $s
+    return [union_area $rects]
+}
+
+# channel demand of an ordering, from its nets alone: at each contact place
+# the nets that cross it plus the links of a P and an N contact there, and at
+# each gate the nets that cross it plus one for a split column, whose two
+# contacts take two heights; and the Metal2 pieces (pins and jumpers) against
+# one pin column a site
+proc gentle::route::estimate {order ports uses sites} {
+    variable supplies
+    set n [llength $order]
+    set spans [dict create]
+    set links {}
+    set splits {}
+    for {set i 0} {$i < $n} {incr i} {
+        set col [lindex $order $i]
+        set p [dict get $col p]
+        set q [dict get $col n]
+        if {$p ne {} && $q ne {} && [dict get $p gate] ne [dict get $q gate]} { lappend splits $i }
+        foreach f [list $p $q] {
+            if {$f eq {}} continue
+            foreach {net at} [list [dict get $f left] [expr {2 * $i}] [dict get $f right] [expr {2 * $i + 2}] \
+                    [dict get $f gate] [expr {2 * $i + 1}]] {
+                if {$net in $supplies || [gentle::place::internal $net $uses]} continue
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] lo hi
+                    dict set spans $net [list [expr {min($lo, $at)}] [expr {max($hi, $at)}]]
+                } else {
+                    dict set spans $net [list $at $at]
+                }
+            }
+        }
+        # a P and an N contact of one net at one place
+        if {$p ne {} && $q ne {}} {
+            foreach side {left right} at [list [expr {2 * $i}] [expr {2 * $i + 2}]] {
+                set net [dict get $p $side]
+                if {$net eq [dict get $q $side] && $net ni $supplies && ![gentle::place::internal $net $uses]} {
+                    lappend links [list $net $at]
                 }
             }
         }
     }
-    set runs [runs $lines $net]
-    set pins [expr {$net in $ports ? [pins_free $shapes $width] : {{}}}]
-    if {[llength $runs] == 0 && [llength $straps] <= 1 && $net ni $ports} {
-        return [place_nets $rest $shapes $terminals $lines $ports $width]
+    set ports_on [lmap port $ports { expr {$port in $supplies ? [continue] : $port} }]
+    foreach port $ports_on {
+        if {![dict exists $spans $port]} { dict set spans $port [list 0 0] }
     }
-    set base $shapes
-    foreach s $straps { set base [lsearch -all -inline -not -exact $base $s] }
-    set options {}
-    foreach y [heights] {
-        set here 0
-        foreach choice [choices $runs] {
-            # nearest pin columns first
-            set xs {}
-            foreach s $straps { lappend xs [lindex $s 2] }
-            foreach c $choice { lappend xs [lindex $c 0 2] }
-            set mid [expr {[llength $xs] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2 : $width / 2}]
-            set ordered {}
-            foreach p $pins {
-                lappend ordered [list $p [expr {$p eq {} ? 0 : abs($p - $mid)}]]
-            }
-            foreach pair [lsort -integer -index 1 $ordered] {
-                if {[incr budget -1] < 0} { return {} }
-                set pin [lindex $pair 0]
-                set fresh [net_shapes $net $y $straps $runs $choice $pin]
-                set grown [grow_lines $base $lines $runs $choice $y]
-                set trial [concat [lindex $grown 0] $fresh]
-                if {[clash $trial [concat $fresh [lindex $grown 1]] $width] ne {}} continue
-                set fresh [fill_area $net $trial $fresh $width]
-                if {$fresh eq {}} continue
-                lappend options [list [concat [lindex $grown 0] $fresh] [list $net $y $pin]]
-                incr here
-                break
-            }
-            # a few options at each height, so that the next nets see variety
-            if {$here >= 2 || [llength $options] >= $keep} break
+    set links [lsort -unique $links]
+    set worst 0
+    set where 0
+    for {set at 0} {$at <= 2 * $n} {incr at} {
+        set demand 0
+        dict for {net span} $spans {
+            lassign $span lo hi
+            if {$lo < $at && $hi > $at} { incr demand }
         }
-        if {[llength $options] >= $keep} break
+        foreach link $links {
+            if {[lindex $link 1] == $at} { incr demand }
+        }
+        if {$at % 2 && ($at - 1) / 2 in $splits} { incr demand }
+        if {$demand > $worst} { set worst $demand; set where $at }
     }
-    foreach option $options {
-        lassign $option trial summary
-        set done [place_nets $rest $trial $terminals $lines $ports $width]
-        if {$done ne {}} {
-            lassign $done all report
-            return [list $all [concat [list $summary] $report]]
+    set jumpers 0
+    foreach link $links {
+        lassign $link net at
+        dict for {other span} $spans {
+            lassign $span lo hi
+            if {$other ne $net && $lo < $at && $hi > $at} { incr jumpers; break }
         }
     }
-    return {}
+    set free [llength [gentle::slice::get tracks]]
+    return [dict create metal1 $worst at $where free $free pins [llength $ports_on] \
+        jumpers $jumpers places $sites next [expr {$worst > $free}]]
 }
 
-# extend gate lines of a net so that they meet its pad at y
-proc gentle::route::grow_lines {shapes lines runs choice y} {
-    set pad [expr {[rule Cnt_a] / 2 + [rule Cnt_d]}]
-    set grown {}
-    foreach run $runs {
-        foreach line $run {
-            lassign $line - net x0 y0 x1 y1
-            if {$y - $pad < $y0} {
-                lappend grown [list poly $net $x0 [expr {$y - $pad}] $x1 $y0]
-            }
-            if {$y + $pad > $y1} {
-                lappend grown [list poly $net $x0 $y1 $x1 [expr {$y + $pad}]]
-            }
+# the estimate as report lines
+proc gentle::route::estimate_lines {estimate} {
+    dict with estimate {
+        set place [expr {$at % 2 ? "gate [expr {($at - 1) / 2}]" : "contact place [expr {$at / 2}]"}]
+        set lines [list "estimate metal1 $metal1 of $free free tracks, worst at $place" \
+            "estimate metal2 [expr {$pins + $jumpers}] pieces ($pins pins, $jumpers jumpers) for $places pin columns"]
+        if {$next} {
+            lappend lines "estimate needs the next layer: $metal1 Metal1 heights against $free tracks"
         }
     }
-    return [list [concat $shapes $grown] $grown]
+    return $lines
 }
 
 # a net's Metal1 must cover M1_d; lengthen one of its new shapes where it does not

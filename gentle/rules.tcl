@@ -6,25 +6,30 @@ namespace eval gentle::rules {
     # read only these keys, because the deck also holds text values (LBE_h)
     # and values off the length grid (Cnt_c_sram)
     #
-    # leave out Mn_c1, because the kit's KLayout rule deck has no such key
-    # (only the pycell technology data has it) and the deck would fail to load
+    # take Mn_c1 from the pycell technology data, because the KLayout deck
+    # writes its 0.05 um straight into rule M2.c1 and has no such key
     variable Used {
-        Act_a   length   Act_b   length
-        Gat_a   length   Gat_b   length   Gat_c   length   Gat_d   length
-        Cnt_a   length   Cnt_b   length   Cnt_c   length   Cnt_d   length
-        Cnt_e   length   Cnt_f   length   Cnt_g1  length   Cnt_g2  length
-        M1_a    length   M1_b    length   M1_c    length   M1_c1   length
-        V1_a    length   V1_b    length   V1_c    length   V1_c1   length
-        Mn_a    length   Mn_b    length   Mn_c    length
-        NW_a    length   NW_b    length   NW_c    length   NW_d    length
-        NW_e    length   NW_f    length
-        pSD_a   length   pSD_b   length   pSD_c   length   pSD_c1  length
-        pSD_d   length   pSD_d1  length   pSD_e   length   pSD_f   length
-        pSD_i   length   pSD_j   length
-        LU_a    length   LU_b    length
+        deck {
+            Act_a   length   Act_b   length
+            Gat_a   length   Gat_b   length   Gat_c   length   Gat_d   length
+            Cnt_a   length   Cnt_b   length   Cnt_c   length   Cnt_d   length
+            Cnt_e   length   Cnt_f   length   Cnt_g1  length   Cnt_g2  length
+            M1_a    length   M1_b    length   M1_c    length   M1_c1   length
+            V1_a    length   V1_b    length   V1_c    length   V1_c1   length
+            Mn_a    length   Mn_b    length   Mn_c    length
+            NW_a    length   NW_b    length   NW_c    length   NW_d    length
+            NW_e    length   NW_f    length
+            pSD_a   length   pSD_b   length   pSD_c   length   pSD_c1  length
+            pSD_d   length   pSD_d1  length   pSD_e   length   pSD_f   length
+            pSD_i   length   pSD_j   length
+            LU_a    length   LU_b    length
 
-        Act_d   area     Gat_e   area     M1_d    area     Mn_d    area
-        pSD_k   area
+            Act_d   area     Gat_e   area     M1_d    area     Mn_d    area
+            pSD_k   area
+        }
+        tech {
+            Mn_c1   length
+        }
     }
 
     # one Magic internal unit in um
@@ -33,26 +38,38 @@ namespace eval gentle::rules {
     variable PerUm2      40000
     variable Tol         1e-6
 
-    variable RelPath \
-        ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+    variable RelPath [dict create \
+        deck ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json \
+        tech ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json]
+
+    # top-level object that holds the values in each file
+    variable Section [dict create deck drc_rules tech techParams]
+    variable Title   [dict create deck "rule file" tech "technology file"]
 
     variable declared [dict create]
+    variable origin   [dict create]
 
     # keep a loaded table when this file is sourced again
     if {![info exists table]} {
         variable table [dict create]
         variable loaded 0
         variable path ""
+        variable techPath ""
     }
 
     namespace export load um kind names source
 }
 
-proc gentle::rules::declare {name kind} {
+proc gentle::rules::declare {name kind {which deck}} {
     variable declared
+    variable origin
     if {$kind ni {length area count}} {
         return -code error \
             "rules: $name: kind \"$kind\" must be length, area or count"
+    }
+    if {$which ni {deck tech}} {
+        return -code error \
+            "rules: $name: file \"$which\" must be deck or tech"
     }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         return -code error "rules: \"$name\" is not a valid rule name"
@@ -61,21 +78,27 @@ proc gentle::rules::declare {name kind} {
         return -code error "rules: grid is checked by the loader, not declared"
     }
     dict set declared $name $kind
+    dict set origin $name $which
     return
 }
 
 proc gentle::rules::undeclare {name} {
     variable declared
+    variable origin
     variable table
     dict unset declared $name
+    dict unset origin $name
     dict unset table $name
     return
 }
 
-foreach {gentle::rules::N gentle::rules::K} $gentle::rules::Used {
-    gentle::rules::declare $gentle::rules::N $gentle::rules::K
+foreach {gentle::rules::F gentle::rules::Keys} $gentle::rules::Used {
+    foreach {gentle::rules::N gentle::rules::K} $gentle::rules::Keys {
+        gentle::rules::declare $gentle::rules::N $gentle::rules::K \
+            $gentle::rules::F
+    }
 }
-unset gentle::rules::N gentle::rules::K
+unset gentle::rules::F gentle::rules::Keys gentle::rules::N gentle::rules::K
 
 # accept JSON number syntax only (no hex, inf or nan)
 proc gentle::rules::IsNumber {text} {
@@ -125,33 +148,21 @@ proc gentle::rules::Convert {name kind raw file} {
     return $n
 }
 
-proc gentle::rules::DefaultPath {} {
+proc gentle::rules::DefaultPath {which} {
     variable RelPath
+    variable Title
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         return -code error \
-            "rules: PDK_ROOT is not set and no rule file was given"
+            "rules: PDK_ROOT is not set and no [dict get $Title $which] was given"
     }
-    return [file join $::env(PDK_ROOT) $RelPath]
+    return [file join $::env(PDK_ROOT) [dict get $RelPath $which]]
 }
 
-# call ::load and ::source inside gentle::rules, because these procs shadow
-# the global commands there
-proc gentle::rules::load {args} {
-    variable declared
-    variable table
-    variable loaded
-    variable path
+# values of the deck or the technology file, with the file grid checked
+proc gentle::rules::ReadValues {which file} {
     variable Grid
-
-    if {[llength $args] > 1} {
-        return -code error "rules: usage: gentle::rules::load ?path?"
-    }
-    if {[llength $args] == 1} {
-        set file [lindex $args 0]
-    } else {
-        set file [DefaultPath]
-    }
-    set file [file normalize $file]
+    variable Section
+    variable Title
 
     if {[catch {
         set fd [open $file r]
@@ -168,35 +179,71 @@ proc gentle::rules::load {args} {
     if {[catch {::json::json2dict $text} doc]} {
         return -code error "rules: $file is not valid JSON: $doc"
     }
-    if {[catch {dict exists $doc drc_rules} has] || !$has
-            || [catch {dict size [dict get $doc drc_rules]}]} {
-        return -code error "rules: $file is not a rule file (no drc_rules)"
+    set key [dict get $Section $which]
+    if {[catch {dict exists $doc $key} has] || !$has
+            || [catch {dict size [dict get $doc $key]}]} {
+        return -code error \
+            "rules: $file is not a [dict get $Title $which] (no $key)"
     }
-    set rules [dict get $doc drc_rules]
+    set values [dict get $doc $key]
 
-    # deck grid must be the Magic unit
-    if {![dict exists $rules grid]} {
+    if {![dict exists $values grid]} {
         return -code error "rules: grid: missing from $file"
     }
-    set g [dict get $rules grid]
+    set g [dict get $values grid]
     if {![IsNumber $g] || [catch {expr {double($g)}} gv]
             || abs($gv - $Grid) > 1e-9} {
         return -code error \
             "rules: grid: \"$g\" is not the 0.005 um grid GENTLE assumes in $file"
     }
+    return $values
+}
+
+# call ::load and ::source inside gentle::rules, because these procs shadow
+# the global commands there
+proc gentle::rules::load {args} {
+    variable declared
+    variable origin
+    variable table
+    variable loaded
+    variable path
+    variable techPath
+
+    if {[llength $args] > 2} {
+        return -code error \
+            "rules: usage: gentle::rules::load ?deckfile? ?techfile?"
+    }
+
+    # an empty name takes the kit's file
+    set files [dict create]
+    foreach which {deck tech} file $args {
+        if {$file eq ""} {
+            set file [DefaultPath $which]
+        }
+        dict set files $which [file normalize $file]
+    }
+
+    set values [dict create]
+    dict for {which file} $files {
+        dict set values $which [ReadValues $which $file]
+    }
 
     # convert every key first, so that a failed load keeps the old table
     set new [dict create]
     dict for {name kind} $declared {
-        if {![dict exists $rules $name]} {
+        set which [dict get $origin $name]
+        set file  [dict get $files $which]
+        if {![dict exists $values $which $name]} {
             return -code error "rules: $name: missing from $file"
         }
-        dict set new $name [Convert $name $kind [dict get $rules $name] $file]
+        dict set new $name \
+            [Convert $name $kind [dict get $values $which $name] $file]
     }
 
-    set table  $new
-    set path   $file
-    set loaded 1
+    set table    $new
+    set path     [dict get $files deck]
+    set techPath [dict get $files tech]
+    set loaded   1
     return
 }
 
@@ -251,11 +298,18 @@ proc gentle::rules::names {} {
     return [dict keys $declared]
 }
 
-proc gentle::rules::source {} {
+proc gentle::rules::source {{which deck}} {
     variable loaded
     variable path
+    variable techPath
     if {!$loaded} {
         return -code error "rules: no rule table loaded"
     }
-    return $path
+    switch -- $which {
+        deck    { return $path }
+        tech    { return $techPath }
+        default {
+            return -code error "rules: source: \"$which\" must be deck or tech"
+        }
+    }
 }

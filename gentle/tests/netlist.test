@@ -292,4 +292,30 @@ printf 'MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n.end\n' > "$o/$n"
     }
 } -result {1 1 0}
 
+# placement cases
+
+test netlist-4.1 {qnutl place case: 64 devices, ports, paper node names} -body {
+    set c [gentle::netlist::read [file join $repo tests cases place qnutl.spice]]
+    set nets {}
+    foreach d [dict get $c devices] {
+        lappend nets [dict get $d drain] [dict get $d gate] [dict get $d source]
+    }
+    set missing {}
+    foreach net {N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 X1 X2 X3 X4 X5} {
+        if {$net ni $nets} {
+            lappend missing $net
+        }
+    }
+    list [llength [dict get $c devices]] [dict get $c ports] $missing
+} -result {64 {D CLK NCK Q VDD VSS} {}}
+
+test netlist-4.2 {the DICE latch keeps its node names N1 to N4 through the export} -body {
+    set cell [exportAndRead gentle_dice_1]
+    set nets {}
+    foreach d [dict get $cell devices] {
+        foreach key {drain gate source} { lappend nets [dict get $d $key] }
+    }
+    list [dict get $cell ports] [lsort [lsearch -all -inline -regexp [lsort -unique $nets] {^N[0-9]$}]]
+} -result {{D CLK NCK Q VDD VSS} {N1 N2 N3 N4}}
+
 cleanupTests

@@ -40,6 +40,31 @@ proc gatesOf {columns} {
     }
 }
 
+# P and N finger of each column as device/index, "-" for an empty row
+proc pairsOf {columns} {
+    lmap c $columns {
+        lmap r {p n} {
+            set f [dict get $c $r]
+            expr {$f eq {} ? "-" : "[dict get $f device]/[dict get $f index]"}
+        }
+    }
+}
+
+# width, density and signature of each candidate
+proc scoresOf {candidates} {
+    lmap c $candidates { list [lindex $c 1] [lindex $c 2] [gentle::place::signature [lindex $c 0]] }
+}
+
+# the DICE case and its bounded search, run once for the tests that read it
+proc dice {} {
+    if {![info exists ::diceRun]} {
+        lassign [prep dice] cell fs uses cols
+        set ::diceRun [list $fs $uses $cols [gentle::place::candidates $cols $uses 8] \
+            $gentle::place::last_search]
+    }
+    return $::diceRun
+}
+
 proc R {name} { gentle::rule $name }
 proc endMargin {} { expr {[R Act_b] / 2 + [R Cnt_c] + [R Cnt_a] + [R Cnt_f]} }
 
@@ -82,6 +107,31 @@ test place-2.1 {P and N fingers pair by gate; an unpaired finger stands alone} -
         MM4 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
         MM5 Y Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u"]]]
 } -result {{B B} {A A} {- Y}}
+
+test place-2.2 {equal gate and diffusion beats equal diffusion, which beats equal gate} -body {
+    # the rails count as one net, so VDD-Y and Y-VSS are equal diffusion
+    set cols [gentle::place::columns [list \
+        [fg pmos A VDD Y] [fg pmos C VDD Z] \
+        [fg nmos A VSS W] [fg nmos B Y VSS] [fg nmos A Y VSS] [fg nmos D VSS Z]]]
+    lmap c $cols {
+        lmap r {p n} { expr {[dict get $c $r] eq {} ? "-" : "[dict get $c $r gate]/[dict get $c $r left]"} }
+    }
+} -result {{A/VDD A/Y} {C/VDD D/VSS} {- A/VSS} {- B/Y}}
+
+test place-2.3 {leftover P and N fingers pair as split-gate columns} -body {
+    gatesOf [gentle::place::columns [list \
+        [fg pmos A VDD p] [fg pmos B p Y] [fg nmos C VSS n] [fg nmos D n Y] [fg nmos E Y VSS]]]
+} -result {{A C} {B D} {- E}}
+
+test place-2.4 {the first cells keep their pairing by gate} -body {
+    lmap name {inv buf c2} { pairsOf [lindex [prep $name] 3] }
+} -result {{{MM2/0 MM1/0}} {{MM2/0 MM1/0} {MM4/0 MM3/0} {MM4/1 MM3/1}} {{MM3/0 MM1/0} {MM4/0 MM2/0}}}
+
+test place-2.5 {DICE: each input-split inverter, write gate and the output inverter is one column} -body {
+    lassign [dice] fs uses cols
+    list [llength $fs] [pairsOf $cols] [gatesOf $cols] \
+        [expr {[pairsOf $cols] eq [pairsOf [gentle::place::columns $fs]]}]
+} -result {14 {{MP1/0 MN1/0} {MP2/0 MN2/0} {MP3/0 MN3/0} {MP4/0 MN4/0} {MP5/0 MN5/0} {MP6/0 MN6/0} {MP7/0 MN7/0}} {{N4 N2} {N1 N3} {N2 N4} {N3 N1} {NCK CLK} {NCK CLK} {N1 N1}} 1}
 
 # measure
 
@@ -143,15 +193,82 @@ test place-5.2 {compare puts the narrower first in either order} -body {
         [expr {[lindex [lsort -command gentle::place::compare [list $b $a]] 0] eq $a}]
 } -match glob -result {5 * 1 1 1 1}
 
-test place-5.3 {9 fingers are over the exhaustive limit of 8} -body {
-    lassign [prep inv_ng4_plus] cell fs uses cols
-    gentle::place::candidates $cols $uses 8
-} -returnCodes error -match glob -result {place: 9 fingers, over the exhaustive limit of 8*}
+test place-5.3 {8 fingers take the exhaustive path, 9 the bounded one} -body {
+    set paths {}
+    foreach name {inv_ng4 inv_ng4_plus} {
+        lassign [prep $name] cell fs uses cols
+        set cs [gentle::place::candidates $cols $uses 8]
+        lappend paths [llength $fs] [dict get $gentle::place::last_search path] \
+            [expr {[llength $cs] > 0 && [llength [lindex $cs 0]] == 4}] \
+            [expr {$cs eq [lsort -command gentle::place::compare $cs]}]
+    }
+    set paths
+} -result {8 exhaustive 1 1 9 bounded 1 1}
 
 test place-5.4 {8 fingers are within the limit of 8} -body {
     lassign [prep inv_ng4] cell fs uses cols
     set cs [gentle::place::candidates $cols $uses 8]
     list [llength $fs] [expr {[llength $cs] > 0}]
 } -result {8 1}
+
+# bounded search
+
+test place-6.1 {the bounded search gives the same candidates in two runs} -body {
+    lassign [dice] fs uses cols first search
+    set again [gentle::place::candidates $cols $uses 8]
+    list [expr {[scoresOf $again] eq [scoresOf $first]}] [expr {$again eq $first}] \
+        [dict get $search seed] [dict get $search moves] [expr {[llength $first] <= $gentle::place::keep}]
+} -result {1 1 20261220 40000 1}
+
+test place-6.2 {on cells within the limit the bounded search finds the least width} -body {
+    lmap name {buf c2} {
+        lassign [prep $name] cell fs uses cols
+        list [lindex [gentle::place::candidates $cols $uses 8] 0 1] \
+            [lindex [gentle::place::bounded $cols $uses] 0 1]
+    }
+} -result {{5 5} {3 3}}
+
+test place-6.3 {a P trail start of the DICE has the one break its four odd vertices force} -body {
+    lassign [dice] fs uses cols
+    gentle::place::breaks [gentle::place::trail_order $cols p]
+} -result 1
+
+test place-6.4 {DICE: the best candidate is 10 sites with one break} -body {
+    lassign [dice] fs uses cols cs
+    set best [lindex $cs 0]
+    list [lindex $best 1] [gentle::place::breaks [lindex $best 0]] [lindex $best 2]
+} -result {10 1 6}
+
+test place-6.5 {the pool ranks unequal candidates the same in either order} -body {
+    lassign [dice] fs uses cols cs
+    set narrow [lrange [lindex $cs 0] 0 2]
+    set order [lindex $narrow 0]
+
+    # the paired order is wider; a reversed run of the best one is as narrow but denser
+    set wide [list $cols [lindex [gentle::place::measure $cols $uses] 1] [gentle::place::density $cols]]
+    set dense {}
+    for {set i 0} {$i < 6 && $dense eq {}} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < 7 && $dense eq {}} {incr j} {
+            set o [lreplace $order $i $j {*}[gentle::place::mirror [lrange $order $i $j]]]
+            set c [list $o [lindex [gentle::place::measure $o $uses] 1] [gentle::place::density $o]]
+            if {[lindex $c 1] == [lindex $narrow 1] && [lindex $c 2] > [lindex $narrow 2]} { set dense $c }
+        }
+    }
+
+    set picks [list [lindex $wide 1] [lindex $dense 1] [lindex $dense 2]]
+    foreach pair [list [list $narrow $wide] [list $wide $narrow] \
+                       [list $narrow $dense] [list $dense $narrow]] {
+        set gentle::place::pool {}
+        foreach c $pair { gentle::place::remember {*}$c }
+        lappend picks [expr {[lindex [gentle::place::ranked] 0 3] eq $order}]
+    }
+    set picks
+} -match glob -result {1[1-9] 10 [7-9] 1 1 1 1}
+
+test place-6.6 {QNUTL: the bounded search reaches the Euler bound of five breaks} -body {
+    lassign [prep qnutl] cell fs uses cols
+    set best [lindex [gentle::place::candidates $cols $uses 8] 0]
+    list [llength $fs] [lindex $best 1] [gentle::place::breaks [lindex $best 0]]
+} -result {64 38 5}
 
 cleanupTests

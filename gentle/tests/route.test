@@ -137,6 +137,7 @@ test route-5.1 {inverter: vias on the pin grid, Metal2 pins inside the cell} -bo
         if {$layer eq "m2"} {
             lappend pins $net
             if {$x0 < 0 || $y0 < 0 || $x1 > $width || $y1 > $height} { lappend bad $s }
+            if {($x0 + $x1) / 2 % $site != $site / 2} { lappend bad $s }
         }
     }
     list [lindex $c 1] $vias [lsort $pins] $bad
@@ -150,7 +151,77 @@ test route-5.2 {C-element: fails at 3 sites, routes widened by one site} -body {
     set narrow [catch {routeOf $cell $uses $c} message]
     set wide [lindex [gentle::place::widened $c $uses 1] 0]
     lassign [routeOf $cell $uses $wide] shapes report
-    list [lindex $c 1] $narrow $message [lindex $wide 1] [lsort [lmap t $report {lindex $t 0}]]
-} -result {3 1 {route: no clean route for 3 nets in 3 sites} 4 {A B Y}}
+    list [lindex $c 1] $narrow [string match "route: no clean route in 3 sites:*" $message] \
+        [lindex $wide 1] [lsort -unique [lmap t $report {lindex $t 0}]]
+} -result {3 1 1 4 {A B Y}}
+
+# density estimate
+
+proc fg {type gate left right} {
+    dict create type $type gate $gate left $left right $right w 60 l 26 device M$gate index 0
+}
+proc both {gate pleft pright nleft nright} {
+    dict create p [fg pmos $gate $pleft $pright] n [fg nmos $gate $nleft $nright]
+}
+
+# G1 and G2 each gate two columns; a and b join their P and N drains
+proc densityCase {} {
+    list [both G1 VDD a VSS a] [both G2 a VDD a VSS] [both G1 VDD b VSS b] [both G2 b VDD b VSS]
+}
+
+# n gate nets, each on column i and column i + n, so all n cross the middle
+proc crossingCase {n} {
+    set order {}
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        lappend order [both g[expr {$k % $n}] VDD VDD VSS VSS]
+    }
+    return $order
+}
+
+proc uses {order} {
+    set fingers {}
+    foreach c $order { lappend fingers [dict get $c p] [dict get $c n] }
+    gentle::place::net_uses $fingers {}
+}
+
+test route-6.1 {estimate counts crossing nets and links by hand} -body {
+    set order [densityCase]
+    set e [gentle::route::estimate $order {G1 G2 VDD VSS} [uses $order] 5]
+    # contact place 1: G1 crosses, a links its rows
+    dict with e { list $metal1 $at $free $pins $jumpers $places $next }
+} -result {2 2 6 2 2 5 0}
+
+test route-6.2 {the worst place is found with the larger demand on either side} -body {
+    # a fifth column gives contact place 3 the single greatest demand
+    set order [concat [densityCase] [list [both G1 VDD c VSS c]]]
+    set e [gentle::route::estimate $order {} [uses $order] 6]
+    set m [gentle::route::estimate [gentle::place::mirror $order] {} [uses $order] 6]
+    list [dict get $e metal1] [dict get $e at] [dict get $m metal1] [dict get $m at]
+} -result {3 6 3 4}
+
+test route-6.3 {six crossing nets fit the six tracks, seven need the next layer} -body {
+    set six [crossingCase 6]
+    set seven [crossingCase 7]
+    set a [gentle::route::estimate $six {} [uses $six] 12]
+    set b [gentle::route::estimate $seven {} [uses $seven] 14]
+    list [dict get $a metal1] [dict get $a next] [dict get $b metal1] [dict get $b next] \
+        [llength [gentle::route::estimate_lines $b]]
+} -result {6 0 7 1 3}
+
+test route-6.4 {a split column counts one more at its gate} -body {
+    set split [list [both G VDD VDD VSS VSS] \
+        [dict create p [fg pmos A VDD VDD] n [fg nmos B VSS VSS]] [both G VDD VDD VSS VSS]]
+    set shared [list [both G VDD VDD VSS VSS] [both A VDD VDD VSS VSS] [both G VDD VDD VSS VSS]]
+    set a [gentle::route::estimate $split {} [uses $split] 4]
+    set b [gentle::route::estimate $shared {} [uses $shared] 4]
+    list [dict get $a metal1] [dict get $a at] [dict get $b metal1]
+} -result {2 3 1}
+
+test route-6.5 {the QNUTL's best ordering needs more than the six Metal1 tracks} -body {
+    lassign [prep qnutl] cell uses cs
+    lassign [lindex $cs 0] order sites
+    set e [gentle::route::estimate $order [dict get $cell ports] $uses $sites]
+    list [expr {[dict get $e metal1] > [dict get $e free]}] [dict get $e next] [dict get $e pins]
+} -result {1 1 4}
 
 cleanupTests

@@ -14,7 +14,17 @@ proc kitPath {} {
         ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json]]
 }
 
-testConstraint kitFile [expr {[kitPath] ne "" && [file readable [kitPath]]}]
+# kit technology file of the pycell library, empty without PDK_ROOT
+proc techKitPath {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return ""
+    }
+    return [file normalize [file join $::env(PDK_ROOT) \
+        ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json]]
+}
+
+testConstraint kitFile [expr {[kitPath] ne "" && [file readable [kitPath]]
+    && [file readable [techKitPath]]}]
 
 # fail rather than skip without the kit
 proc requireKit {} {
@@ -28,12 +38,29 @@ proc requireKit {} {
     return $f
 }
 
-proc kitText {} {
-    set fd [open [requireKit] r]
+proc requireTechKit {} {
+    requireKit
+    set f [techKitPath]
+    if {![file readable $f]} {
+        error "the kit's technology file is missing or unreadable: $f"
+    }
+    return $f
+}
+
+proc readText {file} {
+    set fd [open $file r]
     fconfigure $fd -encoding utf-8
     set text [read $fd]
     close $fd
     return $text
+}
+
+proc kitText {} {
+    readText [requireKit]
+}
+
+proc techKitText {} {
+    readText [requireTechKit]
 }
 
 # temporary folder outside the repository
@@ -72,7 +99,12 @@ proc withoutKey {text key} {
 }
 
 proc loadKit {} {
-    gentle::rules::load [requireKit]
+    gentle::rules::load [requireKit] [requireTechKit]
+}
+
+# kit deck with a technology file made from TEXT
+proc loadTech {name text} {
+    gentle::rules::load [requireKit] [writeCopy $name $text]
 }
 
 # real kit file, unconstrained so that it fails rather than skips
@@ -102,12 +134,14 @@ test rules-1.3 {every declared rule is loaded as an integer} -setup {
         if {[gentle::rules::kind $n] ni {length area count}} {lappend bad $n}
     }
     list [llength [gentle::rules::names]] $bad
-} -result {48 {}}
+} -result {49 {}}
 
-test rules-1.4 {default path comes from PDK_ROOT} -constraints kitFile -body {
+test rules-1.4 {default paths come from PDK_ROOT} -constraints kitFile -body {
     gentle::rules::load
-    list [expr {[gentle::rules::source] eq [kitPath]}] [gentle::rule Cnt_a]
-} -result {1 32}
+    list [expr {[gentle::rules::source] eq [kitPath]}] \
+        [expr {[gentle::rules::source tech] eq [techKitPath]}] \
+        [gentle::rule Cnt_a] [gentle::rule Mn_c1]
+} -result {1 1 32 10}
 
 test rules-1.5 {no path and no PDK_ROOT fails} -setup {
     set saved [array get ::env PDK_ROOT]
@@ -117,6 +151,22 @@ test rules-1.5 {no path and no PDK_ROOT fails} -setup {
 } -cleanup {
     array set ::env $saved
 } -returnCodes error -match glob -result {rules: PDK_ROOT is not set*}
+
+test rules-1.6 {a deck given without a technology file and no PDK_ROOT fails} \
+    -setup {
+    set deck [requireKit]
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
+} -body {
+    gentle::rules::load $deck
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error \
+    -result {rules: PDK_ROOT is not set and no technology file was given}
+
+test rules-1.7 {three paths are a usage error} -body {
+    gentle::rules::load a.json b.json c.json
+} -returnCodes error -result {rules: usage: gentle::rules::load ?deckfile? ?techfile?}
 
 # awkward undeclared keys of the real file
 
@@ -242,7 +292,7 @@ test rules-6.3 {undeclare leaves the standard table} -constraints kitFile -body 
     list [expr {"V1_b1_nr" in [gentle::rules::names]}] \
         [llength [gentle::rules::names]] \
         [catch {gentle::rule V1_b1_nr}]
-} -result {0 48 1}
+} -result {0 49 1}
 
 test rules-6.4 {declaring after a load needs a new load} -constraints kitFile -setup {
     loadKit
@@ -361,6 +411,135 @@ test rules-9.4 {gentle::rule before any load fails} -setup {
 } -cleanup {
     interp delete $i
 } -returnCodes error -result {rules: no rule table loaded}
+
+# Mn_c1 from the technology file
+
+test rules-11.1 {the kit's technology file gives Mn_c1} -body {
+    loadKit
+    list [gentle::rule Mn_c1] [gentle::rules::um Mn_c1] \
+        [gentle::rules::kind Mn_c1] \
+        [expr {[gentle::rules::source tech] eq [techKitPath]}] \
+        [expr {[gentle::rules::source deck] eq [kitPath]}]
+} -result {10 0.05 length 1 1}
+
+test rules-11.2 {Mn_c1 is in the technology file and not in the deck} -body {
+    list [regexp -line {^\s*"Mn_c1":\s*0\.05,?\s*$} [techKitText]] \
+        [regexp {"Mn_c1"} [kitText]] \
+        [regexp -line {^\s*"grid":\s*0\.005,\s*$} [techKitText]]
+} -result {1 0 1}
+
+test rules-11.3 {a deck given alone takes the technology file from PDK_ROOT} \
+    -constraints kitFile -body {
+    gentle::rules::load [kitPath]
+    list [expr {[gentle::rules::source tech] eq [techKitPath]}] \
+        [gentle::rule Mn_c1]
+} -result {1 10}
+
+test rules-11.4 {an empty deck path takes the kit deck} -constraints kitFile -body {
+    gentle::rules::load "" [techKitPath]
+    list [expr {[gentle::rules::source] eq [kitPath]}] [gentle::rule Cnt_a]
+} -result {1 32}
+
+test rules-11.5 {Mn_c1 written into a deck copy is not read} \
+    -constraints kitFile -body {
+    set text [kitText]
+    regsub -line {^(\s*)"grid":} $text "\\1\"Mn_c1\": 0.1,\n\\1\"grid\":" text
+    gentle::rules::load [writeCopy deck-mnc1.json $text] [techKitPath]
+    gentle::rule Mn_c1
+} -cleanup {
+    loadKit
+} -result 10
+
+test rules-11.6 {source rejects an unknown file} -constraints kitFile -setup {
+    loadKit
+} -body {
+    gentle::rules::source other
+} -returnCodes error -result {rules: source: "other" must be deck or tech}
+
+test rules-12.1 {technology file without Mn_c1 fails naming Mn_c1 and the file} \
+    -constraints kitFile -body {
+    loadTech no-mnc1.json [withoutKey [techKitText] Mn_c1]
+} -returnCodes error -match glob -result {rules: Mn_c1: missing from */no-mnc1.json}
+
+test rules-12.2 {technology file with Mn_c1 = "x" fails} -constraints kitFile -body {
+    loadTech mnc1-x.json [withValue [techKitText] Mn_c1 {"x"}]
+} -returnCodes error \
+    -match glob -result {rules: Mn_c1: "x" is not a number (length) in */mnc1-x.json}
+
+test rules-12.3 {Mn_c1 = 0.0525 (half a step off) fails} -constraints kitFile -body {
+    loadTech mnc1-off.json [withValue [techKitText] Mn_c1 0.0525]
+} -returnCodes error \
+    -match glob -result {rules: Mn_c1: 0.0525 um is off the 0.005 um grid in */mnc1-off.json}
+
+test rules-12.4 {Mn_c1 = 0.055 (one step more) loads} -constraints kitFile -body {
+    loadTech mnc1-55.json [withValue [techKitText] Mn_c1 0.055]
+    gentle::rule Mn_c1
+} -cleanup {
+    loadKit
+} -result 11
+
+test rules-12.5 {a truncated technology file fails with a rules: message} \
+    -constraints kitFile -body {
+    set text [techKitText]
+    loadTech tech-cut.json [string range $text 0 [expr {[string length $text] / 2}]]
+} -returnCodes error -match glob -result {rules: */tech-cut.json is not valid JSON: *}
+
+test rules-12.6 {a missing technology file fails} -constraints kitFile -body {
+    gentle::rules::load [kitPath] [file join $::rulesTmp no-such-tech.json]
+} -returnCodes error -match glob -result {rules: cannot read */no-such-tech.json: *}
+
+test rules-12.7 {the deck given as technology file fails (no techParams)} \
+    -constraints kitFile -body {
+    gentle::rules::load [kitPath] [kitPath]
+} -returnCodes error -match glob \
+    -result {rules: */sg13g2_tech_default.json is not a technology file (no techParams)}
+
+test rules-12.8 {a technology file grid other than 0.005 fails} \
+    -constraints kitFile -body {
+    loadTech tech-grid.json [withValue [techKitText] grid 0.001]
+} -returnCodes error \
+    -match glob -result {rules: grid: "0.001" is not the 0.005 um grid*in */tech-grid.json}
+
+test rules-12.9 {a technology file without grid fails} -constraints kitFile -body {
+    loadTech tech-nogrid.json [withoutKey [techKitText] grid]
+} -returnCodes error -match glob -result {rules: grid: missing from */tech-nogrid.json}
+
+test rules-12.10 {a negative Mn_c1 fails} -constraints kitFile -body {
+    loadTech mnc1-neg.json [withValue [techKitText] Mn_c1 -0.05]
+} -returnCodes error \
+    -match glob -result {rules: Mn_c1: -0.05 um is negative in */mnc1-neg.json}
+
+test rules-12.11 {a key declared from the technology file takes its value} \
+    -constraints kitFile -setup {
+    gentle::rules::declare M1_c1 length tech
+} -body {
+    loadTech m1c1-tech.json [withValue [techKitText] M1_c1 0.06]
+    gentle::rule M1_c1
+} -cleanup {
+    gentle::rules::declare M1_c1 length deck
+    loadKit
+} -result 12
+
+test rules-12.12 {declare rejects an unknown file} -body {
+    gentle::rules::declare Foo_a length other
+} -returnCodes error -result {rules: Foo_a: file "other" must be deck or tech}
+
+test rules-13.1 {after failed technology loads the good table is unchanged} \
+    -constraints kitFile -setup {
+    loadKit
+} -body {
+    set text [techKitText]
+    set fails 0
+    incr fails [catch {gentle::rules::load [writeCopy deck-m1b.json \
+        [withValue [kitText] M1_b 0.4]] \
+        [writeCopy bad-tech1.json [withValue $text Mn_c1 0.0525]]}]
+    incr fails [catch {gentle::rules::load [kitPath] \
+        [writeCopy bad-tech2.json [withoutKey $text Mn_c1]]}]
+    incr fails [catch {gentle::rules::load [kitPath] \
+        [file join $::rulesTmp nope-tech.json]}]
+    list $fails [gentle::rule M1_b] [gentle::rule Mn_c1] \
+        [expr {[gentle::rules::source tech] eq [techKitPath]}]
+} -result {3 36 10 1}
 
 file delete -force $rulesTmp
 cleanupTests

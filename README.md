@@ -8,6 +8,7 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 |---|---|
 | `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle` |
 | `make test` | runs the unit tests, then `signoff run signoff/gentle.toml` |
+| `make misses` | runs the listed misses of `signoff/pending` and prints them without failing |
 
 `make views` copies freshly built abstracts over the committed ones in `views/lef`. `.ci/run` installs what the tests use and calls `make test`.
 
@@ -25,7 +26,7 @@ The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_E
 | `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
 | `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
 
-Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The latches, clock buffer, larger drives and the characterised views are not built yet, and each stands in `signoff/pending`.
+Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The schematic of `gentle_dice_1` and its write bench are built, but its layout does not route yet. The latches, clock buffer, larger drives and the characterised views are not built yet, and each stands in `signoff/pending`.
 
 ## Layout
 
@@ -34,6 +35,7 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 | `gentle/` | the synthesiser and its tcltest suites |
 | `tech/` | the slice template and the check of its kit edge values |
 | `cells/` | xschem schematics and the export script |
+| `benches/` | the project's own SPICE benches (the DICE latch write) |
 | `views/lef/` | committed LEF abstracts and the SITE |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | LEF and area checks, written cases and fault patches |

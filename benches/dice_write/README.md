@@ -1,0 +1,68 @@
+# DICE latch write bench
+
+The bench writes each value into a `gentle_dice_1` latch that holds the opposite value, and judges Q, N2 and N4 after CLK falls. It simulates the LVS netlist that `cells/export.sh` writes from `cells/gentle_dice_1.sch`. Each M card is given an X prefix because the kit's ngspice models define `sg13_lv_nmos` and `sg13_lv_pmos` as subcircuits. The two write gates of each kind (N on CLK, P on NCK) take their widths from the parameters `wn` and `wp`, so the searches can scale them.
+
+One deck holds two latches. The first holds 0 and has D pulled up through the driver resistance, and the second holds 1 and has D pulled down. Their starting states are set by `.ic` on N1 to N4, so no earlier write is needed. A single CLK pulse then writes both.
+
+## Stimulus
+
+| Item | Value |
+|---|---|
+| Corners | tt: `mos_tt`, 1.20 V, 25 C. ss: `mos_ss`, 1.08 V, 125 C |
+| Models | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` |
+| D driver | resistor to the new value, 3.10 kohm at tt, 4.82 kohm at ss |
+| CLK, NCK | complementary ramps of 100 ps (0 to 100%) from 200 ps, 500 ps at the rail |
+| Q load | 6 fF |
+| Judged at | 1 ns after CLK reaches 0 V |
+| Time step | `.tran 5p` |
+
+The D resistor stands for `sg13g2_inv_1`, the minimum inverter, on its weaker side (the pull-up). Its value is the chord resistance from VDD to half supply, (VDD/2)/I with the output held at VDD/2 and the input low. The resistor therefore sources less current than the transistor at every output drop up to VDD/2, which is the range where the write is decided. The pull-down of the same cell is 2.37 kohm at tt and 3.95 kohm at ss. Kit cells with stacked pull-ups are weaker still (`sg13g2_nor2_1` 6.2 and 9.7 kohm, `sg13g2_nor4_1` 12.4 and 19.4 kohm), and `sg13g2_inv_2` is 1.55 and 2.41 kohm. The same resistor is used for both values, which is conservative for the write of a 0.
+
+The CLK high time of 500 ps is about four times the minimum pulse width of the kit latch `sg13g2_dlhq_1` at ss with a sharp clock (0.12 ns).
+
+## Judging
+
+A node reads 1 above 0.9 VDD and 0 below 0.1 VDD. A write passes when Q, N2 and N4 all read the written value at the judging time. CLK to Q is measured from CLK crossing VDD/2 to Q reaching 0.9 VDD (rise) or 0.1 VDD (fall). Near the edge of a write the nodes pass the trip point while CLK is high and regenerate after it falls, so this time can exceed the high time.
+
+## Margins
+
+The drive margin is the largest D resistance that still writes both values with the drawn write gates, divided by the stated driver resistance. When the stated driver writes, 8 bisection steps run between it and four times its value. When it does not, they run between 1 ohm and the stated value. The last resistance that wrote is reported.
+
+The width margin is the drawn write-gate width divided by the least width that still writes both values with the stated driver within the CLK high time. N and P gates are scaled together. It is found in 8 bisection steps between 0.15 um (the least width of the kit's lv models) and the drawn width, and the last width that wrote is reported. When the drawn width does not write, there is no width margin and the line reads "width margin none".
+
+Both margins are found at both corners. The write of a 1 is the harder one, because D must hold N2 and N4 up against the storage N devices M2 and M4, and tt is the harder corner for it.
+
+## Running
+
+```
+python3 benches/dice_write/run.py
+python3 benches/dice_write/test_run.py
+```
+
+| Option | Effect |
+|---|---|
+| `--corner tt` | runs one corner (repeatable) |
+| `--drive OHMS` | uses this driver resistance at every corner |
+| `--netlist PATH` | simulates this LVS netlist instead of exporting the schematic |
+| `--no-search` | skips both margins |
+
+The runner prints one line for each corner and exits with one of these codes.
+
+| Exit | Meaning |
+|---|---|
+| 0 | every write passed |
+| 1 | a write failed at the stated driver |
+| 2 | the export or ngspice failed, or a measure is missing or garbled |
+
+Every ngspice run has its own folder under `build/bench/dice_write/` (`CORNER/base`, `CORNER/drive-K`, `CORNER/width-K`), which holds the deck, its output and a `.spiceinit` that sets one thread and loads the kit's four OSDI models by absolute path. `SPICE_USERINIT_DIR` points at that folder, so the bench runs the same with an empty HOME. The two corners run side by side, and the whole bench takes a few seconds.
+
+## Status
+
+With the stated drivers the drawn cell writes a 0 but not a 1, at both corners.
+
+| Corner | Write 1 | Write 0 | CLK to Q fall | Largest driver that writes | Drive margin | Width margin |
+|---|---|---|---|---|---|---|
+| tt | fail | pass | 371 ps | 1.66 kohm | 0.54 | none |
+| ss | fail | pass | 616 ps | 2.41 kohm | 0.50 | none |
+
+With an ideal D (`--drive 1`) both values are written, with CLK to Q of 174 ps (rise) and 182 ps (fall) at tt and 257 ps and 277 ps at ss, and a width margin of 2.80 at tt and 2.77 at ss.
