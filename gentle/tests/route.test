@@ -184,7 +184,7 @@ proc uses {order} {
     gentle::place::net_uses $fingers {}
 }
 
-test route-6.1 {estimate counts crossing nets and links by hand} -body {
+test route-6.1 {estimate gives the crossing and link counts worked out for the case} -body {
     set order [densityCase]
     set e [gentle::route::estimate $order {G1 G2 VDD VSS} [uses $order] 5]
     # contact place 1: G1 crosses, a links its rows
