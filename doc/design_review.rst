@@ -231,7 +231,9 @@ DICE latch step
        column and below it in the other, so the two nets cross between the
        columns. A crossing needs a layer change at a terminal of one of the
        nets (a jumper or a shared gate line) or a Metal2 jog. With Metal1
-       trunks, poly jogs and Metal2 jumpers, no ordering tried routed.
+       trunks, poly jogs and Metal2 jumpers, no ordering tried routed. At
+       the schematic's write-gate sizes (0.96 and 1.24 um) the channel
+       beside the write gates also holds a single trunk height.
      - Not fixed. Metal2 jogs between the pairs and Metal3 for CLK, NCK
        and D are the next candidates.
      - Pending (``plan:cell:gentle_dice_1``, ``plan:route:dice_metal3``).
