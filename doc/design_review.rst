@@ -233,9 +233,16 @@ DICE latch step
        nets (a jumper or a shared gate line) or a Metal2 jog. With Metal1
        trunks, poly jogs and Metal2 jumpers, no ordering tried routed. At
        the schematic's write-gate sizes (0.96 and 1.24 um) the channel
-       beside the write gates also holds a single trunk height.
-     - Not fixed. Metal2 jogs between the pairs and Metal3 for CLK, NCK
-       and D are the next candidates.
+       beside the write gates also holds a single trunk height. A trial
+       router with Metal2 jogs between the pairs, and CLK and NCK sharing a
+       pin column, routed a two-inverter case with swapped gates but none of
+       the 326 orderings of the DICE tried (write gates 0.60 and 0.50 um,
+       output inverter at a cell end, 10 and 11 sites). Trunk room beside
+       the output inverter and the write gates is the remaining limit. That
+       trial router is not part of GENTLE.
+     - Not fixed. Metal3 for CLK, NCK and D, a folded or smaller output
+       inverter, and separate P and N trunks in place of jumpers are the
+       next candidates.
      - Pending (``plan:cell:gentle_dice_1``, ``plan:route:dice_metal3``).
    * - D2
      - Behind a minimum-inverter driver (3.10 kohm at tt, 4.82 kohm at ss)

@@ -38,10 +38,12 @@ proc gentle::route::bridged {a b shapes} {
     set gy0 [expr {min(max($ay0, $by0), min($ay1, $by1))}]
     set gy1 [expr {max(max($ay0, $by0), min($ay1, $by1))}]
     if {$gx1 <= $gx0 || $gy1 <= $gy0} { return 0 }
+    # a gate line and the poly grown from it are one layer
+    set layers [expr {$layer in {gate poly} ? {gate poly} : [list $layer]}]
     set clipped {}
     foreach s $shapes {
         lassign $s l n x0 y0 x1 y1
-        if {$l ne $layer || $n ne $net} continue
+        if {$l ni $layers || $n ne $net} continue
         set x0 [expr {max($x0, $gx0)}]; set x1 [expr {min($x1, $gx1)}]
         set y0 [expr {max($y0, $gy0)}]; set y1 [expr {min($y1, $gy1)}]
         if {$x1 > $x0 && $y1 > $y0} { lappend clipped [list $x0 $y0 $x1 $y1] }
@@ -1031,6 +1033,13 @@ proc gentle::route::route {order gates sites ports uses} {
                 set placed [concat [lsearch -all -inline -not -regexp $placed "^m1 $net "] \
                     [lsearch -all -inline -regexp $base "^m1 $net "] $grown]
             }
+            # a jumper leaves its contacts' Metal1 apart from the trunk, and
+            # M1_d holds for every piece
+            foreach net $signal {
+                foreach island [islands $net $placed] {
+                    set placed [grow_island $net $island $placed $width]
+                }
+            }
             set trunks {}
             set k 0
             foreach s $segments {
@@ -1137,6 +1146,54 @@ proc gentle::route::estimate_lines {estimate} {
         }
     }
     return $lines
+}
+
+# the Metal1 of a net in connected groups
+proc gentle::route::islands {net shapes} {
+    set own [lsearch -all -inline -regexp $shapes "^m1 [list $net] "]
+    set groups {}
+    foreach s $own {
+        set joined [list $s]
+        set rest {}
+        foreach g $groups {
+            set touch 0
+            foreach o $g {
+                lassign [gaps $s $o] dx dy
+                if {($dx < 0 && $dy <= 0) || ($dx <= 0 && $dy < 0)} { set touch 1; break }
+            }
+            if {$touch} { lappend joined {*}$g } else { lappend rest $g }
+        }
+        set groups [concat $rest [list $joined]]
+    }
+    return $groups
+}
+
+# one group of a net's Metal1 under M1_d grows one of its shapes
+proc gentle::route::grow_island {net island shapes width} {
+    set short [expr {[rule M1_d] - [union_area [lmap s $island {lrange $s 2 5}]]}]
+    if {$short <= 0} { return $shapes }
+    foreach s $island {
+        lassign $s layer - x0 y0 x1 y1
+        set others [lsearch -all -inline -not -exact $shapes $s]
+        set dx [expr {($short + ($y1 - $y0) - 1) / ($y1 - $y0)}]
+        set dy [expr {($short + ($x1 - $x0) - 1) / ($x1 - $x0)}]
+        set dx [expr {$dx + $dx % 2}]
+        set dy [expr {$dy + $dy % 2}]
+        foreach grown [list \
+            [list m1 $net $x0 $y0 $x1 [expr {$y1 + $dy}]] \
+            [list m1 $net $x0 [expr {$y0 - $dy}] $x1 $y1] \
+            [list m1 $net $x0 $y0 [expr {$x1 + $dx}] $y1] \
+            [list m1 $net [expr {$x0 - $dx}] $y0 $x1 $y1] \
+            [list m1 $net [expr {$x0 - $dx / 2}] $y0 [expr {$x1 + $dx / 2}] $y1] \
+            [list m1 $net $x0 [expr {$y0 - $dy / 2}] $x1 [expr {$y1 + $dy / 2}]]] {
+            set rest [lsearch -all -inline -not -exact $island $s]
+            if {[union_area [lmap r [concat $rest [list $grown]] {lrange $r 2 5}]] < [rule M1_d]} continue
+            if {[clash $others [list $grown] $width] eq {}} {
+                return [concat $others [list $grown]]
+            }
+        }
+    }
+    error "route: a Metal1 piece of $net is under M1_d and cannot grow"
 }
 
 # a net's Metal1 must cover M1_d; lengthen one of its new shapes where it does not

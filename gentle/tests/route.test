@@ -224,4 +224,31 @@ test route-6.5 {the QNUTL's best ordering needs more than the six Metal1 tracks}
     list [expr {[dict get $e metal1] > [dict get $e free]}] [dict get $e next] [dict get $e pins]
 } -result {1 1 4}
 
+# Metal1 pieces
+
+test route-7.1 {a net's Metal1 falls into its connected pieces} -body {
+    set shapes [list [box m1 Y 100 100] [box m1 Y 150 150] [box m1 Y 400 100] [box m1 A 200 100]]
+    lsort [lmap g [gentle::route::islands Y $shapes] {llength $g}]
+} -result {1 2}
+
+test route-7.2 {a piece one step under M1_d grows to it, one at M1_d stays} -body {
+    set side [expr {int(sqrt([R M1_d]))}]
+    set small [list m1 Y 300 300 [expr {300 + $side}] [expr {300 + $side - 1}]]
+    set grown [gentle::route::grow_island Y [list $small] [list $small] $::W]
+    set area [gentle::route::union_area [lmap r $grown {lrange $r 2 5}]]
+    set full [list m1 Y 300 300 [expr {300 + [R M1_d] / 20}] 320]
+    list [expr {$area >= [R M1_d]}] [expr {[gentle::route::grow_island Y [list $full] [list $full] $::W] eq [list $full]}]
+} -result {1 1}
+
+test route-7.3 {a piece boxed in by other nets cannot grow and stops the route} -body {
+    set s [R M1_b]
+    set small [list m1 Y 300 300 310 310]
+    set walls [list [list m1 A [expr {300 - $s - 100}] 0 [expr {300 - $s}] 700] \
+        [list m1 B [expr {310 + $s}] 0 [expr {310 + $s + 100}] 700] \
+        [list m1 C 0 [expr {310 + $s}] 900 [expr {310 + $s + 100}]] \
+        [list m1 D 0 [expr {300 - $s - 100}] 900 [expr {300 - $s}]]]
+    catch {gentle::route::grow_island Y [list $small] [concat [list $small] $walls] $::W} message
+    set message
+} -result {route: a Metal1 piece of Y is under M1_d and cannot grow}
+
 cleanupTests
