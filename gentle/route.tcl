@@ -1016,25 +1016,11 @@ proc gentle::route::route {order gates sites ports uses} {
                 set filled [backtrack $segments $terms $edges $base $width 20000]
             }
             lassign $filled placed track
-            # whole-cell check, then each net's Metal1 area
+            # whole-cell check, then M1_d for every Metal1 piece of a net;
+            # a jumper leaves its contacts' Metal1 apart from the trunk
             if {[set c [clash $placed $placed $width]] ne {}} {
                 error "route: clash [lindex $c 0] with [lindex $c 1]"
             }
-            foreach net $signal {
-                if {[net_area $net $placed] >= [rule M1_d]} continue
-                set own {}
-                foreach s $placed {
-                    if {[lindex $s 0] eq "m1" && [lindex $s 1] eq $net && $s ni $base} { lappend own $s }
-                }
-                set grown [fill_area $net $placed $own $width]
-                if {$grown eq {}} {
-                    error "route: $net is under M1_d and cannot grow"
-                }
-                set placed [concat [lsearch -all -inline -not -regexp $placed "^m1 $net "] \
-                    [lsearch -all -inline -regexp $base "^m1 $net "] $grown]
-            }
-            # a jumper leaves its contacts' Metal1 apart from the trunk, and
-            # M1_d holds for every piece
             foreach net $signal {
                 foreach island [islands $net $placed] {
                     set placed [grow_island $net $island $placed $width]
@@ -1054,14 +1040,6 @@ proc gentle::route::route {order gates sites ports uses} {
         return $result
     }
     error "route: no clean route in $sites sites: [join [lsort -unique $reasons] {; }]"
-}
-
-proc gentle::route::net_area {net shapes} {
-    set rects {}
-    foreach s $shapes {
-        if {[lindex $s 0] eq "m1" && [lindex $s 1] eq $net} { lappend rects [lrange $s 2 5] }
-    }
-    return [union_area $rects]
 }
 
 # channel demand of an ordering, from its nets alone: at each contact place
@@ -1194,37 +1172,4 @@ proc gentle::route::grow_island {net island shapes width} {
         }
     }
     error "route: a Metal1 piece of $net is under M1_d and cannot grow"
-}
-
-# a net's Metal1 must cover M1_d; lengthen one of its new shapes where it does not
-proc gentle::route::fill_area {net shapes fresh width} {
-    set rects {}
-    foreach s $shapes {
-        if {[lindex $s 0] eq "m1" && [lindex $s 1] eq $net} {
-            lappend rects [lrange $s 2 5]
-        }
-    }
-    set short [expr {[rule M1_d] - [union_area $rects]}]
-    if {$short <= 0} { return $fresh }
-    foreach s [lreverse $fresh] {
-        lassign $s layer - x0 y0 x1 y1
-        if {$layer ne "m1"} continue
-        set others [lsearch -all -inline -not -exact $shapes $s]
-        set dx [expr {($short + ($y1 - $y0) - 1) / ($y1 - $y0)}]
-        set dy [expr {($short + ($x1 - $x0) - 1) / ($x1 - $x0)}]
-        set dx [expr {$dx + $dx % 2}]
-        set dy [expr {$dy + $dy % 2}]
-        foreach grown [list \
-            [list m1 $net $x0 $y0 [expr {$x1 + $dx}] $y1] \
-            [list m1 $net [expr {$x0 - $dx}] $y0 $x1 $y1] \
-            [list m1 $net [expr {$x0 - $dx / 2}] $y0 [expr {$x1 + $dx / 2}] $y1] \
-            [list m1 $net $x0 $y0 $x1 [expr {$y1 + $dy}]] \
-            [list m1 $net $x0 [expr {$y0 - $dy}] $x1 $y1] \
-            [list m1 $net $x0 [expr {$y0 - $dy / 2}] $x1 [expr {$y1 + $dy / 2}]]] {
-            if {[clash [concat $others [list $grown]] [list $grown] $width] eq {}} {
-                return [concat [lsearch -all -inline -not -exact $fresh $s] [list $grown]]
-            }
-        }
-    }
-    return {}
 }
