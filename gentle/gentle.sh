@@ -1,5 +1,5 @@
 #!/bin/sh
-# usage: gentle/gentle.sh NETLIST RUNDIR [-out DIR] [-kind logic|tap|fill] [-sites N] [-rules FILE]
+# usage: gentle/gentle.sh NETLIST RUNDIR [-out DIR] [-kind logic|tap|fill] [-sites N] [-rules FILE] [-trials N]
 set -eu
 [ $# -ge 2 ] || { echo "usage: gentle/gentle.sh NETLIST RUNDIR [options]" >&2; exit 2; }
 netlist=$(realpath "$1")

@@ -54,9 +54,9 @@ proc gentle::fill_shapes {width} {
 }
 
 proc gentle::run {arguments} {
-    set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1]
+    set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1 -trials $gentle::route::cell_trials]
     if {[llength $arguments] % 2 == 0} {
-        error "usage: gentle.tcl NETLIST ?-rules FILE? ?-kind logic|tap|fill? ?-out DIR? ?-sites N?"
+        error "usage: gentle.tcl NETLIST ?-rules FILE? ?-kind logic|tap|fill? ?-out DIR? ?-sites N? ?-trials N?"
     }
     set netlist [lindex $arguments 0]
     foreach {key value} [lrange $arguments 1 end] {
@@ -107,30 +107,14 @@ proc gentle::run {arguments} {
             }
             lassign [lindex $candidates 0] best best_sites
             lappend report {*}[gentle::route::estimate_lines [gentle::route::estimate $best $ports $uses $best_sites]]
-            set chosen {}
-            set tried 0
-            set queue $candidates
-            foreach extra {1 2} {
-                foreach c $candidates {
-                    lappend queue {*}[gentle::place::widened $c $uses $extra]
-                }
-            }
-            set queue [lsort -integer -index 1 $queue]
-            foreach c $queue {
-                lassign $c order sites density gates
-                incr tried
-                if {[catch {gentle::route::route $order $gates $sites $ports $uses} routed]} {
-                    lappend report "candidate $tried: $sites sites, density $density: $routed"
-                    continue
-                }
-                set chosen $c
-                break
-            }
-            if {$chosen eq {}} {
-                error "gentle: $name: none of [llength $candidates] placements routes"
-            }
+            gentle::route::allow [dict get $options -trials]
+            set found [gentle::route::choose $name $candidates $uses $ports]
+            lappend report {*}[dict get $found report]
+            lassign [dict get $found chosen] order sites density gates
+            set routed [dict get $found routed]
             lassign $routed shapes trunks
-            lappend report "routed at try $tried of [llength $queue] (the candidates, then each widened by one and two sites)"
+            lappend report "routed at try [dict get $found tried] of [dict get $found queued] (the candidates, then each widened by one and two sites)"
+            lappend report "routing trials $gentle::route::spent of $gentle::route::allowance"
             lappend report "chosen [gentle::place::signature $order]"
             lappend report "width $sites sites, channel density $density"
             foreach t $trunks {

@@ -4,6 +4,37 @@
 
 namespace eval gentle::route {
     variable supplies {VDD VSS}
+    # the routing trials of a whole cell: `allow` states the count, `trial`
+    # spends one for every height or place tried for a segment or a jumper
+    variable allowance {}
+    variable spent 0
+    # the count stated for one cell
+    variable cell_trials 400000
+}
+
+proc gentle::route::allow {count} {
+    variable allowance
+    variable spent
+    if {![string is integer -strict $count] || $count < 1} {
+        error "route: the routing trial count must be a whole number of at least 1: $count"
+    }
+    set allowance $count
+    set spent 0
+}
+
+proc gentle::route::trial {} {
+    variable allowance
+    variable spent
+    if {$allowance ne {} && $spent >= $allowance} {
+        throw {GENTLE TRIALS} "route: all $allowance routing trials of the cell are spent"
+    }
+    incr spent
+}
+
+# rethrow the stop for a spent count through a catch that tries the next
+# variant or candidate
+proc gentle::route::spent_stop {options} {
+    return [expr {[dict exists $options -errorcode] && [dict get $options -errorcode] eq {GENTLE TRIALS}}]
 }
 
 proc gentle::route::rule {name} {
@@ -544,6 +575,7 @@ proc gentle::route::JumperSearch {choices chosen width} {
     foreach pick $chosen { lappend taken {*}[lindex $pick 2] }
     foreach option $options {
         if {[incr trials -1] < 0} { return {} }
+        trial
         lassign $option placed fresh
         if {[llength $taken] && [clash $taken $fresh $width] ne {}} continue
         set result [JumperSearch [lrange $choices 1 end] [concat $chosen [list [list $index $placed $fresh]]] $width]
@@ -891,6 +923,7 @@ proc gentle::route::left_edge {segments terms edges base width downward} {
                 }
             }
             if {!$ready} continue
+            trial
             set fresh [segment_shapes [lindex $segments $k] $terms $y $width]
             if {[clash $placed $fresh $width] ne {}} continue
             set placed [concat $placed $fresh]
@@ -967,6 +1000,7 @@ proc gentle::route::Descend {order assigned allowed spans edges width margin} {
     lassign [lindex $allowed $k] heights shapes_at
     foreach y $heights {
         if {[incr trials -1] < 0} { return {} }
+        trial
         set ok 1
         foreach e $edges {
             lassign $e upper lower gap
@@ -1011,7 +1045,8 @@ proc gentle::route::route {order gates sites ports uses} {
             set pins [pins $signal $terms $ports $width]
             set segments [segments $signal $terms $pins $doglegs]
             set edges [constraints $segments $terms $lines]
-            if {[catch {left_edge $segments $terms $edges $base $width $downward} filled]} {
+            if {[catch {left_edge $segments $terms $edges $base $width $downward} filled options]} {
+                if {[spent_stop $options]} { throw {GENTLE TRIALS} $filled }
                 if {!$downward} { error $filled }
                 set filled [backtrack $segments $terms $edges $base $width 20000]
             }
@@ -1033,13 +1068,49 @@ proc gentle::route::route {order gates sites ports uses} {
                 incr k
             }
             set result [list $placed $trunks]
-        } message]} {
+        } message options]} {
+            if {[spent_stop $options]} { throw {GENTLE TRIALS} $message }
             lappend reasons $message
             continue
         }
         return $result
     }
     error "route: no clean route in $sites sites: [join [lsort -unique $reasons] {; }]"
+}
+
+# the first candidate that routes, cheapest first: the placements, then each
+# widened by one and two sites; a dict of chosen, routed, tried, queued and
+# the report lines of the candidates that failed. Stops when the cell's
+# routing trials are spent, naming the cell, the count and the best density
+proc gentle::route::choose {name candidates uses ports} {
+    variable allowance
+    set queue $candidates
+    foreach extra {1 2} {
+        foreach c $candidates {
+            lappend queue {*}[gentle::place::widened $c $uses $extra]
+        }
+    }
+    set queue [lsort -integer -index 1 $queue]
+    set report {}
+    set tried 0
+    set best {}
+    foreach c $queue {
+        lassign $c order sites density gates
+        incr tried
+        if {$best eq {} || $density < [lindex $best 0]} { set best [list $density $sites] }
+        if {[catch {route $order $gates $sites $ports $uses} routed options]} {
+            if {[spent_stop $options]} {
+                lassign $best d s
+                error "gentle: $name: stopped with all $allowance routing trials spent, in try $tried of [llength $queue];\
+                    best density reached $d heights (in $s sites); nothing written"
+            }
+            lappend report "candidate $tried: $sites sites, density $density: $routed"
+            continue
+        }
+        return [dict create chosen $c routed $routed tried $tried queued [llength $queue] report $report]
+    }
+    variable spent
+    error "gentle: $name: none of [llength $candidates] placements routes, widened or not ($spent routing trials)"
 }
 
 # channel demand of an ordering, from its nets alone: at each contact place

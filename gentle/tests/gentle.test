@@ -56,4 +56,19 @@ test gentle-1.4 {a wrong kit's rule file path fails} -body {
     list $status [regexp {rules: cannot read} $output] [file exists $out]
 } -result {1 1 0}
 
+test gentle-1.5 {a netlist that does not route stops when the cell's routing trials are spent and writes nothing} -body {
+    set out [file join $work spent]
+    file mkdir $out
+    set marker [makeFile keep marker $out]
+    set netlist [file join $root tests cases place swap2.spice]
+    lassign [run $netlist [file join $work run5] -out $out -trials 300] status output
+    list $status [regexp {gentle: swap2: stopped with all 300 routing trials spent} $output] [listing $out]
+} -result {1 1 marker}
+
+test gentle-1.6 {a routing trial count that is not a whole number fails before anything is written} -body {
+    set out [file join $work garbled_count]
+    lassign [run $inverter [file join $work run6] -out $out -trials 3e5] status output
+    list $status [regexp {routing trial count} $output] [file exists $out]
+} -result {1 1 0}
+
 cleanupTests

@@ -251,4 +251,63 @@ test route-7.3 {a piece boxed in by other nets cannot grow and stops the route} 
     set message
 } -result {route: a Metal1 piece of Y is under M1_d and cannot grow}
 
+# a growth that runs over the piece's own pad adds no area: the union is
+# measured again and the next way of growing is taken
+test route-7.4 {a piece grown over its own pad is measured again and grows another way} -body {
+    set trunk [list m1 Y 300 300 340 332]
+    set pad [list m1 Y 300 332 340 364]
+    set before [gentle::route::union_area [list [lrange $trunk 2 5] [lrange $pad 2 5]]]
+    # the upward growth, by the shortfall over the trunk's width, ends inside the pad
+    set dy [expr {([R M1_d] - $before + 39) / 40}]
+    set grown [gentle::route::grow_island Y [list $trunk $pad] [list $trunk $pad] $::W]
+    set area [gentle::route::union_area [lmap r $grown {lrange $r 2 5}]]
+    list [expr {$before < [R M1_d]}] [expr {332 + $dy <= 364}] [expr {$area >= [R M1_d]}] \
+        [expr {[list m1 Y 300 300 340 [expr {332 + $dy + $dy % 2}]] in $grown}]
+} -result {1 1 1 0}
+
+test route-7.5 {every Metal1 piece of the NOR3 case reaches M1_d} -body {
+    lassign [prep nor3] cell uses cs
+    gentle::route::allow 100000
+    set found [gentle::route::choose nor3 $cs $uses [dict get $cell ports]]
+    set shapes [lindex [dict get $found routed] 0]
+    set small {}
+    foreach net [lsort -unique [lmap s [lsearch -all -inline -index 0 $shapes m1] {lindex $s 1}]] {
+        foreach island [gentle::route::islands $net $shapes] {
+            set area [gentle::route::union_area [lmap r $island {lrange $r 2 5}]]
+            if {$area < [R M1_d]} { lappend small $net $area }
+        }
+    }
+    set small
+} -result {}
+
+# the cell's count of routing trials
+
+test route-9.1 {a routing trial count that is not a whole number of at least 1 fails} -body {
+    lmap count {0 -1 abc {} 2.5} {
+        list [catch {gentle::route::allow $count} message] [string match "route: the routing trial count*" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+proc stopAfter {count} {
+    lassign [prep swap2] cell uses cs
+    gentle::route::allow $count
+    catch {gentle::route::choose swap2 $cs $uses [dict get $cell ports]} message
+    list $gentle::route::spent $message
+}
+
+test route-9.2 {the swapped pair stops after exactly the stated count, naming cell, count and best density} -body {
+    lassign [stopAfter 300] spent message
+    list $spent [regexp {^gentle: swap2: stopped with all 300 routing trials spent, in try [0-9]+ of [0-9]+;\s+best density reached [0-9]+ heights \(in [0-9]+ sites\); nothing written$} $message]
+} -result {300 1}
+
+test route-9.3 {a count one smaller stops one trial earlier} -body {
+    lassign [stopAfter 299] spent message
+    list $spent [string match "*all 299 routing trials spent*" $message]
+} -result {299 1}
+
+test route-9.4 {with a count to spare the swapped pair fails in every placement, widened or not} -body {
+    lassign [stopAfter 1000000] spent message
+    list [expr {$spent < 1000000}] [regexp {^gentle: swap2: none of [0-9]+ placements routes, widened or not \([0-9]+ routing trials\)$} $message]
+} -result {1 1}
+
 cleanupTests

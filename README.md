@@ -12,6 +12,8 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 
 `make views` copies freshly built abstracts over the committed ones in `views/lef`. `.ci/run` installs what the tests use and calls `make test`.
 
+`gentle/gentle.sh NETLIST RUNDIR` draws one cell. It gives each cell 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper; `-trials N` states another count. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried, and writes nothing to the output folders. The report `build/gentle/NAME.txt` gives the trials that a cell used.
+
 ## Tools
 
 The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, Tcl with tcllib, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that cannot pass yet are listed with their reasons in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
