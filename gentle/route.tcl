@@ -5,7 +5,8 @@
 namespace eval gentle::route {
     variable supplies {VDD VSS}
     # the routing trials of a whole cell: `allow` states the count, `trial`
-    # spends one for every height or place tried for a segment or a jumper
+    # spends one for every height or place of a segment or a jumper that is
+    # tried against the cell
     variable allowance {}
     variable spent 0
     # the count stated for one cell
@@ -534,6 +535,7 @@ proc gentle::route::place_jumpers {terms base ports width} {
             lassign $option x pin column
             foreach pair $heights {
                 lassign $pair ty by
+                trial
                 set fresh [jumper_shapes $net $x $ty $by $column]
                 if {[clash $base $fresh $width] ne {}} continue
                 lassign [around $x [expr {$va + 2 * [rule V1_c1]}]] x0 x1
@@ -953,6 +955,7 @@ proc gentle::route::backtrack {segments terms edges base width budget} {
         set ok {}
         set shapes_at [dict create]
         foreach y $heights {
+            trial
             set fresh [segment_shapes [lindex $segments $k] $terms $y $width]
             if {[clash $base $fresh $width] eq {}} {
                 lappend ok $y
