@@ -28,6 +28,7 @@ unit:
 	tclsh gentle/tests/all.tcl
 	$(PYTHON_EXE) tests/test_gds_probe.py
 	$(PYTHON_EXE) benches/dice_write/test_run.py
+	$(PYTHON_EXE) benches/dice_write/run.py
 	$(PYTHON_EXE) tests/test_kit_edges.py
 	$(PYTHON_EXE) tech/kit_edges.py
 	tclsh tests/lefcheck.tcl views/lef/*.lef
@@ -36,7 +37,6 @@ unit:
 # the listed misses of signoff/pending, run and printed; they do not stop a build
 misses:
 	-tclsh gentle/tests/all.tcl -file layout.test -constraints listedMiss -match layout-3.1
-	-$(PYTHON_EXE) benches/dice_write/run.py
 
 signoff: all
 	signoff run signoff/gentle.toml > build/signoff.txt; status=$$?; cat build/signoff.txt; exit $$status

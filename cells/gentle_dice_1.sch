@@ -12,12 +12,13 @@ Reliable Computing in Harsh Radiation Environments", Section 3.1.
 The inverter driving Ni has its P gate on N(i-1) and its N gate on N(i+1), indices modulo 4.
 With D = 1, N2 = N4 = 1 and N1 = N3 = 0. The write gates load D into N2 and N4.
 
-Sizes, all l = 0.13u and one finger:
-M1 to M4 (N) and M5 to M8 (P), storage, 0.30u. The narrowest diffusion that takes a contact,
-so that the write gates overpower the ring.
-M9, M10 (N) 0.96u and M11, M12 (P) 1.24u, write gates. The widest single fingers of the N and
-P rows. Writing a 1 is limited by the D driver fighting M2 and M4, and these widths raise the
-largest driver resistance that still writes at tt from 1.48 kohm (0.74u and 1.12u) to 1.66 kohm.
+Sizes, one finger each. D must be driven by sg13g2_inv_2 or stronger (1.55 kohm at tt,
+2.41 kohm at ss, its pull-up as a chord resistance to half supply).
+M1 to M4 (N) and M5 to M8 (P), storage, 0.30u by 0.30u. The narrowest diffusion that takes a
+contact, and a long gate that weakens the ring the write must overpower.
+M9, M10 (N) 0.70u and M11, M12 (P) 0.90u, write gates. Their two gate contacts share one
+column with 1.22 um between the diffusions. Behind the stated driver they write both values
+with drive margins of 1.50 at tt and 1.33 at ss (benches/dice_write).
 M13 (N) 0.74u and M14 (P) 1.12u, output inverter. The drive of sg13g2_inv_1.} -300 240 0 0 0.3 0.3 {}
 N 20 -30 20 0 {lab=N1}
 N 20 0 20 30 {lab=N1}
@@ -90,7 +91,7 @@ C {opin.sym} 1560 0 0 0 {name=p4 lab=Q sim_pinnumber=4}
 C {iopin.sym} -300 90 0 1 {name=p5 lab=VDD sim_pinnumber=5}
 C {iopin.sym} -300 150 0 1 {name=p6 lab=VSS sim_pinnumber=6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M5
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -98,7 +99,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -106,7 +107,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=M6
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -114,7 +115,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 60 0 0 {name=M2
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -122,7 +123,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -60 0 0 {name=M7
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -130,7 +131,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 60 0 0 {name=M3
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -138,7 +139,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -60 0 0 {name=M8
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -146,7 +147,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 60 0 0 {name=M4
-l=0.13u
+l=0.30u
 w=0.30u
 ng=1
 m=1
@@ -155,7 +156,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -60 0 0 {name=M11
 l=0.13u
-w=1.24u
+w=0.90u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,7 +164,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 0 {name=M9
 l=0.13u
-w=0.96u
+w=0.70u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -171,7 +172,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=M12
 l=0.13u
-w=1.24u
+w=0.90u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -179,7 +180,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M10
 l=0.13u
-w=0.96u
+w=0.70u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -247,7 +247,15 @@ DICE latch step
    * - D2
      - Behind a minimum-inverter driver (3.10 kohm at tt, 4.82 kohm at ss)
        the DICE latch writes 0 but not 1, because D must hold N2 and N4 up
-       against the two storage N devices. Wider write gates barely help.
-     - Not decided: a stated minimum D driver, gated pull-downs, or an
-       input buffer.
-     - ``benches/dice_write/run.py``, a listed miss (``make misses``).
+       against the two storage N devices. Wider write gates barely help,
+       and write gates of 0.96 and 1.24 um leave too little room between
+       the diffusions for their two gate contacts.
+     - Fixed by sizing and a stated driver. D must be driven by
+       sg13g2_inv_2 or stronger (1.55 kohm at tt, 2.41 kohm at ss). All
+       eight storage devices are 0.30 um wide and 0.30 um long, which
+       weakens the ring, and the write gates are 0.70 and 0.90 um. The
+       bench gives drive margins of 1.50 at tt and 1.33 at ss and width
+       margins of 1.50 and 1.34. With 0.13 um storage gates, write gates
+       of 0.60 and 0.80 um write a 1 only up to 1.03 kohm at tt.
+     - ``benches/dice_write/run.py`` in ``make unit``; its README gives
+       the runs.

@@ -29,12 +29,12 @@ class Corner:
     drive: float
 
 
-# drive is the pull-up of sg13g2_inv_1 (its weaker side) as the chord
-# resistance from VDD to half supply, so the resistor sources less current
-# than the real device at every drop up to VDD/2
+# drive is the pull-up of sg13g2_inv_2, the weakest D driver the cell
+# permits, as the chord resistance from VDD to half supply, so the resistor
+# sources less current than the real device at every drop up to VDD/2
 CORNERS = (
-    Corner("tt", 1.20, 25.0, 3.10e3),
-    Corner("ss", 1.08, 125.0, 4.82e3),
+    Corner("tt", 1.20, 25.0, 1.55e3),
+    Corner("ss", 1.08, 125.0, 2.41e3),
 )
 
 # stimulus, s and F
@@ -271,7 +271,7 @@ def main(argv=None):
                         help="run only this corner (repeatable)")
     parser.add_argument("--netlist", help="use this LVS-form netlist instead of exporting the schematic")
     parser.add_argument("--drive", type=float, metavar="OHMS",
-                        help="driver resistance at every corner instead of the sg13g2_inv_1 figures")
+                        help="driver resistance at every corner instead of the sg13g2_inv_2 figures")
     parser.add_argument("--no-search", action="store_true", help="skip the drive and width margins")
     args = parser.parse_args(argv)
     corners = [c for c in CORNERS if not args.corner or c.name in args.corner]

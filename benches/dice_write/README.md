@@ -10,13 +10,13 @@ One deck holds two latches. The first holds 0 and has D pulled up through the dr
 |---|---|
 | Corners | tt: `mos_tt`, 1.20 V, 25 C. ss: `mos_ss`, 1.08 V, 125 C |
 | Models | `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` |
-| D driver | resistor to the new value, 3.10 kohm at tt, 4.82 kohm at ss |
+| D driver | resistor to the new value, 1.55 kohm at tt, 2.41 kohm at ss |
 | CLK, NCK | complementary ramps of 100 ps (0 to 100%) from 200 ps, 500 ps at the rail |
 | Q load | 6 fF |
 | Judged at | 1 ns after CLK reaches 0 V |
 | Time step | `.tran 5p` |
 
-The D resistor stands for `sg13g2_inv_1`, the minimum inverter, on its weaker side (the pull-up). Its value is the chord resistance from VDD to half supply, (VDD/2)/I with the output held at VDD/2 and the input low. The resistor therefore sources less current than the transistor at every output drop up to VDD/2, which is the range where the write is decided. The pull-down of the same cell is 2.37 kohm at tt and 3.95 kohm at ss. Kit cells with stacked pull-ups are weaker still (`sg13g2_nor2_1` 6.2 and 9.7 kohm, `sg13g2_nor4_1` 12.4 and 19.4 kohm), and `sg13g2_inv_2` is 1.55 and 2.41 kohm. The same resistor is used for both values, which is conservative for the write of a 0.
+The D resistor stands for `sg13g2_inv_2`, the weakest driver that the cell permits on D, on its weaker side (the pull-up). Its value is the chord resistance from VDD to half supply, (VDD/2)/I with the output held at VDD/2 and the input low. The resistor therefore sources less current than the transistor at every output drop up to VDD/2, which is the range where the write is decided. The same resistor is used for both values, which is conservative for the write of a 0. Measured the same way, `sg13g2_inv_1` is 3.10 kohm at tt and 4.82 kohm at ss (pull-up) and 2.37 and 3.95 kohm (pull-down), and the kit cells with stacked pull-ups are weaker still (`sg13g2_nor2_1` 6.2 and 9.7 kohm, `sg13g2_nor4_1` 12.4 and 19.4 kohm). The write of a 1 drives N2 and N4 up against two storage N devices at once, so a minimum inverter cannot be permitted without write gates too wide for the routing channel (see Status).
 
 The CLK high time of 500 ps is about four times the minimum pulse width of the kit latch `sg13g2_dlhq_1` at ss with a sharp clock (0.12 ns).
 
@@ -58,11 +58,13 @@ Every ngspice run has its own folder under `build/bench/dice_write/` (`CORNER/ba
 
 ## Status
 
-With the stated drivers the drawn cell writes a 0 but not a 1, at both corners.
+With the stated driver the drawn cell writes both values at both corners.
 
-| Corner | Write 1 | Write 0 | CLK to Q fall | Largest driver that writes | Drive margin | Width margin |
-|---|---|---|---|---|---|---|
-| tt | fail | pass | 371 ps | 1.66 kohm | 0.54 | none |
-| ss | fail | pass | 616 ps | 2.41 kohm | 0.50 | none |
+| Corner | Write 1 | Write 0 | CLK to Q rise | CLK to Q fall | Largest driver that writes | Drive margin | Width margin |
+|---|---|---|---|---|---|---|---|
+| tt | pass | pass | 411 ps | 385 ps | 2.33 kohm | 1.50 | 1.50 |
+| ss | pass | pass | 610 ps | 595 ps | 3.20 kohm | 1.33 | 1.34 |
 
-With an ideal D (`--drive 1`) both values are written, with CLK to Q of 174 ps (rise) and 182 ps (fall) at tt and 257 ps and 277 ps at ss, and a width margin of 2.80 at tt and 2.77 at ss.
+With an ideal D (`--drive 1`) CLK to Q is 222 ps (rise) and 325 ps (fall) at tt, and 336 ps and 496 ps at ss. Behind the `sg13g2_inv_1` figures (`--drive 3100 --corner tt`, `--drive 4820 --corner ss`) the cell writes a 0 but not a 1 at either corner.
+
+The sizes come from runs of this bench on edited copies of the exported netlist. With every storage gate at 0.13 um, write gates of 0.96/1.24 um write a 1 only up to 1.66 kohm at tt, and they leave 0.62 um between the diffusions, too little for their two gate contacts in one column. Lengthening the storage gates weakens the ring that the write must overpower. With all eight at 0.30 um, the drive margin is 1.50 and 1.33 with write gates of 0.70/0.90 um, 1.45 and 1.27 with 0.66/0.86 um, and 1.35 and 1.19 with 0.60/0.80 um (tt and ss).
