@@ -150,11 +150,13 @@ proc gentle::run {arguments} {
     gentle::paint::labels $shapes $ports
     gentle::paint::implant $width
     select top cell
-    gentle::paint::abstract $name $width [file join $work lef]
+    gentle::paint::abstract $name $width [file join $work lef] $kind
     set lef [file join $work lef $name.lef]
     set f [open $lef]
     set text [read $f]
     close $f
+    # OpenROAD warns of the statement that Magic writes, obsolete since LEF 5.6
+    regsub -line {^\s*NOWIREEXTENSIONATPIN .*\n} $text {} text
     set f [open $lef w]
     puts -nonewline $f "# Written by gentle/gentle.tcl with Magic's lef write from cells/$name.sch; do not edit.\n$text"
     close $f

@@ -95,16 +95,21 @@ proc gentle::paint::ports {ports directions shapes width} {
     }
 }
 
-# the abstract: fixed box, core class, the site and both flips
-proc gentle::paint::abstract {cell width lefdir} {
+# the abstract: fixed box, class, the site and both flips. A tap or a fill
+# has nothing but its rails to show, and -hide would cover it with poly
+proc gentle::paint::abstract {cell width lefdir kind} {
     set height [gentle::slice::get height]
     in_units internal {
         property FIXED_BBOX "0 0 $width $height"
     }
-    property LEFclass CORE
+    property LEFclass [dict get {logic CORE tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
     property LEFsite gentle_site
     property LEFsymmetry "X Y"
-    lef write $lefdir/$cell.lef -hide
+    if {$kind eq "logic"} {
+        lef write $lefdir/$cell.lef -hide
+    } else {
+        lef write $lefdir/$cell.lef
+    }
 }
 
 # internal nets keep their schematic names through extraction, so each is

@@ -125,6 +125,8 @@ proc lefcheck::read_lef {path} {
                     set state site
                 } elseif {$k eq "END" && [lindex $w 1] eq "LIBRARY"} {
                     set state done
+                } elseif {$k eq "NOWIREEXTENSIONATPIN"} {
+                    lappend problems "(file): $here: NOWIREEXTENSIONATPIN is obsolete since LEF 5.6"
                 }
                 # other top-level statements are not checked
             }
@@ -317,12 +319,21 @@ proc lefcheck::check_macro {m} {
         lappend out "$mn: SITE $s is not $site_name"
     }
 
-    # CLASS
+    # CLASS: CORE for a cell with signal pins, CORE WELLTAP or CORE SPACER
+    # for one with only the rails, so that tap and filler steps find them
     set c [dict get $m class]
+    set signal 0
+    foreach p [dict get $m pins] {
+        if {[dict get $p use] in {{} SIGNAL}} { set signal 1 }
+    }
     if {$c eq ""} {
         lappend out "$mn: no CLASS (want CLASS CORE)"
-    } elseif {$c ne "CORE"} {
+    } elseif {$c ni {CORE {CORE WELLTAP} {CORE SPACER}}} {
         lappend out "$mn: CLASS [join $c] is not CORE"
+    } elseif {$signal && $c ne "CORE"} {
+        lappend out "$mn: CLASS [join $c] on a cell with signal pins, not CORE"
+    } elseif {!$signal && $c eq "CORE"} {
+        lappend out "$mn: CLASS CORE on a cell with no signal pin, not CORE WELLTAP or CORE SPACER"
     }
 
     # pins

@@ -165,11 +165,11 @@ test lef-2.7 {signal pin without DIRECTION} -body {
 
 test lef-2.8 {pin centre one grid step off the pin grid (0.245)} -body {
     oneProblem pin_offgrid.lef
-} -result {gentle_inv_1: pin A: Metal2 RECT (line 18) centre x = 0.245 is off the pin grid (0.240 + 0.480 k)}
+} -result {gentle_inv_1: pin A: Metal2 RECT (line 17) centre x = 0.245 is off the pin grid (0.240 + 0.480 k)}
 
 test lef-2.9 {pin rectangle past the right edge (centre on the grid)} -body {
     oneProblem pin_past_edge.lef
-} -result {gentle_inv_1: pin Y: Metal2 RECT (line 27) x 0.880..1.520 is outside the cell 0..1.440}
+} -result {gentle_inv_1: pin Y: Metal2 RECT (line 26) x 0.880..1.520 is outside the cell 0..1.440}
 
 test lef-2.10 {CLASS BLOCK} -body {
     oneProblem class_block.lef
@@ -177,11 +177,11 @@ test lef-2.10 {CLASS BLOCK} -body {
 
 test lef-2.11 {garbled RECT line (3 numbers)} -body {
     oneProblem garbled_rect.lef
-} -result {gentle_inv_1: line 18: PIN A PORT: cannot parse RECT (RECT with 3 numbers, not 4): RECT 0.140 1.260 0.340 ;}
+} -result {gentle_inv_1: line 17: PIN A PORT: cannot parse RECT (RECT with 3 numbers, not 4): RECT 0.140 1.260 0.340 ;}
 
 test lef-2.12 {SIZE that is not `SIZE a BY b ;`} -body {
     oneProblem size_syntax.lef
-} -result {gentle_inv_1: line 9: cannot parse SIZE (want `SIZE a BY b ;`): SIZE 1.440 3.780 ;}
+} -result {gentle_inv_1: line 8: cannot parse SIZE (want `SIZE a BY b ;`): SIZE 1.440 3.780 ;}
 
 test lef-2.13 {VDD not USE POWER} -body {
     oneProblem vdd_use.lef
@@ -212,11 +212,11 @@ test lef-3.1 {each case is good.lef with one line changed or deleted} -body {
     set r {}
     foreach name {size_off_site.lef height.lef origin.lef no_site.lef
             no_direction.lef pin_offgrid.lef pin_past_edge.lef class_block.lef
-            garbled_rect.lef size_syntax.lef vdd_use.lef good_last_site.lef} {
+            garbled_rect.lef size_syntax.lef vdd_use.lef good_last_site.lef welltap_signal.lef} {
         lappend r $name [changeFromGood $name]
     }
     set r
-} -result {size_off_site.lef {changed 1} height.lef {changed 1} origin.lef {changed 1} no_site.lef {deleted 1} no_direction.lef {deleted 1} pin_offgrid.lef {changed 1} pin_past_edge.lef {changed 1} class_block.lef {changed 1} garbled_rect.lef {changed 1} size_syntax.lef {changed 1} vdd_use.lef {changed 1} good_last_site.lef {changed 1}}
+} -result {size_off_site.lef {changed 1} height.lef {changed 1} origin.lef {changed 1} no_site.lef {deleted 1} no_direction.lef {deleted 1} pin_offgrid.lef {changed 1} pin_past_edge.lef {changed 1} class_block.lef {changed 1} garbled_rect.lef {changed 1} size_syntax.lef {changed 1} vdd_use.lef {changed 1} good_last_site.lef {changed 1} welltap_signal.lef {changed 1}}
 
 # exact lengths
 
@@ -229,5 +229,21 @@ test lef-4.2 {off-grid and non-numbers are errors} -body {
     list [catch {lefcheck::units 1.443} a] $a [catch {lefcheck::units 0.0051} b] $b \
         [catch {lefcheck::units abc} c] $c [catch {lefcheck::units .} d] $d
 } -result {1 {1.443 um is off the 0.005 um grid} 1 {0.0051 um is off the 0.005 um grid} 1 {not a number: abc} 1 {not a number: .}}
+
+test lef-2.20 {CORE WELLTAP on a cell with signal pins} -body {
+    oneProblem welltap_signal.lef
+} -result {gentle_inv_1: CLASS CORE WELLTAP on a cell with signal pins, not CORE}
+
+test lef-2.21 {CORE on a cell with only the rails} -body {
+    oneProblem core_no_signal.lef
+} -result {gentle_tap: CLASS CORE on a cell with no signal pin, not CORE WELLTAP or CORE SPACER}
+
+test lef-2.22 {CORE SPACER on a cell with only the rails passes} -body {
+    lefcheck::check_file [case spacer_rails.lef]
+} -result {}
+
+test lef-2.23 {the obsolete NOWIREEXTENSIONATPIN statement, good.lef with it added} -body {
+    list [changeFromGood nowire.lef] [oneProblem nowire.lef]
+} -result {{differs by -1 lines} {(file): line 2: NOWIREEXTENSIONATPIN is obsolete since LEF 5.6}}
 
 cleanupTests
