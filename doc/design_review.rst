@@ -198,7 +198,7 @@ Third review
        go on Metal3.
      - Only CLK, NCK and D may go on Metal3. The DICE latch does not route
        yet, so no net of it is on Metal3.
-     - Pending (``plan:route:dice_metal3``).
+     - Pending (``plan:route:dice_crossings``).
    * - T4
      - The estimate counted only Metal1.
      - The estimate counts the nets and P-to-N links crossing each contact
@@ -243,7 +243,7 @@ DICE latch step
      - Not fixed. Metal3 for CLK, NCK and D, a folded or smaller output
        inverter, and separate P and N trunks in place of jumpers are the
        next candidates.
-     - Pending (``plan:cell:gentle_dice_1``, ``plan:route:dice_metal3``).
+     - Pending (``plan:cell:gentle_dice_1``, ``plan:route:dice_crossings``).
    * - D2
      - Behind a minimum-inverter driver (3.10 kohm at tt, 4.82 kohm at ss)
        the DICE latch writes 0 but not 1, because D must hold N2 and N4 up
@@ -259,3 +259,29 @@ DICE latch step
        of 0.60 and 0.80 um write a 1 only up to 1.03 kohm at tt.
      - ``benches/dice_write/run.py`` in ``make unit``; its README gives
        the runs.
+   * - D3
+     - The resized latch (write gates 0.70 and 0.90 um) still does not
+       route. GENTLE tries its 12 candidates (11 sites at best) and their
+       widened copies and stops when its 400,000 routing trials are spent,
+       at try 80 of 156, after 2 min 50 s. A trial router that joins a net
+       as a star at its full gate lines, turns the contacts behind cyclic
+       constraints into Metal2 drops and places trunks on a 0.01 um grid
+       reached try 18 of 156 in 3,000,000 trials (14 min 43 s) with no
+       route. Orderings written by hand with each storage P paired with the
+       storage N on the same gate net, so that N1 to N4 have full gate
+       lines, the output inverter folded between the two halves and the
+       write gates at one end, gave constraints without cycles but no
+       heights. Paired that way, every storage net has its P driver in one
+       half of the ring and its N driver in the other, so all four cross
+       the middle with the swap of N1 and N3. That needs six trunk heights,
+       while Metal1 trunk centres fit from 1.02 to 2.76 um between the
+       0.30 um storage contacts, room for five once gate contacts and Via1
+       landings keep their spacing (found by assigning heights by hand).
+       With the write gates at one end, CLK, NCK and D stay local, so
+       Metal3 for them does not help. The trial router is not part of
+       GENTLE.
+     - Not fixed. Metal2 trunks inside the cell for one storage pair, with
+       the pins kept short and clear of them, or two abutted slices, are
+       the next candidates.
+     - Pending (``plan:cell:gentle_dice_1``,
+       ``plan:route:dice_crossings``).

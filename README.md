@@ -28,7 +28,7 @@ The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_E
 | `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
 | `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
 
-Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The schematic of `gentle_dice_1` and its write bench are built, but its layout does not route yet. The latches, clock buffer, larger drives and the characterised views are not built yet, and each stands in `signoff/pending`.
+Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The schematic of `gentle_dice_1` and its write bench are built, but its layout does not route yet. Its D input must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. The latches, clock buffer, larger drives and the characterised views are not built yet, and each stands in `signoff/pending`.
 
 ## Layout
 
