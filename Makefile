@@ -6,10 +6,14 @@ KIND_gentle_fill_1 := -kind fill
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
 
-.PHONY: all views test unit misses signoff clean
+.PHONY: all cells block views test unit misses signoff clean
 .SECONDARY:
 
-all: $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
+all: cells block
+
+cells: $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
+
+block: build/block/first.gds
 
 build/netlist/%.spice: cells/%.sch cells/export.sh
 	cells/export.sh $* build/netlist
@@ -20,8 +24,16 @@ build/gentle/%.txt: build/netlist/%.spice $(GENTLE)
 build/lef/gentle_site.lef: gentle/site.tcl tech/slice.tcl gentle/rules.tcl
 	tclsh gentle/site.tcl $@
 
+# the first routed block: the row cells beside and above kit cells
+build/block/first.def: block/first.tcl block/first.v $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
+	mkdir -p build/block
+	openroad -exit -no_init block/first.tcl > build/block/first.log 2>&1 || { tail -20 build/block/first.log; exit 1; }
+
+build/block/first.gds: build/block/first.def block/merge.py
+	$(PYTHON_EXE) block/merge.py > build/block/merge.log || { cat build/block/merge.log; exit 1; }
+
 # refresh the committed abstracts from a build
-views: all
+views: cells
 	cp build/lef/*.lef views/lef/
 
 unit:

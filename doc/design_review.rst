@@ -285,3 +285,41 @@ DICE latch step
        the next candidates.
      - Pending (``plan:cell:gentle_dice_1``,
        ``plan:route:dice_crossings``).
+
+First routed block
+------------------
+
+``block/first.v`` holds 57 instances: 18 ``gentle_inv_1``, 16
+``gentle_buf_2`` and 8 ``gentle_c2_1`` beside 8 ``sg13g2_dfrbp_1`` and 7
+``sg13g2_nand2_1`` of the kit. The run of ``make block`` in this step
+placed every gentle cell in both the N and the FS orientation, inserted 24
+end taps and 14 row taps of ``gentle_tap`` and 640 ``gentle_fill_1``,
+and routed with no detailed-routing violation left (20 after the first
+pass) and every net routed, at 40 % utilisation. The kit's KLayout deck
+found no marker on the merged GDS apart from the global density rules,
+which a block without metal fill cannot meet. Kit cells sat in the same
+rows as gentle cells, so the rows of the two sites hold both kinds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - B1
+     - ``gentle_buf_2`` labelled its internal net ``n1`` on Metal1. A
+       block's check of the cells inside it reads every label as a pin.
+     - Only the storage nodes of the hardening study (``N1``, ``X2`` and
+       so on) are labelled.
+     - The routed check and ``signoff/first.toml``.
+   * - B2
+     - Run as a user's design (kind block, ``--only drc,lvs``), the block
+       fails lvs for each gentle cell judged on its own, because the
+       tapless cells' bodies are the substrate and a floating NWell. The
+       same run passes the block's own comparison and finds no open well.
+     - None in the cells, which carry no ties by design and get no well
+       labels (third review, T5). The routed check compares every body in
+       the block and passes.
+     - Pending (``first:lvs:inside/gentle_*``, a tool row).

@@ -112,13 +112,15 @@ proc gentle::paint::abstract {cell width lefdir kind} {
     }
 }
 
-# internal nets keep their schematic names through extraction, so each is
-# labelled on its widest Metal1 shape
+# the storage nodes that the hardening study injects into (N1, X2 and so
+# on) keep their schematic names through extraction, so each is labelled on
+# its widest Metal1 shape. Other internal nets stay unlabelled, because a
+# block's check of the cells inside it reads every label as a pin
 proc gentle::paint::labels {shapes ports} {
     set best [dict create]
     foreach s $shapes {
         lassign $s layer net x0 y0 x1 y1
-        if {$layer ne "m1" || $net in $ports || $net in {VDD VSS}} continue
+        if {$layer ne "m1" || $net in $ports || ![regexp {^[NX][0-9]+$} $net]} continue
         set area [expr {($x1 - $x0) * ($y1 - $y0)}]
         if {![dict exists $best $net] || $area > [lindex [dict get $best $net] 0]} {
             dict set best $net [list $area $x0 $y0 $x1 $y1]

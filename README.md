@@ -6,11 +6,13 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 
 | Command | What it does |
 |---|---|
-| `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle` |
+| `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle`, then places and routes the first block in `build/block` |
 | `make test` | runs the unit tests, then `signoff run signoff/gentle.toml` |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing |
 
 `make views` copies freshly built abstracts over the committed ones in `views/lef`. `.ci/run` installs what the tests use and calls `make test`.
+
+The first block (`block/first.v`, 57 instances) places `gentle_inv_1`, `gentle_buf_2` and `gentle_c2_1` beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb` and `first.def`, and `block/merge.py` streams them with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges. `signoff/first.toml` judges the same block as a user's design (`signoff run signoff/first.toml --only drc,lvs`).
 
 `gentle/gentle.sh NETLIST RUNDIR` draws one cell. It gives each cell 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper; `-trials N` states another count. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried, and writes nothing to the output folders. The report `build/gentle/NAME.txt` gives the trials that a cell used.
 
@@ -39,6 +41,7 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 | `cells/` | xschem schematics and the export script |
 | `benches/` | the project's own SPICE benches (the DICE latch write) |
 | `views/lef/` | committed LEF abstracts and the SITE |
+| `block/` | the first routed block: its netlist, the OpenROAD script and the KLayout merge |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | LEF and area checks, written cases and fault patches |
 | `doc/` | the design review |
