@@ -39,6 +39,7 @@ views: cells
 unit:
 	tclsh gentle/tests/all.tcl
 	$(PYTHON_EXE) tests/test_gds_probe.py
+	$(PYTHON_EXE) views/verilog/test_from_liberty.py
 	$(PYTHON_EXE) benches/dice_write/test_run.py
 	$(PYTHON_EXE) benches/dice_write/run.py
 	$(PYTHON_EXE) tests/test_kit_edges.py

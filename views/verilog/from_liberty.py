@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Verilog models with specify blocks, written from a Liberty library.
+
+Each path delay is the table value at the middle index point of its arc
+(the fourth input slew and the fourth load of a 7 by 7 table)."""
+import argparse
+import os
+import re
+import sys
+
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
+
+
+class LibertyError(Exception):
+    pass
+
+
+def tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = text.replace("\\\n", " ")
+    return TOKEN.findall(text)
+
+
+def parse(text):
+    """A tree of groups: {'kind', 'args', 'attrs', 'groups'}."""
+    words = tokens(text)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(words):
+            raise LibertyError("unexpected end of file")
+        word = words[position]
+        if expected is not None and word != expected:
+            raise LibertyError(f"expected {expected!r}, found {word!r}")
+        position += 1
+        return word
+
+    def arguments():
+        take("(")
+        values = []
+        while words[position] != ")":
+            word = take()
+            if word != ",":
+                values.append(word.strip('"'))
+            if position >= len(words):
+                raise LibertyError("unclosed argument list")
+        take(")")
+        return values
+
+    def group(kind, args):
+        node = {"kind": kind, "args": args, "attrs": {}, "groups": []}
+        while True:
+            if position >= len(words):
+                raise LibertyError(f"group {kind} is not closed")
+            word = take()
+            if word == "}":
+                return node
+            if word in "{}();:,":
+                raise LibertyError(f"unexpected {word!r} in {kind}")
+            following = words[position] if position < len(words) else ""
+            if following == ":":
+                take(":")
+                value = take()
+                take(";")
+                node["attrs"][word] = value.strip('"')
+            elif following == "(":
+                values = arguments()
+                if position < len(words) and words[position] == "{":
+                    take("{")
+                    node["groups"].append(group(word, values))
+                else:
+                    if position < len(words) and words[position] == ";":
+                        take(";")
+                    node["attrs"][word] = values
+            else:
+                raise LibertyError(f"cannot read {word!r} in {kind}")
+
+    kind = take()
+    args = arguments()
+    take("{")
+    library = group(kind, args)
+    if kind != "library":
+        raise LibertyError(f"the file holds a {kind} group, not a library")
+    if position != len(words):
+        raise LibertyError("text after the library group")
+    return library
+
+
+def children(node, kind):
+    return [g for g in node["groups"] if g["kind"] == kind]
+
+
+def middle(table):
+    """The value at the middle index point of a table, in ns."""
+    rows = [[float(v) for v in row.split(",")] for row in table["attrs"].get("values", [])]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise LibertyError(f"table {table['kind']} has no rectangular values")
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+def expression(function):
+    """A Liberty boolean function as a Verilog expression."""
+    text = function.replace("!", "~").replace("*", "&").replace("+", "|")
+    text = re.sub(r"(?<=[\w)])\s+(?=[\w(~])", " & ", text)
+    if not re.fullmatch(r"[\w\s~&|^()']+", text):
+        raise LibertyError(f"function {function!r} cannot be written as Verilog")
+    return text
+
+
+def delays(timings, kinds):
+    found = {}
+    for timing in timings:
+        for kind in kinds:
+            tables = children(timing, kind)
+            if tables:
+                found[kind] = middle(tables[0])
+    missing = [k for k in kinds if k not in found]
+    if missing:
+        raise LibertyError(f"arc from {timings[0]['attrs'].get('related_pin')} lacks {', '.join(missing)}")
+    return [found[k] for k in kinds]
+
+
+def module(cell):
+    name = cell["args"][0]
+    pins = children(cell, "pin")
+    inputs = [p["args"][0] for p in pins if p["attrs"].get("direction") == "input"]
+    outputs = [p for p in pins if p["attrs"].get("direction") == "output"]
+    lines = [f"// {name}, written by views/verilog/from_liberty.py from the library's function and tables",
+             f"module {name} ({', '.join([p['args'][0] for p in outputs] + inputs)});"]
+    if outputs:
+        lines.append(f"  output {', '.join(p['args'][0] for p in outputs)};")
+    if inputs:
+        lines.append(f"  input {', '.join(inputs)};")
+    paths = []
+    for pin in outputs:
+        out = pin["args"][0]
+        if "function" not in pin["attrs"]:
+            raise LibertyError(f"{name} pin {out} has no function")
+        value = expression(pin["attrs"]["function"])
+        if "three_state" in pin["attrs"]:
+            off = expression(pin["attrs"]["three_state"])
+            lines.append(f"  assign {out} = ({off}) ? 1'bz : ({value});")
+        else:
+            lines.append(f"  assign {out} = {value};")
+        by_pin = {}
+        for timing in children(pin, "timing"):
+            by_pin.setdefault(timing["attrs"].get("related_pin"), []).append(timing)
+        for related, timings in by_pin.items():
+            kind = {}
+            for timing in timings:
+                kind.setdefault(timing["attrs"].get("timing_type", "combinational"), []).append(timing)
+            # an enable pin alone has only three-state arcs, whose enable
+            # delays then stand for its 01 and 10 transitions too
+            driven = [t for k, ts in kind.items() if not k.startswith("three_state") for t in ts]
+            rise, fall = delays(driven or kind.get("three_state_enable", []) or timings, ["cell_rise", "cell_fall"])
+            if "three_state_enable" in kind or "three_state_disable" in kind:
+                for needed in ("three_state_enable", "three_state_disable"):
+                    if needed not in kind:
+                        raise LibertyError(f"{name}: no {needed} arc from {related} to {out}")
+                on_rise, on_fall = delays(kind["three_state_enable"], ["cell_rise", "cell_fall"])
+                off_rise, off_fall = delays(kind["three_state_disable"], ["cell_rise", "cell_fall"])
+                # 01, 10, 0z, z1, 1z, z0
+                values = [rise, fall, off_rise, on_rise, off_fall, on_fall]
+            else:
+                values = [rise, fall]
+            paths.append(f"    ({related} => {out}) = ({', '.join(f'{v:.4f}' for v in values)});")
+    if paths:
+        lines += ["  specify", *paths, "  endspecify"]
+    lines.append("endmodule")
+    return name, "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("liberty")
+    parser.add_argument("outdir")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.liberty) as f:
+            library = parse(f.read())
+        cells = children(library, "cell")
+        if not cells:
+            raise LibertyError("the library has no cell")
+        written = [module(cell) for cell in cells]
+    except (OSError, LibertyError) as error:
+        print(f"from_liberty: {args.liberty}: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(args.outdir, exist_ok=True)
+    for name, text in written:
+        with open(os.path.join(args.outdir, f"{name}.v"), "w") as f:
+            f.write(f"`timescale 1ns/1ps\n{text}")
+    print(f"from_liberty: {len(written)} modules from {args.liberty}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
