@@ -5,11 +5,14 @@ KIND_gentle_tap := -kind tap
 KIND_gentle_fill_1 := -kind fill
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
+LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1
+LIBS := build/lib/gentle_tt.lib build/lib/gentle_ss.lib
+CHAR := $(filter-out char/handcheck.py,$(wildcard char/*.py)) $(wildcard char/*.toml)
 
-.PHONY: all cells block views test unit misses signoff clean
+.PHONY: all cells block lib views test unit misses signoff clean
 .SECONDARY:
 
-all: cells block
+all: cells block lib
 
 cells: $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
 
@@ -32,14 +35,30 @@ build/block/first.def: block/first.tcl block/first.v $(CELLS:%=build/gentle/%.tx
 build/block/first.gds: build/block/first.def block/merge.py
 	$(PYTHON_EXE) block/merge.py > build/block/merge.log || { cat build/block/merge.log; exit 1; }
 
-# refresh the committed abstracts from a build
-views: cells
+# Liberty at every corner of the limits file, from the netlists that signoff re-simulates
+lib: $(LIBS)
+
+$(LIB_CELLS:%=build/extracted/%.spice) &: $(LIB_CELLS:%=build/gentle/%.txt)
+	signoff extract signoff/gentle.toml $(LIB_CELLS)
+
+$(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=views/lef/%.lef) $(CHAR) signoff/gentle.limits.toml
+	$(PYTHON_EXE) -m char --jobs 2 --out build/lib $(LIB_CELLS)
+
+# refresh the committed views from a build: abstracts, Liberty, and the
+# Verilog written from the typical Liberty
+views: cells lib
 	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	$(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib views/verilog
 
 unit:
 	tclsh gentle/tests/all.tcl
 	$(PYTHON_EXE) tests/test_gds_probe.py
 	$(PYTHON_EXE) views/verilog/test_from_liberty.py
+	$(PYTHON_EXE) tests/test_handcheck.py
+	$(PYTHON_EXE) -m char.handcheck
+	rm -rf build/verilog && $(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib build/verilog
+	diff -r build/verilog views/verilog --exclude='*.py' --exclude=__pycache__
 	$(PYTHON_EXE) benches/dice_write/test_run.py
 	$(PYTHON_EXE) benches/dice_write/run.py
 	$(PYTHON_EXE) tests/test_kit_edges.py

@@ -323,3 +323,79 @@ rows as gentle cells, so the rows of the two sites hold both kinds.
        labels (third review, T5). The routed check compares every body in
        the block and passes.
      - Pending (``first:lvs:inside/gentle_*``, a tool row).
+
+Characterisation step
+---------------------
+
+``char/`` characterises ``gentle_inv_1``, ``gentle_buf_2`` and
+``gentle_c2_1`` on the netlists that ``signoff extract`` writes, at tt and
+ss, into ``views/lib/gentle_tt.lib`` and ``gentle_ss.lib``, and
+``views/verilog/from_liberty.py`` writes the Verilog from the typical
+library. ``make lib`` took 54 s on two workers in this step (40 tables).
+The liberty, arcs and logic checks pass. The figures below come from this
+step's characterisation runs and the signoff runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - signoff moves one input at a time, so the C-element's output always
+       goes from driven to off and back. Combinational arcs for A and B
+       switching together failed the liberty check's senses ("A-Y is
+       combinational negative_unate, and by the function Y falls as A
+       rises").
+     - The C-element carries three-state enable and disable arcs only,
+       and the enable arcs carry its switching delay. When A and B switch
+       together the output is 2 to 20% slower than the enable tables over
+       most of the grid, and up to 3.4 times slower at 1 ns input slews.
+       Liberty cannot state that case, so a design must leave margin
+       where both inputs can arrive together.
+     - The liberty and arcs checks.
+   * - C2
+     - The enable arcs start from an output held at the other rail for
+       1.5 ns, as signoff does. After a long hold the rise from A is 1 to
+       14 ps later than the tables (35% at tt with a 1 ns input slew and
+       the least load).
+     - None in the tables. ``char/measure.py`` states the hold it
+       assumes.
+     - Not covered.
+   * - C3
+     - A C-element has no keeper, so its output does not move when it is
+       turned off. Against a 10 kohm pull the series pair held Y at only
+       0.55 V (high) and 0.38 V (low) at ss.
+     - The disable arcs pull Y to the other rail through 100 kohm, where
+       the held level stays within 5% of the rail. Their delay is the time
+       for Y to move 10% of the supply and their transition the slew that
+       follows, so both are set by the resistor and the load. At the
+       slowest input slews the delay is negative, because the driver lets
+       go before the input reaches half supply.
+     - ``char/handcheck.py`` in ``make unit``: at the largest load and the
+       fastest input, R (C_Y + C_L) ln(1/0.9) against the delay gives
+       ratios of 1.09 (rise) and 1.12 (fall), and the 20 to 80% slew of
+       the RC discharge gives 1.00 for both, within the check's factor of
+       1.3.
+   * - C4
+     - The three-state output capacitance is measured with the driver off
+       (2.996 fF at tt), and signoff does not simulate it.
+     - ``char/handcheck.py`` sums by hand the wiring on Y in the
+       extracted netlist, the junctions of its drains graded over the
+       swing, their overlaps and fringes, and, through the series device
+       that the inputs turn on, its channel and the node beyond it,
+       weighted by the share of the swing that the device passes. The
+       mean of the two off states is 3.53 fF, a ratio of 0.85.
+     - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
+   * - C5
+     - The C-element's Verilog was first written to hold its last driven
+       value while the output is off. signoff's logic check failed it:
+       "5 of 10 steps differ; first at step 1, after A=0 B=0, then A=1
+       B=0: 1.200 and 0.000 V after 3.54 ns, and the model says 1 (at
+       least 1.08 V)", the same at ss. The check pulls a floating output
+       to each rail and expects z.
+     - The Verilog is the three-state model that the Liberty states:
+       ``assign Y = (A ^ B) ? 1'bz : (~A)``.
+     - The logic check.

@@ -121,12 +121,12 @@ def delays(timings, kinds):
     return [found[k] for k in kinds]
 
 
-def module(cell):
+def module(cell, source="the library"):
     name = cell["args"][0]
     pins = children(cell, "pin")
     inputs = [p["args"][0] for p in pins if p["attrs"].get("direction") == "input"]
     outputs = [p for p in pins if p["attrs"].get("direction") == "output"]
-    lines = [f"// {name}, written by views/verilog/from_liberty.py from the library's function and tables",
+    lines = [f"// {name}, written by views/verilog/from_liberty.py from {source}; do not edit",
              f"module {name} ({', '.join([p['args'][0] for p in outputs] + inputs)});"]
     if outputs:
         lines.append(f"  output {', '.join(p['args'][0] for p in outputs)};")
@@ -182,7 +182,7 @@ def main(argv=None):
         cells = children(library, "cell")
         if not cells:
             raise LibertyError("the library has no cell")
-        written = [module(cell) for cell in cells]
+        written = [module(cell, args.liberty) for cell in cells]
     except (OSError, LibertyError) as error:
         print(f"from_liberty: {args.liberty}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,110 @@
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+import time
+import tomllib
+
+from . import liberty, logic, measure, spice
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+
+
+def load(path):
+    with open(path, "rb") as f:
+        return tomllib.load(f)
+
+
+def ports(netlist, name):
+    with open(netlist) as f:
+        found = re.search(r"(?im)^\.subckt\s+%s\s+(.*)$" % re.escape(name), f.read())
+    if not found:
+        raise spice.SpiceError("%s has no .subckt %s" % (netlist, name))
+    return found[1].split()
+
+
+def area(lef, name):
+    with open(lef) as f:
+        text = f.read()
+    found = re.search(r"MACRO\s+%s\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)" % re.escape(name), text, re.S)
+    if not found:
+        raise spice.SpiceError("%s has no SIZE for %s" % (lef, name))
+    return round(float(found[1]) * float(found[2]), 6)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="char", description="characterise cells into Liberty, one library per corner")
+    parser.add_argument("cells", nargs="*", help="cells of char/cells.toml (default: all)")
+    parser.add_argument("--corner", action="append", help="corner of the limits file (default: all)")
+    parser.add_argument("--limits", default="signoff/gentle.limits.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="views/lef")
+    parser.add_argument("--build", default="build/char")
+    parser.add_argument("--out", default="views/lib")
+    parser.add_argument("--jobs", type=int, default=min(2, os.cpu_count() or 1))
+    args = parser.parse_args(argv)
+
+    grid, described = load(os.path.join(HERE, "grid.toml")), load(os.path.join(HERE, "cells.toml"))
+    names = args.cells or list(described)
+    if unknown := [name for name in names if name not in described]:
+        parser.error("not in char/cells.toml: %s" % " ".join(unknown))
+    corners = [corner for corner in spice.corners(os.path.join(ROOT, args.limits))
+               if not args.corner or corner.name in args.corner]
+    if not corners:
+        parser.error("no such corner in %s" % args.limits)
+
+    started = time.time()
+    try:
+        cells, netlists = {}, {}
+        for name in names:
+            netlists[name] = os.path.abspath(os.path.join(ROOT, args.netlists, name + ".spice"))
+            size = area(os.path.join(ROOT, args.lef, name + ".lef"), name)
+            cells[name] = logic.Cell(name, described[name], ports(netlists[name], name), size)
+
+        # every table of every corner, then the libraries
+        tasks = {}
+        for corner in corners:
+            for name, cell in cells.items():
+                bench = measure.Bench(cell, corner, grid, netlists[name],
+                                      os.path.abspath(os.path.join(ROOT, args.build, corner.name, name)))
+                tasks[corner.name, name, "leakage"] = bench.leakage()
+                for pin in cell.inputs:
+                    tasks[corner.name, name, "capacitance", pin] = bench.capacitance(pin)
+                for pin in cell.off:
+                    tasks[corner.name, name, "capacitance", pin] = bench.capacitance(pin, output=True)
+                for case in cell.cases():
+                    tasks[corner.name, name, "arc", case] = bench.arc(case)
+
+        def one(task):
+            spice.run(task.folder, task.lines)
+            return task.parse(task.folder)
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = {key: pool.submit(one, task) for key, task in tasks.items()}
+            results = {key: future.result() for key, future in futures.items()}
+    except (spice.SpiceError, OSError, ValueError) as error:
+        print("char: %s" % error, file=sys.stderr)
+        return 1
+
+    os.makedirs(os.path.join(ROOT, args.out), exist_ok=True)
+    for corner in corners:
+        library = "gentle_%s" % corner.name
+        sources = [os.path.relpath(netlists[name], ROOT) for name in cells]
+        lines = liberty.header(library, corner, grid, sources)
+        for name, cell in cells.items():
+            arcs = {key[3]: value for key, value in results.items() if key[:3] == (corner.name, name, "arc")}
+            capacitance = {key[3]: value for key, value in results.items() if key[:3] == (corner.name, name, "capacitance")}
+            lines += liberty.cell_group(cell, grid, arcs, results[corner.name, name, "leakage"], capacitance)
+        lines += ["}"]
+        path = os.path.join(ROOT, args.out, library + ".lib")
+        with open(path, "w") as f:
+            f.write("\n".join(lines) + "\n")
+        print("char: wrote %s" % os.path.relpath(path, ROOT))
+    print("char: %d tables in %.0f s on %d workers" % (len(tasks), time.time() - started, args.jobs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,269 @@
+"""Hand checks of the two C-element figures that signoff does not simulate.
+
+The disable arc: with the driver off, the pull resistor R discharges the
+output node and the load, so Y moves 10% of the supply after
+R (C_Y + C_L) ln(1 / 0.9) and then slews from the lower to the upper
+threshold in R (C_Y + C_L) ln((1 - lower) / (1 - upper)). The turn-off of
+the driver adds a little to the delay, so the check is made at the largest
+load and the fastest input, where the RC term dominates.
+
+The three-state capacitance: the wiring capacitance on Y in the extracted
+netlist plus, for each device with a drain or source on Y, its junction
+capacitance at zero bias (bottom area, STI edge and gate edge, from the
+kit's PSP parameters), its gate overlap and its outer fringe."""
+import argparse
+import math
+import os
+import re
+import sys
+
+import tomllib
+
+# the hand figure may differ from the Liberty one by this factor either way;
+# a factor of 2 or a swapped edge must fail
+TOLERANCE = 1.3
+EPSILON_0 = 8.8541878128e-12
+
+# the netlist's device and the kit's PSP model card behind it
+MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+PARAMETERS = ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "pbot", "psti", "pgat",
+              "lov", "toxo", "toxovo", "epsroxo", "cfrw")
+# threshold of an lv device whose source sits above its body, near enough
+# for a hand figure
+THRESHOLD = 0.5
+# PSP's outer fringe is stated for a channel 1 um wide
+FRINGE_WIDTH = 1e-6
+
+
+class HandError(Exception):
+    pass
+
+
+def within(hand, measured, tolerance=TOLERANCE):
+    if not (hand > 0 and measured > 0):
+        raise HandError(f"a figure is not positive: hand {hand}, measured {measured}")
+    ratio = measured / hand
+    return 1 / tolerance <= ratio <= tolerance, ratio
+
+
+# --- Liberty ---------------------------------------------------------------
+
+def cell_text(liberty, cell):
+    start = liberty.find(f"cell ({cell})")
+    if start < 0:
+        raise HandError(f"no cell {cell} in the Liberty")
+    depth = 0
+    for end in range(liberty.index("{", start), len(liberty)):
+        depth += {"{": 1, "}": -1}.get(liberty[end], 0)
+        if depth == 0:
+            return liberty[start:end + 1]
+    raise HandError(f"cell {cell} is not closed")
+
+
+def numbers(text):
+    return [float(v) for v in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", text)]
+
+
+def disable_tables(cell):
+    """{kind: rows} of the first three_state_disable timing group."""
+    match = re.search(r"timing_type\s*:\s*three_state_disable\s*;", cell)
+    if not match:
+        raise HandError("no three_state_disable arc")
+    group_end = cell.find("timing ()", match.end())
+    body = cell[match.end():group_end if group_end > 0 else len(cell)]
+    tables = {}
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        found = re.search(kind + r"\s*\([^)]*\)\s*\{\s*values\s*\((.*?)\)\s*;", body, re.S)
+        if not found:
+            raise HandError(f"the disable arc has no {kind}")
+        rows = [numbers(row) for row in re.findall(r'"([^"]*)"', found.group(1))]
+        if not rows or any(len(r) != len(rows[0]) for r in rows):
+            raise HandError(f"the disable arc's {kind} is not a table")
+        tables[kind] = rows
+    return tables
+
+
+def pin_capacitance(cell, pin):
+    match = re.search(r"pin \(" + pin + r"\)\s*\{[^}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)\s*;", cell)
+    if not match:
+        raise HandError(f"pin {pin} has no capacitance")
+    return float(match.group(1))
+
+
+# --- kit PSP parameters and the extracted netlist ---------------------------
+
+def psp_parameters(path):
+    """Zero-bias figures of the first model card of each device, with the
+    corner multipliers at 1 and pre_layout 0 (an extracted netlist)."""
+    with open(path) as f:
+        text = f.read()
+    result = {}
+    for device, model in MODELS.items():
+        start = text.find(f".model {model} ")
+        if start < 0:
+            raise HandError(f"no model card {model} in {path}")
+        card = text[start:text.find(".model", start + 1)]
+        values = {}
+        for name in PARAMETERS:
+            match = re.search(r"\b" + name + r"\s*=\s*('[^']*'|\S+)", card)
+            if not match:
+                raise HandError(f"{model} has no {name}")
+            expression = match.group(1).strip("'")
+            expression = re.sub(r"\bsg13g2_lv_[np]mos_\w+", "1", expression)
+            expression = expression.replace("pre_layout", "0").replace("rfmode", "0")
+            expression = re.sub(r"\(\s*ng\s*>\s*0\s*\?[^:]*:[^)]*\)", "0", expression).replace("ng", "1")
+            if not re.fullmatch(r"[\d.eE+\-*/() ]+", expression):
+                raise HandError(f"{model} {name} = {expression!r} is not a number")
+            values[name] = eval(expression)  # digits and operators only
+        result[device] = values
+    return result
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)", text)
+    if not match:
+        raise HandError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_netlist(text):
+    devices = []
+    caps = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        if words[0][0] in "Cc" and len(words) >= 4:
+            caps.append((words[1], words[2], value(words[3])))
+        elif words[0][0] in "Xx" and len(words) >= 6 and words[5] in MODELS:
+            params = {k: value(v) for k, v in (w.split("=", 1) for w in words[6:] if "=" in w)
+                      if k in ("w", "l", "ad", "pd", "as", "ps")}
+            devices.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3],
+                            "model": words[5], **params})
+    if not devices:
+        raise HandError("the netlist has no device")
+    return devices, caps
+
+
+def graded(zero_bias, built_in, grading, vdd):
+    """A junction capacitance averaged over a swing from 0 to vdd of
+    reverse bias."""
+    return zero_bias * built_in / ((1 - grading) * vdd) * ((1 + vdd / built_in) ** (1 - grading) - 1)
+
+
+def node_capacitance(netlist, node, levels, psp, vdd, fixed=("VDD", "VSS")):
+    """Hand sum, in F, on a node whose driver is off, with the inputs at
+    the given levels: its wiring, the junction (averaged over the swing),
+    overlap and fringe of every device with a drain or source on it, and,
+    through each device that the levels turn on, that device's channel and
+    the node beyond it, weighted by the share of the swing that the device
+    passes before its threshold cuts it off."""
+    devices, caps = read_netlist(netlist)
+    passed = (vdd - THRESHOLD) / vdd
+    parts = {"wiring": 0.0, "junction": 0.0, "overlap": 0.0, "channel": 0.0}
+    weight = {node: 1.0}
+    counted = set()
+    pending = [node]
+    while pending:
+        here = pending.pop(0)
+        share = weight[here]
+        for device in devices:
+            p = psp[device["model"]]
+            for side, area, perimeter in (("d", "ad", "pd"), ("s", "as", "ps")):
+                if device[side] != here or (device["name"], side) in counted:
+                    continue
+                counted.add((device["name"], side))
+                # swjuncap 3: the gate edge is w and the STI edge the rest
+                # of the perimeter
+                width = device["w"]
+                parts["junction"] += share * (
+                    graded(p["cjorbot"] * device[area], p["vbirbot"], p["pbot"], vdd)
+                    + graded(p["cjorsti"] * (device[perimeter] - width), p["vbirbot"], p["psti"], vdd)
+                    + graded(p["cjorgat"] * width, p["vbirbot"], p["pgat"], vdd))
+                parts["overlap"] += share * width * (EPSILON_0 * p["epsroxo"] * p["lov"] / p["toxovo"]
+                                                     + p["cfrw"] / FRINGE_WIDTH)
+                gate = levels.get(device["g"])
+                on = gate is not None and (gate == 1) == (device["model"] == "sg13_lv_nmos")
+                beyond = device["s"] if side == "d" else device["d"]
+                if on and beyond not in weight and beyond not in fixed and beyond not in levels:
+                    # the overlaps are counted apart, so the channel is the
+                    # length between them
+                    channel = width * (device["l"] - 2 * p["lov"])
+                    parts["channel"] += share * passed * EPSILON_0 * p["epsroxo"] / p["toxo"] * channel
+                    weight[beyond] = share * passed
+                    pending.append(beyond)
+    if not counted:
+        raise HandError(f"no device has a drain or source on {node}")
+    # a capacitor inside the group carries no charge from outside
+    for a, b, c in caps:
+        if (a in weight) != (b in weight):
+            parts["wiring"] += c * weight[a if a in weight else b]
+    return sum(parts.values()), parts
+
+
+# --- the two checks -----------------------------------------------------------
+
+def check_disable(tables, loads, pull, output_cap, thresholds):
+    """Hand against Liberty at the largest load and the fastest input, for
+    both edges; pull in kohm and capacitances in pF give ns."""
+    lower = thresholds["slew_lower"] / 100
+    upper = thresholds["slew_upper"] / 100
+    rc = pull * (output_cap + loads[-1])
+    hand_delay = rc * math.log(1 / 0.9)
+    hand_slew = rc * math.log((1 - lower) / (1 - upper))
+    results = []
+    for kind, hand in (("cell_rise", hand_delay), ("cell_fall", hand_delay),
+                       ("rise_transition", hand_slew), ("fall_transition", hand_slew)):
+        measured = tables[kind][0][-1]
+        ok, ratio = within(hand, measured)
+        results.append((kind, hand, measured, ok, ratio))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--liberty", default="views/lib/gentle_tt.lib")
+    parser.add_argument("--netlist", default="build/extracted/gentle_c2_1.spice")
+    parser.add_argument("--cell", default="gentle_c2_1")
+    parser.add_argument("--pin", default="Y")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--grid", default=os.path.join(os.path.dirname(__file__), "grid.toml"))
+    args = parser.parse_args(argv)
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
+                          "models", "sg13g2_moslv_parm.lib")
+    try:
+        with open(args.liberty) as f:
+            cell = cell_text(f.read(), args.cell)
+        with open(args.netlist) as f:
+            netlist = f.read()
+        with open(args.grid, "rb") as f:
+            grid = tomllib.load(f)
+        output_cap = pin_capacitance(cell, args.pin)
+        failed = False
+        for kind, hand, measured, ok, ratio in check_disable(disable_tables(cell), grid["loads"],
+                                                             grid["disable_pull"], output_cap,
+                                                             grid["thresholds"]):
+            print(f"handcheck: disable {kind}: hand {hand:.4f} ns, Liberty {measured:.4f} ns, "
+                  f"ratio {ratio:.3f} {'pass' if ok else 'FAIL'}")
+            failed |= not ok
+        # the Liberty figure is the mean over the input states that turn Y off
+        psp = psp_parameters(models)
+        sums = [node_capacitance(netlist, args.pin, levels, psp, args.vdd)
+                for levels in ({"A": 0, "B": 1}, {"A": 1, "B": 0})]
+        hand = sum(total for total, _ in sums) / len(sums)
+        ok, ratio = within(hand * 1e12, output_cap)
+        detail = "; ".join(", ".join(f"{k} {v * 1e15:.3f}" for k, v in parts.items()) for _, parts in sums)
+        print(f"handcheck: {args.pin} capacitance: hand {hand * 1e15:.3f} fF ({detail}), "
+              f"Liberty {output_cap * 1e3:.3f} fF, ratio {ratio:.3f} {'pass' if ok else 'FAIL'}")
+        failed |= not ok
+    except (OSError, KeyError, HandError) as error:
+        print(f"handcheck: {error}", file=sys.stderr)
+        return 2
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

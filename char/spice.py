@@ -1,0 +1,112 @@
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+TIMEOUT = 900
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
+                    r"unable to open|could not find a valid modelname", re.I | re.M)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners(path):
+    with open(path, "rb") as f:
+        entries = tomllib.load(f).get("corner", [])
+    return [Corner(entry["name"], entry.get("process", entry["name"]), float(entry["vdd"]), float(entry["temp"]),
+                   entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")) for entry in entries]
+
+
+def kit():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+
+# the same sections and order as signoff's own decks
+def header(corner):
+    models = os.path.join(kit(), "models")
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = (("MOSlv", "mos_" + corner.process), ("MOShv", "mos_" + corner.process), ("RES", "res_" + corner.res),
+                ("CAP", "cap_" + corner.cap), ("HBT", "hbt_" + corner.hbt), ("DIO", "dio_" + diode))
+    lines = [".lib %s/corner%s.lib %s" % (models, part, section) for part, section in sections]
+    lines += [".include %s/sg13g2_bondpad.lib" % models, ".option seed=1",
+              ".temp %g" % corner.temp, ".param vdd=%g" % corner.vdd]
+    return lines
+
+
+def spiceinit():
+    lines = ["set num_threads=1"]
+    for name in OSDI:
+        path = os.path.join(kit(), "osdi", name + ".osdi")
+        if not os.path.isfile(path):
+            raise SpiceError("kit OSDI model missing: %s" % path)
+        lines.append("osdi %s" % path)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, lines):
+    os.makedirs(folder, exist_ok=True)
+    for name in os.listdir(folder):
+        if name.endswith(".txt"):
+            os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(spiceinit())
+    with open(os.path.join(folder, "deck.cir"), "w") as f:
+        f.write("\n".join(lines) + "\n.end\n")
+
+    env = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SpiceError("ngspice ran over %d s in %s" % (TIMEOUT, folder))
+    with open(os.path.join(folder, "ngspice.log"), "w") as f:
+        f.write(done.stdout + done.stderr)
+    found = FAILED.search(done.stdout + done.stderr)
+    if done.returncode or found:
+        raise SpiceError("ngspice failed in %s: %s" % (folder, found[0] if found else "exit %d" % done.returncode))
+    return done.stdout
+
+
+def waves(path, names):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(names) + 1:
+        raise SpiceError("%s has %d columns, not %d" % (path, data.shape[1], len(names) + 1))
+    return data[:, 0], dict(zip(names, data[:, 1:].T))
+
+
+def printed(text):
+    return {match[1].lower(): float(match[2]) for match in
+            re.finditer(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", text, re.M)}
+
+
+def crossing(time, volts, level, rising, after=0.0):
+    over = (volts - level) * (1 if rising else -1)
+    at = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0) & (time[1:] > after))
+    if not len(at):
+        return None
+    k = at[0]
+    return float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1]))
+
+
+def charge(time, amperes, after=0.0):
+    """What a source delivered from the time after, less its standing current at the end."""
+    kept = time >= after
+    time, flowing = time[kept], -(amperes[kept] - amperes[-1])
+    return float(np.sum((flowing[1:] + flowing[:-1]) / 2 * np.diff(time)))

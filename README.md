@@ -6,11 +6,11 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 
 | Command | What it does |
 |---|---|
-| `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle`, then places and routes the first block in `build/block` |
+| `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle`, places and routes the first block in `build/block`, and characterises the cells into `build/lib` |
 | `make test` | runs the unit tests, then `signoff run signoff/gentle.toml` |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing |
 
-`make views` copies freshly built abstracts over the committed ones in `views/lef`. `.ci/run` installs what the tests use and calls `make test`.
+`make views` copies freshly built abstracts and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty. `.ci/run` installs what the tests use and calls `make test`.
 
 The first block (`block/first.v`, 57 instances) places `gentle_inv_1`, `gentle_buf_2` and `gentle_c2_1` beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb` and `first.def`, and `block/merge.py` streams them with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges. `signoff/first.toml` judges the same block as a user's design (`signoff run signoff/first.toml --only drc,lvs`).
 
@@ -30,7 +30,11 @@ The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_E
 | `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
 | `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
 
-Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The schematic of `gentle_dice_1` and its write bench are built, but its layout does not route yet. Its D input must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. The latches, clock buffer, larger drives and the characterised views are not built yet, and each stands in `signoff/pending`.
+Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The schematic of `gentle_dice_1` and its write bench are built, but its layout does not route yet. Its D input must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. The latches, clock buffer and larger drives are not built yet, and each stands in `signoff/pending`.
+
+## Views
+
+`char/` characterises each cell on the netlist that `signoff extract` writes, with ngspice at the corners of the locked limits (tt: 1.20 V, 25 C; ss: 1.08 V, 125 C, worst-case R and C), into `views/lib/gentle_tt.lib` and `gentle_ss.lib`. Tables are 7 input slews by 7 loads (`char/grid.toml`), with the kit's thresholds and units. `gentle_c2_1` is a three-state cell (`function "!A"`, `three_state "A ^ B"`) with enable arcs and disable arcs measured against a 100 kohm pull to the other rail. Its tables hold for one input switching at a time; when A and B switch together it can be slower, by up to 3.4 times at 1 ns input slews. The Verilog delays are the tables' middle entries at tt.
 
 ## Layout
 
@@ -41,6 +45,9 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 | `cells/` | xschem schematics and the export script |
 | `benches/` | the project's own SPICE benches (the DICE latch write) |
 | `views/lef/` | committed LEF abstracts and the SITE |
+| `views/lib/` | Liberty at tt and ss, written by `char/` |
+| `views/verilog/` | Verilog models with specify blocks, and the script that writes them from the Liberty |
+| `char/` | the characteriser and the hand checks of the C-element's figures that signoff does not simulate |
 | `block/` | the first routed block: its netlist, the OpenROAD script and the KLayout merge |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | LEF and area checks, written cases and fault patches |
