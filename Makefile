@@ -56,6 +56,7 @@ unit:
 	$(PYTHON_EXE) tests/test_gds_probe.py
 	$(PYTHON_EXE) views/verilog/test_from_liberty.py
 	$(PYTHON_EXE) tests/test_handcheck.py
+	$(PYTHON_EXE) tests/test_char.py
 	$(PYTHON_EXE) -m char.handcheck
 	rm -rf build/verilog && $(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib build/verilog
 	diff -r build/verilog views/verilog --exclude='*.py' --exclude=__pycache__
