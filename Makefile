@@ -28,7 +28,7 @@ build/lef/gentle_site.lef: gentle/site.tcl tech/slice.tcl gentle/rules.tcl
 	tclsh gentle/site.tcl $@
 
 # the first routed block: the row cells beside and above kit cells
-build/block/first.def: block/first.tcl block/first.v $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
+build/block/first.def: block/first.tcl block/first.v $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef views/lib/gentle_tt.lib
 	mkdir -p build/block
 	openroad -exit -no_init block/first.tcl > build/block/first.log 2>&1 || { tail -20 build/block/first.log; exit 1; }
 

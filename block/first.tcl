@@ -20,8 +20,13 @@ foreach cell {gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_tap gentle_fill_1} {
   read_lef $lef_dir/$cell.lef
 }
 
+# timing of the kit's and the library's cells at tt
+read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty [env_or LIB_DIR views/lib]/gentle_tt.lib
+
 read_verilog $script_dir/first.v
 link_design first
+create_clock -name clk -period 5.0 [get_ports clk]
 
 # floorplan
 # rows snap to whole row heights above the die origin, and the core x must be on the site grid
@@ -64,7 +69,6 @@ add_pdn_connect -grid grid -layers {TopMetal1 TopMetal2}
 pdngen
 
 # placement
-# no liberty is read, because the gentle cells have none yet
 global_placement -density 0.6
 detailed_placement
 # check_placement stops the script on a violation
@@ -91,6 +95,10 @@ if {[file size $out/drt.rpt] > 0} {
 filler_placement gentle_fill_1
 check_placement -verbose -report_file_name $out/check_placement_filled.rpt
 puts "check_placement after fill: no violation"
+
+# reported for the record; the block's timing is not signed off
+report_worst_slack -max
+report_worst_slack -min
 
 write_db $out/first.odb
 write_def $out/first.def

@@ -271,7 +271,8 @@ DICE latch step
        storage N on the same gate net, so that N1 to N4 have full gate
        lines, the output inverter folded between the two halves and the
        write gates at one end, gave constraints without cycles but no
-       heights. Paired that way, every storage net has its P driver in one
+       heights, also with the output inverter folded at 0.84 and 0.60 um
+       (78 ways of stars and drops tried on one such ordering). Paired that way, every storage net has its P driver in one
        half of the ring and its N driver in the other, so all four cross
        the middle with the swap of N1 and N3. That needs six trunk heights,
        while Metal1 trunk centres fit from 1.02 to 2.76 um between the
@@ -295,7 +296,10 @@ First routed block
 placed every gentle cell in both the N and the FS orientation, inserted 24
 end taps and 14 row taps of ``gentle_tap`` and 640 ``gentle_fill_1``,
 and routed with no detailed-routing violation left (20 after the first
-pass) and every net routed, at 40 % utilisation. The kit's KLayout deck
+pass) and every net routed, at 40 % utilisation. The script reads the
+kit's and the library's typical Liberty and reports a worst slack of
+4.17 ns (setup, 5 ns clock) and 0.38 ns (hold) before extraction, for the
+record only. The kit's KLayout deck
 found no marker on the merged GDS apart from the global density rules,
 which a block without metal fill cannot meet. Kit cells sat in the same
 rows as gentle cells, so the rows of the two sites hold both kinds.
