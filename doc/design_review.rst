@@ -272,7 +272,7 @@ DICE latch step
        lines, the output inverter folded between the two halves and the
        write gates at one end, gave constraints without cycles but no
        heights, also with the output inverter folded at 0.84 and 0.60 um
-       (78 ways of stars and drops tried on one such ordering). Paired that way, every storage net has its P driver in one
+       (more than 50 ways of stars and drops tried on one such ordering). Paired that way, every storage net has its P driver in one
        half of the ring and its N driver in the other, so all four cross
        the middle with the swap of N1 and N3. That needs six trunk heights,
        while Metal1 trunk centres fit from 1.02 to 2.76 um between the
