@@ -286,6 +286,15 @@ DICE latch step
        the next candidates.
      - Pending (``plan:cell:gentle_dice_1``,
        ``plan:route:dice_crossings``).
+   * - D4
+     - The density estimate called the DICE latch feasible (6 heights of 6
+       tracks), because it did not count the crossing that each pair of
+       nets ordered both ways forces.
+     - The estimate adds one height for each pair of nets whose strap or
+       gate contact lies above the other's at one place and below it at
+       another. The best DICE ordering has two such pairs (N1 with N3 and
+       N2 with N4), so it now needs 8 heights against 6 tracks.
+     - ``gentle/tests/route.test`` (route-6.6 and route-6.7).
 
 First routed block
 ------------------

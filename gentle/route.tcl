@@ -1119,8 +1119,9 @@ proc gentle::route::choose {name candidates uses ports} {
 # channel demand of an ordering, from its nets alone: at each contact place
 # the nets that cross it plus the links of a P and an N contact there, and at
 # each gate the nets that cross it plus one for a split column, whose two
-# contacts take two heights; and the Metal2 pieces (pins and jumpers) against
-# one pin column a site
+# contacts take two heights, and one height more for each pair of nets that
+# must cross; and the Metal2 pieces (pins and jumpers) against one pin column
+# a site
 proc gentle::route::estimate {order ports uses sites} {
     variable supplies
     set n [llength $order]
@@ -1160,6 +1161,30 @@ proc gentle::route::estimate {order ports uses sites} {
         if {![dict exists $spans $port]} { dict set spans $port [list 0 0] }
     }
     set links [lsort -unique $links]
+
+    # nets whose order in the channel must swap: at a contact place the P
+    # net's strap comes down above the N net's, and at a split column the P
+    # gate's contact sits above the N gate's; a pair ordered both ways
+    # crosses once and needs one height more where it does
+    set above [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set p [dict get [lindex $order $i] p]
+        set q [dict get [lindex $order $i] n]
+        if {$p eq {} || $q eq {}} continue
+        foreach key {left gate right} {
+            set a [dict get $p $key]
+            set b [dict get $q $key]
+            if {$a eq $b || $a in $supplies || $b in $supplies
+                    || [gentle::place::internal $a $uses] || [gentle::place::internal $b $uses]} continue
+            dict set above $a,$b 1
+        }
+    }
+    set crossings 0
+    dict for {pair -} $above {
+        lassign [split $pair ,] a b
+        if {$a < $b && [dict exists $above $b,$a]} { incr crossings }
+    }
+
     set worst 0
     set where 0
     for {set at 0} {$at <= 2 * $n} {incr at} {
@@ -1183,15 +1208,16 @@ proc gentle::route::estimate {order ports uses sites} {
         }
     }
     set free [llength [gentle::slice::get tracks]]
+    set worst [expr {$worst + $crossings}]
     return [dict create metal1 $worst at $where free $free pins [llength $ports_on] \
-        jumpers $jumpers places $sites next [expr {$worst > $free}]]
+        jumpers $jumpers places $sites crossings $crossings next [expr {$worst > $free}]]
 }
 
 # the estimate as report lines
 proc gentle::route::estimate_lines {estimate} {
     dict with estimate {
         set place [expr {$at % 2 ? "gate [expr {($at - 1) / 2}]" : "contact place [expr {$at / 2}]"}]
-        set lines [list "estimate metal1 $metal1 of $free free tracks, worst at $place" \
+        set lines [list "estimate metal1 $metal1 of $free free tracks, worst at $place, with $crossings for net pairs that must cross" \
             "estimate metal2 [expr {$pins + $jumpers}] pieces ($pins pins, $jumpers jumpers) for $places pin columns"]
         if {$next} {
             lappend lines "estimate needs the next layer: $metal1 Metal1 heights against $free tracks"

@@ -224,6 +224,25 @@ test route-6.5 {the QNUTL's best ordering needs more than the six Metal1 tracks}
     list [expr {[dict get $e metal1] > [dict get $e free]}] [dict get $e next] [dict get $e pins]
 } -result {1 1 4}
 
+test route-6.6 {a pair of split columns with swapped gates adds one crossing, the same order none} -body {
+    set swapped [list [dict create p [fg pmos A VDD y] n [fg nmos B VSS y]] \
+        [dict create p [fg pmos B y VDD] n [fg nmos A y VSS]]]
+    set kept [list [dict create p [fg pmos A VDD y] n [fg nmos B VSS y]] \
+        [dict create p [fg pmos A y VDD] n [fg nmos B y VSS]]]
+    set a [gentle::route::estimate $swapped {} [uses $swapped] 4]
+    set b [gentle::route::estimate $kept {} [uses $kept] 4]
+    set c [gentle::route::estimate [gentle::place::mirror $swapped] {} [uses $swapped] 4]
+    list [dict get $a crossings] [dict get $b crossings] [dict get $c crossings] \
+        [expr {[dict get $a metal1] - [dict get $b metal1]}]
+} -result {1 0 1 1}
+
+test route-6.7 {the DICE case needs more heights than the six tracks once its crossings count} -body {
+    lassign [prep dice] cell uses cs
+    lassign [lindex $cs 0] order sites
+    set e [gentle::route::estimate $order [dict get $cell ports] $uses $sites]
+    list [dict get $e crossings] [dict get $e next]
+} -result {2 1}
+
 # Metal1 pieces
 
 test route-7.1 {a net's Metal1 falls into its connected pieces} -body {
