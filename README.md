@@ -18,7 +18,7 @@ The first block (`block/first.v`, 57 instances) places `gentle_inv_1`, `gentle_b
 
 ## Tools
 
-The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice, Tcl with tcllib, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that cannot pass yet are listed with their reasons in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
+The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD, ngspice, Tcl with tcllib, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that cannot pass yet are listed with their reasons in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
 
 ## Cells
 
