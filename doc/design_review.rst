@@ -267,7 +267,7 @@ DICE latch step
        as a star at its full gate lines, turns the contacts behind cyclic
        constraints into Metal2 drops and places trunks on a 0.01 um grid
        reached try 18 of 156 in 3,000,000 trials (14 min 43 s) with no
-       route. Orderings written by hand with each storage P paired with the
+       route. Orderings written for the trial with each storage P paired with the
        storage N on the same gate net, so that N1 to N4 have full gate
        lines, the output inverter folded between the two halves and the
        write gates at one end, gave constraints without cycles but no
@@ -277,7 +277,7 @@ DICE latch step
        the middle with the swap of N1 and N3. That needs six trunk heights,
        while Metal1 trunk centres fit from 1.02 to 2.76 um between the
        0.30 um storage contacts, room for five once gate contacts and Via1
-       landings keep their spacing (found by assigning heights by hand).
+       landings keep their spacing (found by placing the segments one at a time at chosen heights in a trial script).
        With the write gates at one end, CLK, NCK and D stay local, so
        Metal3 for them does not help. The trial router is not part of
        GENTLE.
@@ -395,7 +395,7 @@ step's characterisation runs and the signoff runs named in each row.
    * - C4
      - The three-state output capacitance is measured with the driver off
        (2.996 fF at tt), and signoff does not simulate it.
-     - ``char/handcheck.py`` sums by hand the wiring on Y in the
+     - ``char/handcheck.py`` sums the wiring on Y in the
        extracted netlist, the junctions of its drains graded over the
        swing, their overlaps and fringes, and, through the series device
        that the inputs turn on, its channel and the node beyond it,
