@@ -7,6 +7,11 @@ threshold in R (C_Y + C_L) ln((1 - lower) / (1 - upper)). The turn-off of
 the driver adds a little to the delay, so the check is made at the largest
 load and the fastest input, where the RC term dominates.
 
+The energy: over a rise and a fall the supply charges the output node once,
+so the internal energy of the two edges, which leaves out the load's CV^2,
+is about C_Y VDD^2. It is checked at the middle index point of the arcs
+from A.
+
 The three-state capacitance: the wiring capacitance on Y in the extracted
 netlist plus, for each device with a drain or source on Y, its junction
 capacitance at zero bias (bottom area, STI edge and gate edge, from the
@@ -81,6 +86,33 @@ def disable_tables(cell):
             raise HandError(f"the disable arc's {kind} is not a table")
         tables[kind] = rows
     return tables
+
+
+def energy_tables(cell, related):
+    """{rise_power, fall_power: rows} of the internal power from a pin."""
+    match = re.search(r"internal_power\s*\(\s*\)\s*\{\s*related_pin\s*:\s*\"?" + related + r"\"?\s*;", cell)
+    if not match:
+        raise HandError(f"no internal power from {related}")
+    tables = {}
+    for kind in ("rise_power", "fall_power"):
+        found = re.search(kind + r"\s*\([^)]*\)\s*\{\s*values\s*\((.*?)\)\s*;", cell[match.end():], re.S)
+        if not found:
+            raise HandError(f"the internal power from {related} has no {kind}")
+        rows = [numbers(row) for row in re.findall(r'"([^"]*)"', found.group(1))]
+        if not rows or any(len(r) != len(rows[0]) for r in rows):
+            raise HandError(f"the {kind} from {related} is not a table")
+        tables[kind] = rows
+    return tables
+
+
+def check_energy(tables, output_cap, vdd):
+    """Hand against Liberty at the middle index point; capacitance in pF and
+    energy in pJ."""
+    rise, fall = tables["rise_power"], tables["fall_power"]
+    middle = rise[len(rise) // 2][len(rise[0]) // 2] + fall[len(fall) // 2][len(fall[0]) // 2]
+    hand = output_cap * vdd * vdd
+    ok, ratio = within(hand, middle)
+    return hand, middle, ok, ratio
 
 
 def pin_capacitance(cell, pin):
@@ -249,6 +281,10 @@ def main(argv=None):
             print(f"handcheck: disable {kind}: hand {hand:.4f} ns, Liberty {measured:.4f} ns, "
                   f"ratio {ratio:.3f} {'pass' if ok else 'FAIL'}")
             failed |= not ok
+        hand, measured, ok, ratio = check_energy(energy_tables(cell, "A"), output_cap, args.vdd)
+        print(f"handcheck: energy from A, rise and fall: hand {hand * 1e3:.3f} fJ, Liberty {measured * 1e3:.3f} fJ, "
+              f"ratio {ratio:.3f} {'pass' if ok else 'FAIL'}")
+        failed |= not ok
         # the Liberty figure is the mean over the input states that turn Y off
         psp = psp_parameters(models)
         sums = [node_capacitance(netlist, args.pin, levels, psp, args.vdd)

@@ -87,5 +87,26 @@ class Node(unittest.TestCase):
             handcheck.node_capacitance("Cw0 Y VSS 1e-15x\n", "Y", {}, PSP, 1.2)
 
 
+class Energy(unittest.TestCase):
+    def tables(self, rise, fall):
+        return {"rise_power": [[0, 0, 0], [0, rise, 0], [0, 0, 0]], "fall_power": [[0, 0, 0], [0, fall, 0], [0, 0, 0]]}
+
+    def test_middle_point_within_the_factor(self):
+        hand, measured, ok, ratio = handcheck.check_energy(self.tables(0.0040, -0.0007), 0.003, 1.2)
+        self.assertAlmostEqual(hand, 0.00432)
+        self.assertAlmostEqual(measured, 0.0033)
+        self.assertTrue(handcheck.check_energy(self.tables(0.0040, -0.0006), 0.003, 1.2)[2])
+
+    def test_just_past_the_factor_fails(self):
+        # 0.0033 against 0.00432 is 0.764, under 1 / 1.3
+        self.assertFalse(handcheck.check_energy(self.tables(0.0040, -0.0007), 0.003, 1.2)[2])
+
+    def test_no_internal_power_fails(self):
+        with open(os.path.join(CASES, "no_disable.lib")) as f:
+            cell = handcheck.cell_text(f.read(), "gentle_c2_1")
+        with self.assertRaises(handcheck.HandError):
+            handcheck.energy_tables(cell, "A")
+
+
 if __name__ == "__main__":
     unittest.main()
