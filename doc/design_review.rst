@@ -402,14 +402,6 @@ step's characterisation runs and the signoff runs named in each row.
        weighted by the share of the swing that the device passes. The
        mean of the two off states is 3.53 fF, a ratio of 0.85.
      - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
-   * - C6
-     - signoff's one-input sequences never show the C-element's output
-       going straight from 0 to 1, so its arcs check does not simulate the
-       C-element's energy.
-     - ``char/handcheck.py`` compares the internal energy of a rise and a
-       fall from A at the middle index point (3.780 fJ at tt) with the
-       output node charged once, C_Y VDD^2 (4.314 fJ), a ratio of 0.88.
-     - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
    * - C5
      - The C-element's Verilog was first written to hold its last driven
        value while the output is off. signoff's logic check failed it:
@@ -420,3 +412,11 @@ step's characterisation runs and the signoff runs named in each row.
      - The Verilog is the three-state model that the Liberty states:
        ``assign Y = (A ^ B) ? 1'bz : (~A)``.
      - The logic check.
+   * - C6
+     - signoff's one-input sequences never show the C-element's output
+       going straight from 0 to 1, so its arcs check does not simulate the
+       C-element's energy.
+     - ``char/handcheck.py`` compares the internal energy of a rise and a
+       fall from A at the middle index point (3.780 fJ at tt) with the
+       output node charged once, C_Y VDD^2 (4.314 fJ), a ratio of 0.88.
+     - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
