@@ -69,40 +69,36 @@ def numbers(text):
     return [float(v) for v in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", text)]
 
 
+def tables(body, kinds, what):
+    """{kind: rows} of the first table of each kind in a Liberty group's text."""
+    found = {}
+    for kind in kinds:
+        match = re.search(kind + r"\s*\([^)]*\)\s*\{\s*values\s*\((.*?)\)\s*;", body, re.S)
+        if not match:
+            raise HandError(f"{what} has no {kind}")
+        rows = [numbers(row) for row in re.findall(r'"([^"]*)"', match.group(1))]
+        if not rows or any(len(r) != len(rows[0]) for r in rows):
+            raise HandError(f"the {kind} of {what} is not a table")
+        found[kind] = rows
+    return found
+
+
 def disable_tables(cell):
-    """{kind: rows} of the first three_state_disable timing group."""
+    """The tables of the first three_state_disable timing group."""
     match = re.search(r"timing_type\s*:\s*three_state_disable\s*;", cell)
     if not match:
         raise HandError("no three_state_disable arc")
     group_end = cell.find("timing ()", match.end())
     body = cell[match.end():group_end if group_end > 0 else len(cell)]
-    tables = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        found = re.search(kind + r"\s*\([^)]*\)\s*\{\s*values\s*\((.*?)\)\s*;", body, re.S)
-        if not found:
-            raise HandError(f"the disable arc has no {kind}")
-        rows = [numbers(row) for row in re.findall(r'"([^"]*)"', found.group(1))]
-        if not rows or any(len(r) != len(rows[0]) for r in rows):
-            raise HandError(f"the disable arc's {kind} is not a table")
-        tables[kind] = rows
-    return tables
+    return tables(body, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), "the disable arc")
 
 
 def energy_tables(cell, related):
-    """{rise_power, fall_power: rows} of the internal power from a pin."""
+    """The rise and fall tables of the internal power from a pin."""
     match = re.search(r"internal_power\s*\(\s*\)\s*\{\s*related_pin\s*:\s*\"?" + related + r"\"?\s*;", cell)
     if not match:
         raise HandError(f"no internal power from {related}")
-    tables = {}
-    for kind in ("rise_power", "fall_power"):
-        found = re.search(kind + r"\s*\([^)]*\)\s*\{\s*values\s*\((.*?)\)\s*;", cell[match.end():], re.S)
-        if not found:
-            raise HandError(f"the internal power from {related} has no {kind}")
-        rows = [numbers(row) for row in re.findall(r'"([^"]*)"', found.group(1))]
-        if not rows or any(len(r) != len(rows[0]) for r in rows):
-            raise HandError(f"the {kind} from {related} is not a table")
-        tables[kind] = rows
-    return tables
+    return tables(cell[match.end():], ("rise_power", "fall_power"), f"the internal power from {related}")
 
 
 def check_energy(tables, output_cap, vdd):
