@@ -1,8 +1,10 @@
 # GENTLE cell library: `make` builds it, `make test` tests and signs it off
 
-CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_tap gentle_fill_1
+CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1 gentle_tap gentle_fill_1
 KIND_gentle_tap := -kind tap
 KIND_gentle_fill_1 := -kind fill
+# the DICE latch states its column order (design review, D5)
+KIND_gentle_dice_1 := -order cells/gentle_dice_1.order
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
 LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1
@@ -21,7 +23,7 @@ block: build/block/first.gds
 build/netlist/%.spice: cells/%.sch cells/export.sh
 	cells/export.sh $* build/netlist
 
-build/gentle/%.txt: build/netlist/%.spice $(GENTLE)
+build/gentle/%.txt: build/netlist/%.spice $(GENTLE) $(wildcard cells/*.order)
 	gentle/gentle.sh $< build/run/$* -out build $(KIND_$*)
 
 build/lef/gentle_site.lef: gentle/site.tcl tech/slice.tcl gentle/rules.tcl

@@ -16,7 +16,7 @@ set_thread_count [env_or THREADS 1]
 read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
 read_lef $lef_dir/gentle_site.lef
-foreach cell {gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_tap gentle_fill_1} {
+foreach cell {gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1 gentle_tap gentle_fill_1} {
   read_lef $lef_dir/$cell.lef
 }
 

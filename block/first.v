@@ -1,16 +1,19 @@
-module first (clk, rst_n, din, dout, hold, low);
+module first (clk, rst_n, din, dout, hold, low, latched);
   input clk;
   input rst_n;
   input [3:0] din;
   output [3:0] dout;
   output [3:0] hold;
   output low;
+  output [3:0] latched;
 
   wire [3:0] a, a_n, a_buf, a_inv;
   wire [3:0] c_n, c, n, n_inv, n_buf;
   wire [3:0] q, q_n, h_n, h;
   wire [1:0] pair;
   wire low_n, low_inv;
+  wire lclk, lnck;
+  wire [3:0] l_q;
 
   // input registers
   sg13g2_dfrbp_1 in_reg_0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(a[0]), .Q_N(a_n[0]));
@@ -86,4 +89,20 @@ module first (clk, rst_n, din, dout, hold, low);
   sg13g2_nand2_1 low_2 (.A(pair[0]), .B(pair[1]), .Y(low_n));
   gentle_inv_1 low_inv (.A(low_n), .Y(low_inv));
   gentle_inv_1 low_out (.A(low_inv), .Y(low));
+
+  // DICE latches, open while clk is high, on the buffered sums; until the
+  // dual-phase clock buffer exists a buffer and an inverter of the library
+  // make CLK and NCK, and the gentle_buf_2 outputs drive D as the latch
+  // requires (sg13g2_inv_2 or stronger)
+  gentle_buf_2 lclk_buf (.A(clk), .X(lclk));
+  gentle_inv_1 lclk_inv (.A(lclk), .Y(lnck));
+  gentle_dice_1 latch_0 (.D(n_buf[0]), .CLK(lclk), .NCK(lnck), .Q(l_q[0]));
+  gentle_dice_1 latch_1 (.D(n_buf[1]), .CLK(lclk), .NCK(lnck), .Q(l_q[1]));
+  gentle_dice_1 latch_2 (.D(n_buf[2]), .CLK(lclk), .NCK(lnck), .Q(l_q[2]));
+  gentle_dice_1 latch_3 (.D(n_buf[3]), .CLK(lclk), .NCK(lnck), .Q(l_q[3]));
+
+  gentle_buf_2 latched_buf_0 (.A(l_q[0]), .X(latched[0]));
+  gentle_buf_2 latched_buf_1 (.A(l_q[1]), .X(latched[1]));
+  gentle_buf_2 latched_buf_2 (.A(l_q[2]), .X(latched[2]));
+  gentle_buf_2 latched_buf_3 (.A(l_q[3]), .X(latched[3]));
 endmodule

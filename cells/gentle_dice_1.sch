@@ -16,9 +16,10 @@ Sizes, one finger each. D must be driven by sg13g2_inv_2 or stronger (1.55 kohm 
 2.41 kohm at ss, its pull-up as a chord resistance to half supply).
 M1 to M4 (N) and M5 to M8 (P), storage, 0.30u by 0.30u. The narrowest diffusion that takes a
 contact, and a long gate that weakens the ring the write must overpower.
-M9, M10 (N) 0.70u and M11, M12 (P) 0.90u, write gates. Their two gate contacts share one
-column with 1.22 um between the diffusions. Behind the stated driver they write both values
-with drive margins of 1.50 at tt and 1.33 at ss (benches/dice_write).
+M9, M10 (N) 0.70u and M11, M12 (P) 0.84u, write gates. Their two gate contacts and one
+passing trunk share a column with 1.28 um between the diffusions, which 0.90u leaves too short.
+Behind the stated driver they write both values with drive margins of 1.45 at tt and 1.27 at
+ss (benches/dice_write).
 M13 (N) 0.74u and M14 (P) 1.12u, output inverter. The drive of sg13g2_inv_1.} -300 240 0 0 0.3 0.3 {}
 N 20 -30 20 0 {lab=N1}
 N 20 0 20 30 {lab=N1}
@@ -156,7 +157,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -60 0 0 {name=M11
 l=0.13u
-w=0.90u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -172,7 +173,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=M12
 l=0.13u
-w=0.90u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos

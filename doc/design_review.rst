@@ -243,7 +243,7 @@ DICE latch step
      - Not fixed. Metal3 for CLK, NCK and D, a folded or smaller output
        inverter, and separate P and N trunks in place of jumpers are the
        next candidates.
-     - Pending (``plan:cell:gentle_dice_1``, ``plan:route:dice_crossings``).
+     - Fixed by D5.
    * - D2
      - Behind a minimum-inverter driver (3.10 kohm at tt, 4.82 kohm at ss)
        the DICE latch writes 0 but not 1, because D must hold N2 and N4 up
@@ -284,8 +284,7 @@ DICE latch step
      - Not fixed. Metal2 trunks inside the cell for one storage pair, with
        the pins kept short and clear of them, or two abutted slices, are
        the next candidates.
-     - Pending (``plan:cell:gentle_dice_1``,
-       ``plan:route:dice_crossings``).
+     - Fixed by D5.
    * - D4
      - The density estimate called the DICE latch feasible (6 heights of 6
        tracks), because it did not count the crossing that each pair of
@@ -295,6 +294,41 @@ DICE latch step
        another. The best DICE ordering has two such pairs (N1 with N3 and
        N2 with N4), so it now needs 8 heights against 6 tracks.
      - ``gentle/tests/route.test`` (route-6.6 and route-6.7).
+
+   * - D5
+     - GENTLE's own candidates for the DICE latch still do not route with
+       the choice search below: the 24 orderings of a search that also
+       paired the fingers by gate, scored channel overflow (the nets and
+       links at each place against the heights that fit between the rows
+       there) and moved runs of columns to the ends were tried in a scratch
+       run, and none routed (about 4 s and 9,000 trials each). The orderings
+       of the 11-site search put the write gates in the middle, where their
+       wide fingers leave room for three heights while every storage net
+       passes them. That search is not part of GENTLE.
+     - Fixed by four changes. (1) The router's choice search: where the
+       fills fail, each trunk segment chooses a height and, for each contact
+       it serves, a Metal1 strap or a Metal2 drop that the other trunks pass
+       under; each choice is checked against the cell, pairs of choices
+       against each other, and the segment with the fewest choices left
+       goes next, each clash test spending one trial. Its contacts give up
+       one height step at their channel end, and pieces of one net closer
+       than their spacing are joined. (2) Widened candidates also put the
+       room at either end, so that pins find a column beside the devices.
+       (3) The cell states its column order (``cells/gentle_dice_1.order``):
+       the write gates at the left end, where only N4 passes them; the
+       storage devices paired by gate net, so that each of N1 to N4 has a
+       full gate line to change height on; the output inverter at the right
+       end. (4) The P write gates are 0.84 um, not 0.90 um, so that the CLK
+       contact, the passing N4 trunk and the NCK contact fit between the
+       write gates' diffusions; the drive margin at ss falls from 1.33 to
+       1.27. The latch routes at 16 sites (try 10 of 17, 156,047 trials,
+       50 s in this session's run), against 17 sites for the kit's
+       unhardened ``sg13g2_dlhq_1``, and passes drc, lvs, pex, lef and
+       abutment. The choice search also routes ``gentle_c2_1`` at its
+       natural 3 sites, where it took 4 before.
+     - ``gentle/tests/route.test`` (route-5.2, route-10.1 to route-10.5),
+       ``gentle/tests/place.test`` (place-7.1 to place-7.3), signoff's
+       drc, lvs, pex, lef and abutment on ``gentle_dice_1``.
 
 First routed block
 ------------------

@@ -1,5 +1,5 @@
 #!/bin/sh
-# usage: gentle/gentle.sh NETLIST RUNDIR [-out DIR] [-kind logic|tap|fill] [-sites N] [-rules FILE] [-trials N]
+# usage: gentle/gentle.sh NETLIST RUNDIR [-out DIR] [-kind logic|tap|fill] [-sites N] [-rules FILE] [-trials N] [-order FILE]
 set -eu
 [ $# -ge 2 ] || { echo "usage: gentle/gentle.sh NETLIST RUNDIR [options]" >&2; exit 2; }
 netlist=$(realpath "$1")
@@ -15,7 +15,7 @@ command -v magic >/dev/null || { echo "gentle: magic is not on PATH" >&2; exit 1
 args=""
 while [ $# -gt 0 ]; do
     case $1 in
-        -out|-rules) value=$(realpath -m "$2") ;;
+        -out|-rules|-order) value=$(realpath -m "$2") ;;
         *) value=$2 ;;
     esac
     args="$args $1 {$value}"

@@ -54,9 +54,10 @@ proc gentle::fill_shapes {width} {
 }
 
 proc gentle::run {arguments} {
-    set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1 -trials $gentle::route::cell_trials]
+    set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1 -trials $gentle::route::cell_trials \
+        -order {}]
     if {[llength $arguments] % 2 == 0} {
-        error "usage: gentle.tcl NETLIST ?-rules FILE? ?-kind logic|tap|fill? ?-out DIR? ?-sites N? ?-trials N?"
+        error "usage: gentle.tcl NETLIST ?-rules FILE? ?-kind logic|tap|fill? ?-out DIR? ?-sites N? ?-trials N? ?-order FILE?"
     }
     set netlist [lindex $arguments 0]
     foreach {key value} [lrange $arguments 1 end] {
@@ -95,15 +96,26 @@ proc gentle::run {arguments} {
             if {[llength $devices] == 0} { error "gentle: $name has no devices" }
             set fingers [gentle::place::fingers $devices]
             set uses [gentle::place::net_uses $fingers $ports]
-            set columns [gentle::place::columns $fingers]
-            set candidates [gentle::place::candidates $columns $uses [dict get $options -limit]]
-            set widths {}
-            foreach c $candidates { lappend widths [lindex $c 1] }
-            lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
-                "candidates [llength $candidates] (mirror images counted once)" \
-                "widths found [lsort -integer -unique $widths] sites"
-            if {[info exists gentle::place::last_search] && [llength $fingers] > [dict get $options -limit]} {
-                lappend report "search $gentle::place::last_search"
+            if {[dict get $options -order] ne {}} {
+                # a stated order is the one candidate, measured and routed
+                # like any other
+                set order [gentle::place::stated $fingers [dict get $options -order]]
+                lassign [gentle::place::measure $order $uses] gates sites
+                set candidates [list [list $order $sites [gentle::place::density $order] $gates]]
+                lappend report "fingers [llength $fingers]" "columns [llength $order]" \
+                    "candidates 1 (the order stated in [file tail [dict get $options -order]])" \
+                    "widths found $sites sites"
+            } else {
+                set columns [gentle::place::columns $fingers]
+                set candidates [gentle::place::candidates $columns $uses [dict get $options -limit]]
+                set widths {}
+                foreach c $candidates { lappend widths [lindex $c 1] }
+                lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
+                    "candidates [llength $candidates] (mirror images counted once)" \
+                    "widths found [lsort -integer -unique $widths] sites"
+                if {[info exists gentle::place::last_search] && [llength $fingers] > [dict get $options -limit]} {
+                    lappend report "search $gentle::place::last_search"
+                }
             }
             lassign [lindex $candidates 0] best best_sites
             lappend report {*}[gentle::route::estimate_lines [gentle::route::estimate $best $ports $uses $best_sites]]

@@ -324,7 +324,8 @@ proc gentle::place::compare {a b} {
     return [string compare [signature [lindex $a 0]] [signature [lindex $b 0]]]
 }
 
-# the same ordering one site wider, with the room put in each gap in turn
+# the same ordering wider by extra sites, with the room put in each gap in
+# turn, then at either end, where it gives pins a column beside the devices
 proc gentle::place::widened {candidate uses extra} {
     lassign $candidate order sites density
     set n [llength $order]
@@ -332,6 +333,8 @@ proc gentle::place::widened {candidate uses extra} {
     set site [gentle::slice::get site]
     lassign [measure $order $uses] gates natural
     set room [expr {$extra * $site}]
+    set ends [list [list $order [expr {$natural + $extra}] $density [lmap g $gates {expr {$g + $room}}]] \
+        [list $order [expr {$natural + $extra}] $density $gates]]
     set result {}
     for {set g 0} {$g < $n - 1} {incr g} {
         set slack [lrepeat [expr {$n - 1}] 0]
@@ -341,7 +344,7 @@ proc gentle::place::widened {candidate uses extra} {
             lappend result [list $order $wide $density $gates]
         }
     }
-    return $result
+    return [concat $result $ends]
 }
 
 # gaps between neighbouring columns where the diffusion is broken
@@ -704,4 +707,70 @@ proc gentle::place::ranked {} {
     set entries [lsort -index 2 [dict values $pool]]
     set entries [lsort -integer -index 1 $entries]
     return [lrange [lsort -integer -index 0 $entries] 0 $keep-1]
+}
+
+# a column order stated for a cell: one column a line, "P LEFT N LEFT", each
+# half a finger named DEVICE or DEVICE.INDEX with the net on its left, or
+# "- -" for a half left empty; '#' starts a comment. Every finger is used
+# exactly once, and an error names the line that breaks this
+proc gentle::place::stated {fingers path} {
+    if {[catch {open $path r} channel]} {
+        error "place: cannot read the stated order $path"
+    }
+    set text [read $channel]
+    close $channel
+    set used [dict create]
+    set order {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq {}} continue
+        if {[catch {llength $line} count] || $count != 4} {
+            error "place: $path line $number: a column is four words, P LEFT N LEFT: $line"
+        }
+        set col [dict create]
+        foreach {name left} $line row {p n} {
+            if {$name eq "-"} {
+                if {$left ne "-"} { error "place: $path line $number: an empty half is \"- -\"" }
+                dict set col $row {}
+                continue
+            }
+            set index 0
+            set device $name
+            regexp {^(.+)\.([0-9]+)$} $name -> device index
+            set found {}
+            foreach f $fingers {
+                if {[dict get $f device] eq $device && [dict get $f index] == $index} { set found $f }
+            }
+            if {$found eq {}} {
+                error "place: $path line $number: no finger $name in the netlist"
+            }
+            set type [expr {$row eq "p" ? "pmos" : "nmos"}]
+            if {[dict get $found type] ne $type} {
+                error "place: $path line $number: $name is not a [expr {$row eq "p" ? "P" : "N"}] finger"
+            }
+            if {[dict exists $used $name]} {
+                error "place: $path line $number: $name is stated twice"
+            }
+            dict set used $name 1
+            if {[dict get $found left] ne $left} { set found [flip $found] }
+            if {[dict get $found left] ne $left} {
+                error "place: $path line $number: $name has no diffusion on net $left"
+            }
+            dict set col $row $found
+        }
+        if {[dict get $col p] eq {} && [dict get $col n] eq {}} {
+            error "place: $path line $number: a column with neither half"
+        }
+        lappend order $col
+    }
+    foreach f $fingers {
+        set name [dict get $f device]
+        if {[dict get $f index] != 0} { append name .[dict get $f index] }
+        if {![dict exists $used $name]} {
+            error "place: $path: finger $name is not in the stated order"
+        }
+    }
+    return $order
 }

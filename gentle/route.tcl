@@ -182,8 +182,12 @@ proc gentle::route::box {layer net cx cy w h} {
     return [list $layer $net $x0 $y0 $x1 $y1]
 }
 
-# fixed shapes of a placement: diffusion, gates, diffusion contacts and straps
-proc gentle::route::fixed {order gates width uses} {
+# fixed shapes of a placement: diffusion, gates, diffusion contacts and straps.
+# With a trim, each signal contact tall enough to keep Cnt_a gives up that
+# much at its channel end, which leaves a gate pad beside it the room to sit
+# one height further out
+proc gentle::route::fixed {order gates width uses {trim 0}} {
+    variable supplies
     lassign [gentle::slice::get nrow] nb nt
     lassign [gentle::slice::get prow] pb pt
     set height [gentle::slice::get height]
@@ -250,6 +254,18 @@ proc gentle::route::fixed {order gates width uses} {
             }
             lappend shapes [list $layer [expr {$row eq "p" ? "pdiff" : "ndiff"}] $xl $y0 $xr $y1]
         }
+    }
+
+    if {$trim} {
+        set trimmed {}
+        foreach t $terminals {
+            lassign $t row net x0 y0 x1 y1 cont
+            if {$net ni $supplies && $y1 - $y0 - $trim >= $ca} {
+                if {$row eq "p"} { incr y0 $trim } else { incr y1 -$trim }
+            }
+            lappend trimmed [list $row $net $x0 $y0 $x1 $y1 $cont]
+        }
+        set terminals $trimmed
     }
 
     # contacts and straps; supply straps run to their rail
@@ -586,6 +602,42 @@ proc gentle::route::JumperSearch {choices chosen width} {
     return {}
 }
 
+# a contact joined to its trunk at y through Metal2: a Via1 at the
+# contact's channel end, Metal2 down or up to the trunk and a Via1 there, so
+# that the trunks between pass under it. A trunk that comes within a via's
+# reach of the contact takes a plain Metal1 strap instead
+proc gentle::route::drop_shapes {net row box y} {
+    lassign $box x0 y0 x1 y1
+    set va [rule V1_a]
+    set land [expr {$va + 2 * [rule V1_c]}]
+    set tall [expr {$va + 2 * [rule V1_c1]}]
+    set cx [expr {($x0 + $x1) / 2}]
+    set top [expr {$y1 + [rule M1_c1]}]
+    set bottom [expr {$y0 - [rule M1_c1]}]
+    if {$row eq "p"} {
+        set vy [expr {$bottom + $tall / 2}]
+    } else {
+        set vy [expr {$top - $tall + $tall / 2}]
+    }
+    set near [expr {$va + [rule V1_b]}]
+    if {$row eq "p" && $y > $vy - $near || $row eq "n" && $y < $vy + $near} {
+        lassign [around $y [rule M1_a]] lo hi
+        return [list [list m1 $net $x0 [expr {min($bottom, $lo)}] $x1 [expr {max($top, $hi)}]]]
+    }
+    set mw [expr {max([rule Mn_a], $va + 2 * [rule Mn_c])}]
+    lassign [around [expr {min($y, $vy)}] $va] ylo -
+    lassign [around [expr {max($y, $vy)}] $va] - yhi
+    set ylo [expr {$ylo - [rule Mn_c1]}]
+    set yhi [expr {$yhi + [rule Mn_c1]}]
+    set least [expr {([rule Mn_d] + $mw - 1) / $mw}]
+    if {$yhi - $ylo < $least} {
+        if {$row eq "p"} { set ylo [expr {$yhi - $least}] } else { set yhi [expr {$ylo + $least}] }
+    }
+    lassign [around $cx $mw] mx0 mx1
+    return [list [box via1 $net $cx $vy $va $va] [box m1 $net $cx $vy $land $tall] \
+        [list m2 $net $mx0 $ylo $mx1 $yhi] {*}[trunk_via $net $cx $y]]
+}
+
 # a Via1 on a trunk at x, with its Metal1 landing along the trunk
 proc gentle::route::trunk_via {net x y} {
     set va [rule V1_a]
@@ -610,8 +662,9 @@ proc gentle::route::pin_shape {net x y} {
 }
 
 # pin columns for the ports: the free column nearest each net's middle,
-# clear of the jumpers' Metal2
-proc gentle::route::pins {signal terms ports width} {
+# clear of the jumpers' Metal2; where contacts may take Metal2 drops, a
+# column clear of them comes before a nearer one over them
+proc gentle::route::pins {signal terms ports width {drops 0}} {
     set site [gentle::slice::get site]
     set offset [gentle::slice::get pin_offset]
     set mw [expr {max([rule Mn_a], [rule V1_a] + 2 * [rule Mn_c])}]
@@ -660,9 +713,19 @@ proc gentle::route::pins {signal terms ports width} {
                 lassign $link lnet lx0 lx1
                 if {$lnet ne $net && $lx0 < $to && $lx1 > $from} { set ok 0 }
             }
-            if {$ok} { lappend free [list $x [expr {abs($x - $mid)}]] }
+            if {!$ok} continue
+            set over 0
+            if {$drops} {
+                foreach term $terms {
+                    if {[dict get $term kind] ne "diff" || [dict get $term net] eq $net} continue
+                    set cx [expr {([dict get $term x0] + [dict get $term x1]) / 2}]
+                    if {abs($cx - $x) < $clear} { set over 1 }
+                }
+            }
+            lappend free [list $x [expr {abs($x - $mid)}] $over]
         }
-        lappend wanted [list $net [lsort -integer -index 1 $free]]
+        set free [lsort -integer -index 2 [lsort -integer -index 1 $free]]
+        lappend wanted [list $net $free]
     }
     foreach pair [lsort -command {apply {{a b} {expr {[llength [lindex $a 1]] - [llength [lindex $b 1]]}}}} $wanted] {
         lassign $pair net free
@@ -748,7 +811,7 @@ proc gentle::route::segments {signal terms pins doglegs} {
 
 # vertical constraints: {upper lower gap} where segment upper must lie at
 # least gap above segment lower
-proc gentle::route::constraints {segments terms lines} {
+proc gentle::route::constraints {segments terms lines {pads_only 0}} {
     set space [rule M1_b]
     set pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
     set cut [expr {$pad + [rule Gat_b]}]
@@ -762,7 +825,7 @@ proc gentle::route::constraints {segments terms lines} {
     }
     set edges {}
     set k 0
-    foreach s $segments {
+    foreach s [expr {$pads_only ? {} : $segments}] {
         set net [dict get $s net]
         set id 0
         foreach term $terms {
@@ -831,6 +894,9 @@ proc gentle::route::segment_shapes {segment terms y width} {
                 set sy0 [expr {min($y0 - [rule M1_c1], $lo)}]
                 set sy1 [expr {max($y1 + [rule M1_c1], $hi)}]
                 lappend shapes [list m1 $net $x0 $sy0 $x1 $sy1]
+            }
+            drop {
+                lappend shapes {*}[drop_shapes $net [dict get $term row] [dict get $term box] $y]
             }
             link {
                 lassign [dict get $term top] x0 - x1 ty1
@@ -1029,29 +1095,199 @@ proc gentle::route::Descend {order assigned allowed spans edges width margin} {
     return {}
 }
 
+# the choice search, for channels that the fills above leave without a
+# route: each segment chooses a height and, for each contact it serves, a
+# Metal1 strap or a Metal2 drop. A choice is kept where it is clear of the
+# cell. The segment with the fewest choices left is taken next, and each of
+# its choices strikes out the choices of the other segments that clash with
+# it; every clash test spends one trial
+proc gentle::route::choice {segments terms edges base width} {
+    variable compatible
+    array unset compatible
+    set heights [lreverse [lsort -integer [heights]]]
+    set count [llength $segments]
+    set margin [expr {2 * [rule Gat_b] + [rule Cnt_a]}]
+    set options {}
+    set domains {}
+    for {set k 0} {$k < $count} {incr k} {
+        set segment [lindex $segments $k]
+        set contacts {}
+        foreach id [dict get $segment terms] {
+            if {[dict get [lindex $terms $id] kind] eq "diff"} { lappend contacts $id }
+        }
+        set mine {}
+        for {set m 0} {$m < (1 << [llength $contacts])} {incr m} {
+            set local $terms
+            set drops 0
+            set i 0
+            foreach id $contacts {
+                if {($m >> $i) & 1} {
+                    set t [lindex $local $id]
+                    dict set t kind drop
+                    lset local $id $t
+                    incr drops
+                }
+                incr i
+            }
+            foreach y $heights {
+                trial
+                set fresh [joined [segment_shapes $segment $local $y $width]]
+                lassign [reach_of $fresh] x0 x1
+                set near {}
+                foreach b $base {
+                    if {[lindex $b 4] >= $x0 - $margin && [lindex $b 2] <= $x1 + $margin} { lappend near $b }
+                }
+                if {[clash $near $fresh $width] ne {} || [clash $fresh $fresh $width] ne {}} continue
+                lappend mine [list $y $drops $fresh $x0 $x1]
+            }
+        }
+        if {![llength $mine]} {
+            error "route: no height clear of the cell for [dict get $segment net]"
+        }
+        # fewest drops first, then from the top down
+        set mine [lsort -integer -index 1 $mine]
+        lappend options $mine
+        set all {}
+        for {set i 0} {$i < [llength $mine]} {incr i} { lappend all $i }
+        lappend domains $all
+    }
+    set found [Choose $options $domains {} $edges $width $margin]
+    if {$found eq {}} {
+        error "route: no choice of heights, straps and drops for every segment"
+    }
+    set placed $base
+    set track [dict create]
+    dict for {k i} $found {
+        lassign [lindex $options $k $i] y - fresh
+        lappend placed {*}$fresh
+        dict set track $k $y
+    }
+    return [list $placed $track]
+}
+
+# shapes of one net on Metal1 or Metal2 that face each other closer than
+# their spacing are joined across the gap, so that a strap and a drop's
+# landing side by side make one piece
+proc gentle::route::joined {shapes} {
+    set space [dict create m1 [rule M1_b] m2 [rule Mn_b]]
+    set fills {}
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] layer net ax0 ay0 ax1 ay1
+        if {![dict exists $space $layer]} continue
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] blayer bnet bx0 by0 bx1 by1
+            if {$blayer ne $layer || $bnet ne $net} continue
+            lassign [gaps [lindex $shapes $i] [lindex $shapes $j]] dx dy
+            set room [dict get $space $layer]
+            if {$dx > 0 && $dx < $room && $dy < 0} {
+                lappend fills [list $layer $net [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}] \
+                    [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}]]
+            } elseif {$dy > 0 && $dy < $room && $dx < 0} {
+                lappend fills [list $layer $net [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}] \
+                    [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}]]
+            }
+        }
+    }
+    return [concat $shapes $fills]
+}
+
+# x extent of a list of shapes
+proc gentle::route::reach_of {shapes} {
+    set xs {}
+    foreach sh $shapes { lappend xs [lindex $sh 2] [lindex $sh 4] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# whether choice i of segment k and choice j of segment l can stand together
+proc gentle::route::Fits {options k i l j edges width margin} {
+    variable compatible
+    if {$k > $l} { lassign [list $l $j $k $i] k i l j }
+    if {[info exists compatible($k,$i,$l,$j)]} { return $compatible($k,$i,$l,$j) }
+    lassign [lindex $options $k $i] ky - kshapes kx0 kx1
+    lassign [lindex $options $l $j] ly - lshapes lx0 lx1
+    set ok 1
+    foreach e $edges {
+        lassign $e upper lower gap
+        if {$upper == $k && $lower == $l && $ky - $ly < $gap} { set ok 0 }
+        if {$upper == $l && $lower == $k && $ly - $ky < $gap} { set ok 0 }
+    }
+    if {$ok && $kx0 <= $lx1 + $margin && $lx0 <= $kx1 + $margin} {
+        trial
+        set ok [expr {[clash $kshapes $lshapes $width] eq {}}]
+    }
+    set compatible($k,$i,$l,$j) $ok
+    return $ok
+}
+
+# the segment not yet chosen with the fewest choices left, the first of equals
+proc gentle::route::fewest {domains assigned} {
+    set k {}
+    for {set s 0} {$s < [llength $domains]} {incr s} {
+        if {[dict exists $assigned $s]} continue
+        if {$k eq {} || [llength [lindex $domains $s]] < [llength [lindex $domains $k]]} { set k $s }
+    }
+    return $k
+}
+
+proc gentle::route::Choose {options domains assigned edges width margin} {
+    set count [llength $domains]
+    if {[dict size $assigned] == $count} { return $assigned }
+    set k [fewest $domains $assigned]
+    foreach i [lindex $domains $k] {
+        set next $domains
+        lset next $k [list $i]
+        set ok 1
+        for {set l 0} {$l < $count} {incr l} {
+            if {$l == $k || [dict exists $assigned $l]} continue
+            set kept {}
+            foreach j [lindex $next $l] {
+                if {[Fits $options $k $i $l $j $edges $width $margin]} { lappend kept $j }
+            }
+            if {![llength $kept]} { set ok 0; break }
+            lset next $l $kept
+        }
+        if {!$ok} continue
+        set result [Choose $options $next [dict merge $assigned [dict create $k $i]] $edges $width $margin]
+        if {$result ne {}} { return $result }
+    }
+    return {}
+}
+
 # route one placement; returns {shapes trunks}, each trunk {net y pin}, or
 # raises "route: ..." naming what failed
 proc gentle::route::route {order gates sites ports uses} {
     set width [expr {$sites * [gentle::slice::get site]}]
-    lassign [fixed $order $gates $width $uses] shapes terminals lines
-    foreach s $shapes {
-        if {[set c [clash [lsearch -all -inline -not -exact $shapes $s] [list $s] $width]] ne {}} {
-            error "route: placement clash [lindex $c 1] with $s"
-        }
-    }
+    set step [expr {[gentle::slice::get track_pitch] / 6}]
     set reasons {}
-    # whole trunks before doglegs, Metal1 links before jumpers, top down first
-    foreach {doglegs jumpers downward} {0 0 1  0 0 0  1 0 1  1 0 0  0 1 1  0 1 0  1 1 1  1 1 0} {
+    # whole trunks before doglegs, Metal1 links before jumpers, top down
+    # first; last the choice search, where each contact may take a Metal2
+    # drop and the contacts give up one height step at their channel end
+    foreach {doglegs jumpers downward search} {0 0 1 fill  0 0 0 fill  1 0 1 fill  1 0 0 fill
+            0 1 1 fill  0 1 0 fill  1 1 1 fill  1 1 0 fill  1 0 1 choice  1 1 1 choice} {
+        set trim [expr {$search eq "choice" ? $step : 0}]
+        lassign [fixed $order $gates $width $uses $trim] shapes terminals lines
+        foreach s $shapes {
+            if {[set c [clash [lsearch -all -inline -not -exact $shapes $s] [list $s] $width]] ne {}} {
+                error "route: placement clash [lindex $c 1] with $s"
+            }
+        }
         if {[catch {
             lassign [terminals $terminals $lines $ports $jumpers] signal terms
             lassign [place_jumpers $terms $shapes $ports $width] terms base
-            set pins [pins $signal $terms $ports $width]
-            set segments [segments $signal $terms $pins $doglegs]
-            set edges [constraints $segments $terms $lines]
-            if {[catch {left_edge $segments $terms $edges $base $width $downward} filled options]} {
-                if {[spent_stop $options]} { throw {GENTLE TRIALS} $filled }
-                if {!$downward} { error $filled }
-                set filled [backtrack $segments $terms $edges $base $width 20000]
+            if {$search eq "choice"} {
+                set pins [pins $signal $terms $ports $width 1]
+                set segments [segments $signal $terms $pins $doglegs]
+                set filled [choice $segments $terms [constraints $segments $terms $lines 1] $base $width]
+            } else {
+                set pins [pins $signal $terms $ports $width]
+                set segments [segments $signal $terms $pins $doglegs]
+                set edges [constraints $segments $terms $lines]
+                if {[catch {left_edge $segments $terms $edges $base $width $downward} filled options]} {
+                    if {[spent_stop $options]} { throw {GENTLE TRIALS} $filled }
+                    if {!$downward} { error $filled }
+                    set filled [backtrack $segments $terms $edges $base $width 20000]
+                }
             }
             lassign $filled placed track
             # whole-cell check, then M1_d for every Metal1 piece of a net;

@@ -271,4 +271,34 @@ test place-6.6 {QNUTL: the bounded search reaches the Euler bound of five breaks
     list [llength $fs] [lindex $best 1] [gentle::place::breaks [lindex $best 0]]
 } -result {64 38 5}
 
+# a stated column order
+
+proc statedOf {file} {
+    lassign [prep buf] cell fs uses cols
+    gentle::place::stated $fs [file join $::cases order $file]
+}
+
+test place-7.1 {a stated order reads into its columns, each finger turned to its left net} -body {
+    set order [statedOf buf.order]
+    list [pairsOf $order] [lmap c $order { list [dict get $c p left] [dict get $c n left] }]
+} -result {{{MM2/0 MM1/0} {MM4/0 MM3/0} {MM4/1 MM3/1}} {{VDD VSS} {Y Y} {VDD VSS}}}
+
+test place-7.2 {every garbled or incomplete order fails, naming its line or finger} -body {
+    lmap file {short_line unknown_finger twice wrong_row wrong_net left_out empty_column missing} {
+        list $file [catch {statedOf $file.order} message] [lindex [regexp -inline {line [0-9]+|finger [A-Z0-9.]+|cannot read} $message] 0]
+    }
+} -result {{short_line 1 {line 2}} {unknown_finger 1 {line 4}} {twice 1 {line 4}} {wrong_row 1 {line 2}} {wrong_net 1 {line 3}} {left_out 1 {finger MM4.1}} {empty_column 1 {line 3}} {missing 1 {cannot read}}}
+
+test place-7.3 {widening puts the room in each gap, then before the first column and after the last} -body {
+    lassign [prep buf] cell fs uses cols
+    set order [statedOf buf.order]
+    lassign [gentle::place::measure $order $uses] gates sites
+    set wide [gentle::place::widened [list $order $sites 0 $gates] $uses 2]
+    set site [gentle::slice::get site]
+    lassign [lrange $wide end-1 end] first last
+    list [llength $wide] [expr {[lindex $first 1] - $sites}] \
+        [expr {[lindex $first 3] eq [lmap g $gates {expr {$g + 2 * $site}}]}] \
+        [expr {[lindex $last 1] - $sites}] [expr {[lindex $last 3] eq $gates}]
+} -result {4 2 1 2 1}
+
 cleanupTests

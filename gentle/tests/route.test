@@ -143,17 +143,16 @@ test route-5.1 {inverter: vias on the pin grid, Metal2 pins inside the cell} -bo
     list [lindex $c 1] $vias [lsort $pins] $bad
 } -result {3 2 {A Y} {}}
 
-# the C-element routes only one site wider than its natural 3 sites, a known
-# limit of the router
-test route-5.2 {C-element: fails at 3 sites, routes widened by one site} -body {
+# the C-element routes at its natural 3 sites only by the choice search: the
+# fills find no clean route; the choice search joins Y's contacts through
+# Metal2, which is its pin, so that only A and B take trunks
+test route-5.2 {C-element: routes at its natural 3 sites, with Y on Metal2} -body {
     lassign [prep c2] cell uses cs
     set c [lindex $cs 0]
-    set narrow [catch {routeOf $cell $uses $c} message]
-    set wide [lindex [gentle::place::widened $c $uses 1] 0]
-    lassign [routeOf $cell $uses $wide] shapes report
-    list [lindex $c 1] $narrow [string match "route: no clean route in 3 sites:*" $message] \
-        [lindex $wide 1] [lsort -unique [lmap t $report {lindex $t 0}]]
-} -result {3 1 1 4 {A B Y}}
+    lassign [routeOf $cell $uses $c] shapes report
+    list [lindex $c 1] [lsort -unique [lmap t $report {lindex $t 0}]] \
+        [expr {[llength [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $shapes m2] Y]] > 0}]
+} -result {3 {A B} 1}
 
 # density estimate
 
@@ -328,5 +327,59 @@ test route-9.4 {with a count to spare the swapped pair fails in every placement,
     lassign [stopAfter 1000000] spent message
     list [expr {$spent < 1000000}] [regexp {^gentle: swap2: none of [0-9]+ placements routes, widened or not \([0-9]+ routing trials\)$} $message]
 } -result {1 1}
+
+# Metal2 drops, joined pieces, trimmed contacts and the choice search
+
+test route-10.1 {a P contact's drop runs Metal2 from a Via1 at its channel end down to a Via1 on the trunk} -body {
+    set box [list 400 500 432 640]
+    set shapes [gentle::route::drop_shapes A p $box 300]
+    set m2 [lsearch -inline -index 0 $shapes m2]
+    set vias [lsort -integer [lmap v [lsearch -all -inline -index 0 $shapes via1] {expr {([lindex $v 3] + [lindex $v 5]) / 2}}]]
+    lassign $m2 - - - y0 - y1
+    set va [R V1_a]
+    list [llength $vias] [lindex $vias 0] [expr {[lindex $vias 1] - 500 < $va}] \
+        [expr {$y0 == 300 - $va / 2 - [R Mn_c1]}] [expr {$y1 >= [lindex $vias 1] + $va / 2 + [R Mn_c1]}]
+} -result {2 300 1 1 1}
+
+test route-10.2 {a trunk within a via's reach of the contact takes a plain Metal1 strap, one just beyond takes a drop} -body {
+    set box [list 400 500 432 640]
+    set va [R V1_a]
+    set vy [expr {500 - [R M1_c1] + ($va + 2 * [R V1_c1]) / 2}]
+    set near [expr {$va + [R V1_b]}]
+    list [lsort -unique [lmap s [gentle::route::drop_shapes A p $box [expr {$vy - $near + 1}]] {lindex $s 0}]] \
+        [lsort -unique [lmap s [gentle::route::drop_shapes A p $box [expr {$vy - $near}]] {lindex $s 0}]]
+} -result {m1 {m1 m2 via1}}
+
+test route-10.3 {pieces of one net one step under their spacing are joined, at their spacing or of two nets they are not} -body {
+    set a [list m1 A 100 100 200 200]
+    set closeB [list m1 A [expr {200 + [R M1_b] - 1}] 120 [expr {300 + [R M1_b]}] 220]
+    set apart [list m1 A [expr {200 + [R M1_b]}] 120 [expr {300 + [R M1_b]}] 220]
+    set other [list m1 B [expr {200 + [R M1_b] - 1}] 120 [expr {300 + [R M1_b]}] 220]
+    set m2a [list m2 A 100 100 200 200]
+    set m2b [list m2 A 120 [expr {200 + [R Mn_b] - 1}] 220 400]
+    list [lrange [gentle::route::joined [list $a $closeB]] 2 end] \
+        [llength [gentle::route::joined [list $a $apart]]] [llength [gentle::route::joined [list $a $other]]] \
+        [lrange [gentle::route::joined [list $m2a $m2b]] 2 end]
+} -result [list [list [list m1 A 200 120 [expr {200 + [R M1_b] - 1}] 200]] 2 2 [list [list m2 A 120 200 200 [expr {200 + [R Mn_b] - 1}]]]]
+
+test route-10.4 {a trim shortens a tall signal contact at its channel end, not a short one or a supply contact} -body {
+    lassign [prep inv] cell uses cs
+    lassign [lindex $cs 0] order sites density gates
+    set width [expr {$sites * [gentle::slice::get site]}]
+    lassign [gentle::route::fixed $order $gates $width $uses 0] - plain
+    lassign [gentle::route::fixed $order $gates $width $uses 14] - trimmed
+    set result {}
+    foreach a $plain b $trimmed {
+        lassign $a row net - y0 - y1
+        lassign $b - - - t0 - t1
+        lappend result [list $row $net [expr {$t0 - $y0}] [expr {$y1 - $t1}]]
+    }
+    lsort $result
+} -result {{n VSS 0 0} {n Y 0 14} {p VDD 0 0} {p Y 14 0}}
+
+test route-10.5 {the choice search takes the segment with the fewest choices left, in either order} -body {
+    list [gentle::route::fewest {{1 2 3} {4}} {}] [gentle::route::fewest {{4} {1 2 3}} {}] \
+        [gentle::route::fewest {{4} {1 2 3}} {0 0}] [gentle::route::fewest {{1 2} {3 4}} {}]
+} -result {1 0 1 0}
 
 cleanupTests

@@ -6,7 +6,7 @@ MACRO gentle_c2_1
   CLASS CORE ;
   FOREIGN gentle_c2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.920 BY 3.780 ;
+  SIZE 1.440 BY 3.780 ;
   SYMMETRY X Y ;
   SITE gentle_site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO gentle_c2_1
     ANTENNAGATEAREA 0.241800 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 1.050 0.820 1.890 ;
+        RECT 0.140 1.470 0.340 2.310 ;
     END
   END A
   PIN B
@@ -24,7 +24,7 @@ MACRO gentle_c2_1
     ANTENNAGATEAREA 0.241800 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.140 1.470 0.340 2.310 ;
+        RECT 0.620 1.050 0.820 1.890 ;
     END
   END B
   PIN Y
@@ -33,7 +33,7 @@ MACRO gentle_c2_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 2.520 1.780 3.360 ;
+        RECT 1.100 0.670 1.300 2.920 ;
     END
   END Y
   PIN VDD
@@ -42,7 +42,7 @@ MACRO gentle_c2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 1.920 4.000 ;
+        RECT 0.000 3.560 1.440 4.000 ;
     END
   END VDD
   PIN VSS
@@ -51,14 +51,14 @@ MACRO gentle_c2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 1.920 0.220 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.105 0.300 1.705 3.480 ;
+        RECT 0.105 0.300 1.225 3.480 ;
       LAYER Metal1 ;
-        RECT 0.095 0.400 1.825 3.380 ;
+        RECT 0.095 0.400 1.305 3.380 ;
   END
 END gentle_c2_1
 END LIBRARY

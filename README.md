@@ -12,9 +12,13 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 
 `make views` copies freshly built abstracts and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty. `.ci/run` installs what the tests use and calls `make test`.
 
-The first block (`block/first.v`, 57 instances) places `gentle_inv_1`, `gentle_buf_2` and `gentle_c2_1` beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb` and `first.def`, and `block/merge.py` streams them with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges. `signoff/first.toml` judges the same block as a user's design (`signoff run signoff/first.toml --only drc,lvs`).
+The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_buf_2`, `gentle_c2_1` and four `gentle_dice_1` latches, whose CLK and NCK come from a `gentle_buf_2` and a `gentle_inv_1`, beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb` and `first.def`, and `block/merge.py` streams them with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges. `signoff/first.toml` judges the same block as a user's design (`signoff run signoff/first.toml --only drc,lvs`).
 
-`gentle/gentle.sh NETLIST RUNDIR` draws one cell. It gives each cell 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper; `-trials N` states another count. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried, and writes nothing to the output folders. The report `build/gentle/NAME.txt` gives the trials that a cell used.
+`gentle/gentle.sh NETLIST RUNDIR` draws one cell. It gives each cell 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search; `-trials N` states another count. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried, and writes nothing to the output folders. The report `build/gentle/NAME.txt` gives the trials that a cell used.
+
+The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
+
+`-order FILE` states a cell's column order, one column a line (P finger and the net on its left, N finger and the net on its left). GENTLE then skips its search and routes that order, widened as above. Only `gentle_dice_1` states one (`cells/gentle_dice_1.order`), because no order from the search routes.
 
 ## Tools
 
@@ -26,11 +30,12 @@ The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_E
 |---|---|---|---|
 | `gentle_inv_1` | inverter | 3 | `sg13g2_inv_1` (3) |
 | `gentle_buf_2` | buffer | 5 | `sg13g2_buf_2` (5) |
-| `gentle_c2_1` | inverting 2-input C-element, no keeper | 4 | none |
+| `gentle_c2_1` | inverting 2-input C-element, no keeper | 3 | none |
+| `gentle_dice_1` | DICE latch, transparent while CLK is high, with NCK its complement | 16 | `sg13g2_dlhq_1` (17, not hardened) |
 | `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
 | `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
 
-Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The schematic of `gentle_dice_1` and its write bench are built, but its layout does not route yet. Its D input must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. The latches, clock buffer and larger drives are not built yet, and each stands in `signoff/pending`.
+Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The D input of `gentle_dice_1` must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. Its CLK and NCK pins must be driven as a complementary pair. Its Liberty and Verilog views are not built yet. The latches, clock buffer and larger drives are not built yet, and each stands in `signoff/pending`.
 
 ## Views
 
