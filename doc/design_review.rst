@@ -347,6 +347,17 @@ found no marker on the merged GDS apart from the global density rules,
 which a block without metal fill cannot meet. Kit cells sat in the same
 rows as gentle cells, so the rows of the two sites hold both kinds.
 
+With four ``gentle_dice_1`` latches, their clock buffer and inverter and
+four output buffers added (67 instances: 19 ``gentle_inv_1``, 21
+``gentle_buf_2``, 8 ``gentle_c2_1``, 4 ``gentle_dice_1``, 8
+``sg13g2_dfrbp_1`` and 7 ``sg13g2_nand2_1``), the run of ``make block``
+after commit 954c759 inserted the same 24 end taps and 14 row taps and 556
+``gentle_fill_1``, placed the latches in the N and FS orientations at 50 %
+utilisation of a 2003 um2 core, and left 18, 3, 2, 1, 1 and then 0
+detailed-routing violations after its iterations. The ``gentle_dice_1``
+instances have no Liberty cell yet, so the block's timing report leaves
+them out.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 30 30
