@@ -7,11 +7,13 @@ KIND_gentle_fill_1 := -kind fill
 KIND_gentle_dice_1 := -order cells/gentle_dice_1.order
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
+HARDENING_JOBS ?= 2
 LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1
 LIBS := build/lib/gentle_tt.lib build/lib/gentle_ss.lib
 CHAR := $(filter-out char/handcheck.py,$(wildcard char/*.py)) $(wildcard char/*.toml)
+HARDENING := $(wildcard hardening/*.py hardening/*.toml hardening/lists/*.toml) char/spice.py char/handcheck.py
 
-.PHONY: all cells block lib views test unit misses signoff clean
+.PHONY: all cells block lib views hardening test unit misses signoff clean
 .SECONDARY:
 
 all: cells block lib
@@ -46,6 +48,19 @@ $(LIB_CELLS:%=build/extracted/%.spice) &: $(LIB_CELLS:%=build/gentle/%.txt)
 $(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=views/lef/%.lef) $(CHAR) signoff/gentle.limits.toml
 	$(PYTHON_EXE) -m char --jobs 2 --out build/lib $(LIB_CELLS)
 
+# critical charge and node spacing of the DICE latch, on the netlist that
+# signoff's own hit bench simulates
+hardening: build/hardening/critical_charge.txt build/hardening/spacing.txt
+
+build/extracted/gentle_dice_1.spice: build/gentle/gentle_dice_1.txt
+	signoff extract signoff/gentle.toml gentle_dice_1
+
+build/hardening/critical_charge.txt: build/extracted/gentle_dice_1.spice $(HARDENING) signoff/gentle.limits.toml
+	$(PYTHON_EXE) -m hardening.study --jobs $(HARDENING_JOBS)
+
+build/hardening/spacing.txt: build/gentle/gentle_dice_1.txt hardening/spacing.py hardening/lists/dice.toml
+	$(PYTHON_EXE) hardening/spacing.py build/gds/gentle_dice_1.gds --lists hardening/lists/dice.toml --out $@
+
 # refresh the committed views from a build: abstracts, Liberty, and the
 # Verilog written from the typical Liberty
 views: cells lib
@@ -65,6 +80,8 @@ unit:
 	$(PYTHON_EXE) benches/dice_write/test_run.py
 	$(PYTHON_EXE) benches/dice_write/run.py
 	$(PYTHON_EXE) tests/test_kit_edges.py
+	$(PYTHON_EXE) tests/test_hardening.py
+	$(PYTHON_EXE) tests/test_spacing.py
 	$(PYTHON_EXE) tech/kit_edges.py
 	tclsh tests/lefcheck.tcl views/lef/*.lef
 	tclsh tests/areacheck.tcl signoff/gentle.limits.toml views/lef/gentle_inv_1.lef views/lef/gentle_buf_2.lef

@@ -1,0 +1,2 @@
+class HardeningError(Exception):
+    """A run or an input that gives no verdict."""

@@ -1,0 +1,11 @@
+cell = "toy"
+output = "Q"
+
+[stored]
+N1 = 1
+
+[[list]]
+nodes = ["N1"]
+expect = "maybe"
+figure = "single_q_errors"
+cite = "test case"

@@ -1,0 +1,4 @@
+cell = "toy"
+output = "Q"
+[stored
+N1 = 1

@@ -1,0 +1,3 @@
+[run]
+step_ps = 10
+close_ns = = 0.3
