@@ -95,7 +95,9 @@ First review
      - high
      - Piecewise-linear pulses and a series source that measures the
        delivered charge.
-     - Comes with the hardening harness (step 5).
+     - ``tests/test_hardening.py`` (both shapes within 2% at the 10 ps
+       step, a run 2.1% off fails, a pulse of 8 corners is refused) and
+       the hand check of ``make hardening`` (``doc/hardening.rst``).
    * - R13
      - A latch bench driving CLK and NCK itself does not see swapped
        phases.

@@ -8,6 +8,7 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 |---|---|
 | `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle`, places and routes the first block in `build/block`, and characterises the cells into `build/lib` |
 | `make test` | runs the unit tests, then `signoff run signoff/gentle.toml` |
+| `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing |
 
 `make views` copies freshly built abstracts and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty. `.ci/run` installs what the tests use and calls `make test`.
@@ -49,6 +50,7 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 | `tech/` | the slice template and the check of its kit edge values |
 | `cells/` | xschem schematics and the export script |
 | `benches/` | the project's own SPICE benches (the DICE latch write) |
+| `hardening/` | the node-hit injector, the `dice_hits` bench of `signoff/gentle.toml`, the critical-charge study, the spacing measurement, the pulse shapes and the node lists |
 | `views/lef/` | committed LEF abstracts and the SITE |
 | `views/lib/` | Liberty at tt and ss, written by `char/` |
 | `views/verilog/` | Verilog models with specify blocks, and the script that writes them from the Liberty |
@@ -56,4 +58,4 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 | `block/` | the first routed block: its netlist, the OpenROAD script and the KLayout merge |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | LEF and area checks, written cases and fault patches |
-| `doc/` | the design review |
+| `doc/` | the design review and the hardening study |
