@@ -332,6 +332,18 @@ DICE latch step
        ``gentle/tests/place.test`` (place-7.1 to place-7.3), signoff's
        drc, lvs, pex, lef and abutment on ``gentle_dice_1``.
 
+   * - D6
+     - The spacing run of ``make hardening`` after commit 13630c9 put the
+       drains of N2 and N4 0.210 um apart, at the kit's least active
+       spacing: the N drain of the N2 write gate and the N drain of the N4
+       driver are neighbouring islands where the write gates meet the
+       storage columns. A single strike between them can collect on both
+       nodes of a pair that flips the latch, which the single-hit row does
+       not model. N1 and N3 are 1.530 um apart.
+     - Not fixed. Room in that gap, or an order that puts a storage column
+       between the two drains, would part them.
+     - Pending (``plan:layout:dice_n2n4_spacing``).
+
 First routed block
 ------------------
 

@@ -321,10 +321,12 @@ between them can collect on both, which the single-hit row does not model.
 Faults
 ------
 
-The cut-gate fault (``tests/faults/cut_feedback_gate.patch``) leaves the P
-gate of the N2 inverter (X10) without a contact. Its layout is extracted and
-simulated. The floating gate settles near 1.2 V with Q = 1 and near 0.77 V
-with Q = 0 at tt.
+The cut-gate fault (``tests/faults/cut_feedback_gate.patch``) cuts the gate
+line that the N1 driver's N device shares with the N3 driver's P device, and
+leaves the N half (the N gate of the N1 inverter) without a contact, while the
+schematic stays as it is. In a run of ``signoff run --only lvs,spec`` on a copy
+with the patch applied, after commit 13630c9, lvs found the floating gate net
+and ``dice_single_hits`` read 4 at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -338,14 +340,7 @@ with Q = 0 at tt.
      - caught
    * - ``cut_feedback_gate_hits``
      - ``spec:dice_single_hits``
-     - not caught. A hit on N2 with Q = 1 leaves N2 low, with no pull-up,
-       but N1 and Q hold through the window, so the row reads 0 at tt and
-       ss. The entry stands in ``signoff/pending``.
-   * - ``cut_feedback_gate_pair``
-     - ``spec:dice_pair_n1n3``
-     - caught. N1, N3 with the ``paper`` shape no longer flips the latch
-       with Q = 0, because X10, its gate left near 0.77 V, pulls N2 up too
-       weakly, so the figure reads 1 at tt and ss.
+     - caught
 
 Commands
 --------
