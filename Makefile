@@ -7,7 +7,7 @@ KIND_gentle_fill_1 := -kind fill
 KIND_gentle_dice_1 := -order cells/gentle_dice_1.order
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
-LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1
+LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1
 LIBS := build/lib/gentle_tt.lib build/lib/gentle_ss.lib
 CHAR := $(filter-out char/handcheck.py,$(wildcard char/*.py)) $(wildcard char/*.toml)
 

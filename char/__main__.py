@@ -6,7 +6,7 @@ import sys
 import time
 import tomllib
 
-from . import liberty, logic, measure, spice
+from . import latch, liberty, logic, measure, spice
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -64,11 +64,22 @@ def main(argv=None):
             cells[name] = logic.Cell(name, described[name], ports(netlists[name], name), size)
 
         # every table of every corner, then the libraries
-        tasks = {}
+        tasks, benches = {}, {}
         for corner in corners:
             for name, cell in cells.items():
-                bench = measure.Bench(cell, corner, grid, netlists[name],
-                                      os.path.abspath(os.path.join(ROOT, args.build, corner.name, name)))
+                folder = os.path.abspath(os.path.join(ROOT, args.build, corner.name, name))
+                if cell.latch:
+                    bench = benches[corner.name, name] = latch.Latch(cell, corner, grid, netlists[name], folder)
+                    for kind in ("setup", "hold"):
+                        for edge in (1, 0):
+                            tasks[corner.name, name, kind, edge] = bench.constraint(kind, edge)
+                    for related in (bench.data, bench.enable):
+                        for edge in (1, 0):
+                            tasks[corner.name, name, "arc", (related, edge)] = bench.arc(related, edge)
+                    tasks[corner.name, name, "capacitance"] = bench.capacitance()
+                    tasks[corner.name, name, "leakage"] = bench.leakage()
+                    continue
+                bench = measure.Bench(cell, corner, grid, netlists[name], folder)
                 tasks[corner.name, name, "leakage"] = bench.leakage()
                 for pin in cell.inputs:
                     tasks[corner.name, name, "capacitance", pin] = bench.capacitance(pin)
@@ -78,12 +89,17 @@ def main(argv=None):
                     tasks[corner.name, name, "arc", case] = bench.arc(case)
 
         def one(task):
-            spice.run(task.folder, task.lines)
-            return task.parse(task.folder)
+            began = time.time()
+            if not isinstance(task, latch.Search):
+                spice.run(task.folder, task.lines)
+            return task.parse(task.folder), time.time() - began
 
+        # the searches are the longest tables, so they start first
+        order = sorted(tasks, key=lambda key: not isinstance(tasks[key], latch.Search))
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {key: pool.submit(one, task) for key, task in tasks.items()}
-            results = {key: future.result() for key, future in futures.items()}
+            futures = {key: pool.submit(one, tasks[key]) for key in order}
+            done = {key: futures[key].result() for key in tasks}
+        results = {key: found for key, (found, _) in done.items()}
     except (spice.SpiceError, OSError, ValueError) as error:
         print("char: %s" % error, file=sys.stderr)
         return 1
@@ -92,9 +108,15 @@ def main(argv=None):
     for corner in corners:
         library = "gentle_%s" % corner.name
         sources = [os.path.relpath(netlists[name], ROOT) for name in cells]
-        lines = liberty.header(library, corner, grid, sources)
+        lines = liberty.header(library, corner, grid, sources, any(cell.latch for cell in cells.values()))
         for name, cell in cells.items():
             arcs = {key[3]: value for key, value in results.items() if key[:3] == (corner.name, name, "arc")}
+            if cell.latch:
+                constraints = {(kind, edge): results[corner.name, name, kind, edge]
+                               for kind in ("setup", "hold") for edge in (1, 0)}
+                lines += liberty.latch_group(cell, grid, arcs, constraints, results[corner.name, name, "leakage"],
+                                             results[corner.name, name, "capacitance"], benches[corner.name, name].when)
+                continue
             capacitance = {key[3]: value for key, value in results.items() if key[:3] == (corner.name, name, "capacitance")}
             lines += liberty.cell_group(cell, grid, arcs, results[corner.name, name, "leakage"], capacitance)
         lines += ["}"]
@@ -102,6 +124,12 @@ def main(argv=None):
         with open(path, "w") as f:
             f.write("\n".join(lines) + "\n")
         print("char: wrote %s" % os.path.relpath(path, ROOT))
+    for name in cells:
+        spent = [seconds for key, (_, seconds) in done.items() if key[1] == name]
+        runs = sum(found["runs"] for key, (found, _) in done.items() if key[1] == name and len(key) == 4
+                   and key[2] in ("setup", "hold"))
+        print("char: %s: %d tables, %.0f core-s%s" % (name, len(spent), sum(spent),
+                                                    ", %d search runs" % runs if runs else ""))
     print("char: %d tables in %.0f s on %d workers" % (len(tasks), time.time() - started, args.jobs))
     return 0
 

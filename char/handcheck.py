@@ -15,18 +15,32 @@ from A.
 The three-state capacitance: the wiring capacitance on Y in the extracted
 netlist plus, for each device with a drain or source on Y, its junction
 capacitance at zero bias (bottom area, STI edge and gate edge, from the
-kit's PSP parameters), its gate overlap and its outer fringe."""
+kit's PSP parameters), its gate overlap and its outer fringe.
+
+The latch's setup: a second simulation, from a deck written here with pulse
+sources, drives D through the stated driver one search step more than the
+setup before the clock closes, and a tenth of the setup less. Q must take the
+new value in the first run and keep it, and must not take it in the second.
+The same deck measures Q's rise from D and from the clock, delay and slew, at
+the middle point of their tables, with .meas, against the Liberty within 5%."""
 import argparse
 import math
 import os
 import re
 import sys
 
+import numpy as np
 import tomllib
+
+from . import spice
 
 # the hand figure may differ from the Liberty one by this factor either way;
 # a factor of 2 or a swapped edge must fail
 TOLERANCE = 1.3
+# a setup must capture one search step above its figure and miss this share
+# of it below, and a second simulation's delay must lie within this factor
+SETUP_SHARE = 0.1
+DELAY_TOLERANCE = 1.05
 EPSILON_0 = 8.8541878128e-12
 
 # the netlist's device and the kit's PSP model card behind it
@@ -251,6 +265,137 @@ def check_disable(tables, loads, pull, output_cap, thresholds):
     return results
 
 
+# --- the latch, by a second simulation ---------------------------------------
+
+def pin_text(cell, pin):
+    start = re.search(r"pin\s*\(\s*" + pin + r"\s*\)\s*\{", cell)
+    if not start:
+        raise HandError(f"no pin {pin}")
+    depth = 0
+    for end in range(start.end() - 1, len(cell)):
+        depth += {"{": 1, "}": -1}.get(cell[end], 0)
+        if depth == 0:
+            return cell[start.start():end + 1]
+    raise HandError(f"pin {pin} is not closed")
+
+
+def timing_tables(cell, pin, related, kind, forms):
+    """The tables of the timing group of pin with this related pin and timing_type."""
+    body = pin_text(cell, pin)
+    for group in re.split(r"\btiming\s*\(\s*\)", body)[1:]:
+        if (re.search(r'related_pin\s*:\s*"?' + related + r'"?\s*;', group)
+                and re.search(r"timing_type\s*:\s*" + kind + r"\s*;", group)):
+            return tables(group, forms, f"the {kind} arc of {pin} from {related}")
+    raise HandError(f"no {kind} arc of {pin} from {related}")
+
+
+def check_setup(stated, captures, resolution, share=SETUP_SHARE):
+    """Whether D captured one search step above the stated setup and missed a share of it below; with both times."""
+    early = stated + resolution
+    late = stated - max(share * abs(stated), 2 * resolution)
+    return captures(early) and not captures(late), early, late
+
+
+def level(value, edge, vdd):
+    """A DC source, or a pulse that leaves value at edge = (start, ramp)."""
+    if edge is None:
+        return f"{vdd * value:.9g}"
+    start, ramp = edge
+    return f"pulse({vdd * value:.9g} {vdd * (1 - value):.9g} {start:.12g} {ramp:.12g} {ramp:.12g} 1 2)"
+
+
+def latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail):
+    """The latch with D driven through the driver and NCK opposite to CLK, each source given as (level, edge)."""
+    with open(netlist) as f:
+        found = re.search(r"(?im)^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", f.read())
+    ports = found.group(1).lower().split() if found else []
+    if sorted(ports) != sorted(["d", "clk", "nck", "q", "vdd", "vss"]):
+        raise HandError(f"{netlist} has no .subckt {cell} with the ports D, CLK, NCK, Q, VDD and VSS")
+    vdd = corner.vdd
+    return [f"* second simulation of {cell} at {corner.name}", *spice.header(corner), f".include {netlist}",
+            f"x1 {' '.join(ports)} {cell}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"rdrive drive d {driver}",
+            f"vdrive drive 0 {level(*data, vdd)}", f"vclk clk 0 {level(*clock, vdd)}",
+            f"vnck nck 0 {level(1 - clock[0], clock[1], vdd)}", f"cq q 0 {load:.9g}",
+            ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9",
+            f".tran 0.1p {stop:.12g} 0 1p", *tail]
+
+
+def setup_captures(folder, netlist, cell, corner, driver, slews, load, lower, upper, before):
+    """Whether a D rise that crosses half supply the given time before the clock does reaches Q and stays."""
+    vdd = corner.vdd
+    data_ramp, clock_ramp = (slew / (upper - lower) for slew in slews)
+    clock_middle = 0.1e-9 + data_ramp + max(before, 0) + clock_ramp
+    data = (0, (clock_middle - before - data_ramp / 2, data_ramp))
+    clock = (1, (clock_middle - clock_ramp / 2, clock_ramp))
+    stop = clock_middle + 3e-9
+    tail = [".control", "run", "wrdata q.txt v(q)", "quit", ".endc"]
+    spice.run(folder, latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail))
+    q = np.loadtxt(os.path.join(folder, "q.txt"), ndmin=2)[:, 1]
+    high = q >= 0.9 * vdd
+    return bool(high.any() and high[int(high.argmax()):].all())
+
+
+def measured_delay(folder, netlist, cell, corner, driver, holding, related, slew, load, lower, upper):
+    """Q's rise from D rising while open, or from the clock opening onto a high D, with .meas at half supply."""
+    vdd, ramp = corner.vdd, slew / (upper - lower)
+    stop = 0.1e-9 + ramp + 3e-9
+    if related == "D":
+        data, clock, start, source = (0, (0.1e-9, ramp)), (1, None), [], "drive"
+    else:
+        # closed from the start, holding 0, with D already high
+        data, clock, source = (1, None), (0, (0.1e-9, ramp)), "clk"
+        start = [".ic " + " ".join(f"v(x1.{node})={vdd * (1 - value):.9g}" for node, value in holding.items())]
+    tail = start + [f".meas tran delay trig v({source}) val={vdd / 2:.9g} rise=1 targ v(q) val={vdd / 2:.9g} rise=1",
+                    f".meas tran slew trig v(q) val={vdd * lower:.9g} rise=1 targ v(q) val={vdd * upper:.9g} rise=1"]
+    said = spice.run(folder, latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail))
+    found = {}
+    for name in ("delay", "slew"):
+        match = re.search(r"^\s*" + name + r"\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)", said, re.M)
+        if not match:
+            raise HandError(f"the {name} of the run in {folder} is missing")
+        found[name] = float(match.group(1))
+    return found
+
+
+def check_latch(args, corner, grid, described):
+    """Print the latch's second-simulation checks; returns whether all passed."""
+    with open(args.liberty) as f:
+        cell = cell_text(f.read(), args.latch)
+    marks = grid["thresholds"]
+    lower, upper = marks["slew_lower"] / 100, marks["slew_upper"] / 100
+    folder, netlist = os.path.abspath(args.runs), os.path.abspath(args.latch_netlist)
+    driver = described["latch"]["driver"][corner.name] * 1e3
+    failed = False
+
+    rows = timing_tables(cell, "D", "CLK", "setup_falling", ("rise_constraint",))["rise_constraint"]
+    slews = [grid["constraint"]["slews"][0] * 1e-9] * 2
+    load = min(grid["latch"]["loads"]) * 1e-12
+    stated, resolution = rows[0][0] * 1e-9, grid["constraint"]["resolution"] * 1e-9
+    runs = iter(range(2))
+    ok, early, late = check_setup(stated, lambda before: setup_captures(
+        os.path.join(folder, f"setup{next(runs)}"), netlist, args.latch, corner, driver, slews, load, lower, upper,
+        before), resolution)
+    print(f"handcheck: {args.latch} setup of D rising at slews {slews[0] * 1e9:g} ns, load {load * 1e12:g} pF: "
+          f"Liberty {stated * 1e9:.3f} ns; D {early * 1e9:.3f} ns before the clock is held, "
+          f"{late * 1e9:.3f} ns before is not: {'pass' if ok else 'FAIL'}")
+    failed |= not ok
+
+    middle = [len(grid["latch"][key]) // 2 for key in ("slews", "loads")]
+    slew, load = grid["latch"]["slews"][middle[0]] * 1e-9, grid["latch"]["loads"][middle[1]] * 1e-12
+    for related, kind in (("D", "combinational"), ("CLK", "rising_edge")):
+        rows = timing_tables(cell, "Q", related, kind, ("cell_rise", "rise_transition"))
+        measured = measured_delay(os.path.join(folder, f"delay_{related}"), netlist, args.latch, corner, driver,
+                                  described["latch"]["holding"], related, slew, load, lower, upper)
+        for name, form in (("delay", "cell_rise"), ("slew", "rise_transition")):
+            stated = rows[form][middle[0]][middle[1]] * 1e-9
+            ok, ratio = within(measured[name], stated, DELAY_TOLERANCE)
+            print(f"handcheck: {args.latch} Q rise {name} from {related} at slew {slew * 1e9:g} ns, load "
+                  f"{load * 1e12:g} pF: second simulation {measured[name] * 1e9:.4f} ns, Liberty {stated * 1e9:.4f} ns, "
+                  f"ratio {ratio:.3f} {'pass' if ok else 'FAIL'}")
+            failed |= not ok
+    return not failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--liberty", default="views/lib/gentle_tt.lib")
@@ -259,6 +404,11 @@ def main(argv=None):
     parser.add_argument("--pin", default="Y")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--grid", default=os.path.join(os.path.dirname(__file__), "grid.toml"))
+    parser.add_argument("--latch", default="gentle_dice_1")
+    parser.add_argument("--latch-netlist", default="build/extracted/gentle_dice_1.spice")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--limits", default="signoff/gentle.limits.toml")
+    parser.add_argument("--runs", default="build/handcheck")
     args = parser.parse_args(argv)
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
                           "models", "sg13g2_moslv_parm.lib")
@@ -291,7 +441,12 @@ def main(argv=None):
         print(f"handcheck: {args.pin} capacitance: hand {hand * 1e15:.3f} fF ({detail}), "
               f"Liberty {output_cap * 1e3:.3f} fF, ratio {ratio:.3f} {'pass' if ok else 'FAIL'}")
         failed |= not ok
-    except (OSError, KeyError, HandError) as error:
+
+        corner = {corner.name: corner for corner in spice.corners(args.limits)}[args.corner]
+        with open(os.path.join(os.path.dirname(__file__), "cells.toml"), "rb") as f:
+            described = tomllib.load(f)[args.latch]
+        failed |= not check_latch(args, corner, grid, described)
+    except (OSError, KeyError, HandError, ValueError) as error:
         print(f"handcheck: {error}", file=sys.stderr)
         return 2
     return 1 if failed else 0

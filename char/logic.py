@@ -80,11 +80,15 @@ class Case:
 
 
 class Cell:
-    def __init__(self, name, outputs, ports, area):
+    def __init__(self, name, described, ports, area):
         self.name, self.ports, self.area = name, ports, area
+        self.latch = described.get("latch")
+        outputs = {pin: entry for pin, entry in described.items() if pin != "latch"}
         self.functions = {pin: Expression(entry["function"]) for pin, entry in outputs.items()}
         self.off = {pin: Expression(entry["three_state"]) for pin, entry in outputs.items() if "three_state" in entry}
         used = {name for expression in [*self.functions.values(), *self.off.values()] for name in expression.names}
+        if self.latch:
+            used |= {self.latch["enable"], self.latch["data_in"], *self.latch.get("complement", {})}
         self.inputs = [port for port in ports if port in used]
         self.outputs = list(outputs)
         self.supplies = [port for port in ports if port not in self.inputs + self.outputs]

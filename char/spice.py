@@ -1,6 +1,8 @@
 import os
+import queue
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 
@@ -82,6 +84,80 @@ def run(folder, lines):
     if done.returncode or found:
         raise SpiceError("ngspice failed in %s: %s" % (folder, found[0] if found else "exit %d" % done.returncode))
     return done.stdout
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a search loads the models once and picks each run from the last."""
+
+    def __init__(self, folder, lines):
+        self.folder, self.count = folder, 0
+        os.makedirs(folder, exist_ok=True)
+        for name in os.listdir(folder):
+            if name.endswith(".txt"):
+                os.remove(os.path.join(folder, name))
+        with open(os.path.join(folder, ".spiceinit"), "w") as f:
+            f.write(spiceinit())
+        with open(os.path.join(folder, "deck.cir"), "w") as f:
+            f.write("\n".join(lines) + "\n.end\n")
+        self.log = open(os.path.join(folder, "ngspice.log"), "w")
+        env = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, env=env, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.command(["set noaskquit"])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, commands):
+        """Send the commands and wait for them to finish; returns what ngspice printed."""
+        self.count += 1
+        mark = "@@done%d" % self.count
+        try:
+            self.process.stdin.write("\n".join([*commands, "echo " + mark]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise SpiceError("ngspice stopped in %s" % self.folder)
+        said = []
+        while True:
+            try:
+                line = self.lines.get(timeout=TIMEOUT)
+            except queue.Empty:
+                raise SpiceError("ngspice ran over %d s in %s" % (TIMEOUT, self.folder))
+            if line is None:
+                raise SpiceError("ngspice stopped in %s" % self.folder)
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            said.append(line)
+        text = "".join(said)
+        found = FAILED.search(text)
+        if found:
+            raise SpiceError("ngspice failed in %s: %s" % (self.folder, found[0]))
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def waves(path, names):

@@ -48,12 +48,15 @@ First review
      - medium
      - Disable arcs against a stated pull resistor, with both transition
        tables.
-     - Comes with the Liberty views (step 4).
+     - The liberty check on ``gentle_c2_1``, and ``char/handcheck.py``
+       (C3, C4).
    * - R5
      - ``legal`` in [library] broke cells without CLK and NCK.
      - low
      - ``legal`` goes in each clocked cell's own entry.
-     - Comes with the latches (steps 2 and 7).
+     - The logic check on ``gentle_dice_1``, whose ``[[cell]]`` entry in
+       ``signoff/gentle.toml`` sets ``legal = "CLK ^ NCK"``. The clock
+       buffer and the QNUTL come with steps 7 and 8.
    * - R6
      - The QNUTL needs eight crossing nets against six free Metal1 tracks,
        and two-row cells were placed on rows with the wrong rails.
@@ -65,12 +68,14 @@ First review
      - high
      - Smaller grids, warm-started bisection, one ngspice process per
        table.
-     - Comes with characterisation (step 4); CI prints each stage's time.
+     - ``char/`` prints each cell's core-seconds. The ``make lib`` run
+       that added the DICE latch took 126 s on two workers (L4).
    * - R8
      - ngspice ran on two threads unless its start-up file said otherwise.
      - high
      - Each run folder's start-up file sets one thread.
-     - Comes with characterisation (step 4).
+     - ``tests/test_char.py`` (StartUp). The search sessions of the latch
+       start ngspice in the same folder, with the same file.
    * - R9
      - Inverters and buffers only tie the kit, and the tap share was left
        out.
@@ -138,13 +143,16 @@ simulated yet, because each concerns a part that is not built.
      - The setup search and the latch timing bench also fail a point where
        Q leaves its new value after the clock closes, at the least and
        greatest Q load.
-     - Pending: the latch timing bench (step 7) and QNUTL views (step 9).
+     - The setup search of ``gentle_dice_1`` (``char/constraint.py``) and
+       ``tests/test_char.py`` (Capture). The latch timing bench (step 7)
+       and the QNUTL views (step 9) stay pending.
    * - S2
      - A stiff D source hides the load that QNUTL's Q puts on the driver
        of D through the transmission gate.
      - Characterise the QNUTL behind the weakest permitted driver of D,
        state it, and put Q's largest load into D's capacitance.
-     - Pending: QNUTL characterisation (step 9).
+     - ``gentle_dice_1`` is characterised behind the driver (L1). The
+       QNUTL stays pending (``plan:char:d_driver``).
    * - S3
      - The template was bound by its own rules and neighbours only, so a
        gentle cell beside or below a kit cell could break a rule.
@@ -159,7 +167,8 @@ simulated yet, because each concerns a part that is not built.
        circuit holds its charge.
      - Both C-elements get Verilog that holds the last driven value while
        the output is off; Liberty keeps the three-state model.
-     - Pending: Verilog views (step 4).
+     - Withdrawn after C5: signoff's logic check expects z, so the
+       Verilog is the three-state model.
    * - S5
      - QNUTL's Metal2 trunks block the vertical Metal2 jumpers that its
        Metal1 routing needs.
@@ -454,3 +463,74 @@ step's characterisation runs and the signoff runs named in each row.
        fall from A at the middle index point (3.780 fJ at tt) with the
        output node charged once, C_Y VDD^2 (4.314 fJ), a ratio of 0.88.
      - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
+
+Latch views
+-----------
+
+``char/`` characterises ``gentle_dice_1`` as a ``latch`` group (enable
+CLK, data_in D) at tt and ss, and ``views/verilog/from_liberty.py`` writes
+its Verilog with a ``$setuphold``. The figures below come from the
+``make lib`` run that added these views and from the scratch runs named in
+each row. The README gives the cell's setup, hold and delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - Behind the stated driver of D (1.55 kohm at tt) the latch writes
+       much more slowly than from an ideal source: the D-to-Q rise at
+       slew 0.15 ns and 0.01 pF is 0.528 ns against 0.282 ns, and the
+       setup of D rising is 0.370 ns against 0.098 ns, in a scratch run
+       of ``char/`` with D driven through 1 ohm.
+     - The delay, energy and setup runs drive D through the driver
+       (``char/cells.toml``).
+     - ``char/handcheck.py``, which simulates the setup and the rise of Q
+       from D and from CLK again from its own deck behind the driver.
+   * - L2
+     - signoff drives every input from an ideal source and has no key for
+       a driver in front of one. Its arcs check finds the delays of
+       ``gentle_dice_1`` 18 to 130% shorter than the tables, the slew of Q
+       from D 5 to 6% shorter, and the setup of D rising too long (the
+       cell still stores at 259 of 370 ps at tt). On the 1 ohm tables of
+       L1 all 112 items pass.
+     - None in the tables, which keep the driver.
+     - Pending as tool rows (``gentle:arcs:gentle_dice_1/*``), with
+       ``char/handcheck.py`` standing in.
+   * - L3
+     - Behind the driver, hold would be optimistic. In a scratch sweep at
+       tt, D could rise 300 ps before the clock fell with the latch
+       keeping 0, where with an ideal source it took the 1 at 100 ps.
+     - Hold is searched with D driven directly.
+     - signoff's hold items, which pass at both corners.
+   * - L4
+     - The setup and hold searches take about 250 runs of the cell at each
+       corner, most of the latch's characterisation time.
+     - Each table's searches share one ngspice session in pipe mode, so
+       the models load once. Each point starts from a 16 ps bracket about
+       a guess from the nearest point found, and only then from 128 ps.
+       The runs end 1 ns plus 20 kohm times the load after the later edge.
+       ``make lib`` took 126 s on two workers, 163 core-seconds of it for
+       ``gentle_dice_1``.
+     - ``char/`` prints the core-seconds of each cell.
+   * - L5
+     - At the setup of D rising at tt (0.370 ns, least load), Q took its
+       value 262 ps after the clock fell in a scratch run, so Q came
+       0.632 ns after D against 0.448 ns in the D-to-Q table.
+     - None in the tables. The setup is the loss of the value, which
+       signoff accepts, so a path that borrows time through the latch must
+       allow for Q arriving up to about 0.2 ns later than the table near
+       the setup.
+     - Not covered.
+   * - L6
+     - ``views/lef/gentle_dice_1.lef`` gives D the direction OUTPUT,
+       because ``gentle::directions`` takes every port on a drain or
+       source for an output. D reaches only the write gates' diffusions.
+     - Not fixed in the views step. The schematic's ``*.PININFO`` line
+       gives D:I, and GENTLE can take the directions from it.
+     - Pending (``gentle:liberty:gentle_dice_1/*/pins``).
+

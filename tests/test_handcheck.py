@@ -108,5 +108,63 @@ class Energy(unittest.TestCase):
             handcheck.energy_tables(cell, "A")
 
 
+class Setup(unittest.TestCase):
+    """A latch that takes D when it crosses at least edge before the clock."""
+
+    edge, resolution = 370e-12, 1e-12
+
+    def captures(self, before):
+        return before >= self.edge
+
+    def check(self, stated):
+        return handcheck.check_setup(stated, self.captures, self.resolution)
+
+    def test_the_searched_figure_passes(self):
+        # the search gives a figure up to one step above the edge
+        for stated in (self.edge, self.edge - self.resolution, self.edge + 0.5 * self.resolution):
+            ok, early, late = self.check(stated)
+            self.assertTrue(ok, stated)
+        ok, early, late = self.check(self.edge)
+        self.assertAlmostEqual(early, 371e-12)
+        self.assertAlmostEqual(late, 333e-12)
+
+    def test_just_past_the_tolerance_fails(self):
+        # a tenth below the figure still captures once the figure reaches edge / 0.9
+        self.assertTrue(self.check(self.edge / 0.9 - 1e-13)[0])
+        self.assertFalse(self.check(self.edge / 0.9 + 1e-13)[0])
+        # and one step short of the edge does not capture
+        self.assertFalse(self.check(self.edge - self.resolution - 1e-13)[0])
+
+    def test_factor_of_two_either_way_fails(self):
+        self.assertFalse(self.check(2 * self.edge)[0])
+        self.assertFalse(self.check(self.edge / 2)[0])
+
+    def test_the_other_edge_fails(self):
+        # D falling is written sooner; its figure given for D rising misses
+        self.assertFalse(self.check(152e-12)[0])
+
+
+class LatchTables(unittest.TestCase):
+    def cell(self):
+        with open(os.path.join(CASES, "latch.lib")) as f:
+            return handcheck.cell_text(f.read(), "case_latch")
+
+    def test_setup_and_delay_tables(self):
+        cell = self.cell()
+        setup = handcheck.timing_tables(cell, "D", "CLK", "setup_falling", ("rise_constraint", "fall_constraint"))
+        self.assertEqual(setup["rise_constraint"], [[0.37, 1.0], [0.97, 1.6]])
+        self.assertEqual(setup["fall_constraint"], [[0.15, 0.5], [0.65, 1.1]])
+        hold = handcheck.timing_tables(cell, "D", "CLK", "hold_falling", ("rise_constraint",))
+        self.assertEqual(hold["rise_constraint"][0][0], -0.095)
+        delay = handcheck.timing_tables(cell, "Q", "CLK", "rising_edge", ("cell_rise",))
+        self.assertEqual(delay["cell_rise"], [[0.45, 0.46], [0.47, 0.48]])
+
+    def test_a_missing_arc_fails(self):
+        with self.assertRaises(handcheck.HandError):
+            handcheck.timing_tables(self.cell(), "D", "CLK", "setup_rising", ("rise_constraint",))
+        with self.assertRaises(handcheck.HandError):
+            handcheck.timing_tables(self.cell(), "NCK", "CLK", "setup_falling", ("rise_constraint",))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -2,7 +2,8 @@
 """Verilog models with specify blocks, written from a Liberty library.
 
 Each path delay is the table value at the middle index point of its arc
-(the fourth input slew and the fourth load of a 7 by 7 table)."""
+(the fourth slew and load of a 7 by 7 table, the third of a 5 by 5 one).
+A latch's setup and hold limits are the largest entries of their tables."""
 import argparse
 import os
 import re
@@ -91,12 +92,67 @@ def children(node, kind):
     return [g for g in node["groups"] if g["kind"] == kind]
 
 
-def middle(table):
-    """The value at the middle index point of a table, in ns."""
-    rows = [[float(v) for v in row.split(",")] for row in table["attrs"].get("values", [])]
+def entries(table):
+    """The rows of a table's values, in ns."""
+    try:
+        rows = [[float(v) for v in row.split(",")] for row in table["attrs"].get("values", [])]
+    except ValueError:
+        raise LibertyError(f"table {table['kind']} holds a value that is not a number")
     if not rows or any(len(row) != len(rows[0]) for row in rows):
         raise LibertyError(f"table {table['kind']} has no rectangular values")
+    return rows
+
+
+def middle(table):
+    """The value at the middle index point of a table, in ns."""
+    rows = entries(table)
     return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def limits(pin, name):
+    """$setuphold, $setup or $hold lines for the constraints of an input pin, at the largest entry of each."""
+    found = {}
+    for timing in children(pin, "timing"):
+        kind, _, edge = timing["attrs"].get("timing_type", "").partition("_")
+        if kind not in ("setup", "hold"):
+            continue
+        if edge not in EDGES:
+            raise LibertyError(f"{name}: {kind} of {pin['args'][0]} is against a {edge or 'missing'} edge")
+        tables = [table for kind_ in ("rise_constraint", "fall_constraint") for table in children(timing, kind_)]
+        if not tables:
+            raise LibertyError(f"{name}: {kind} of {pin['args'][0]} has no constraint table")
+        clock = f"{EDGES[edge]} {timing['attrs'].get('related_pin')}"
+        found.setdefault(clock, {})[kind] = max(value for table in tables for row in entries(table) for value in row)
+    data = pin["args"][0]
+    for clock, kinds in found.items():
+        if len(kinds) == 2:
+            yield f"    $setuphold({clock}, {data}, {kinds['setup']:.4f}, {kinds['hold']:.4f});"
+        elif "setup" in kinds:
+            yield f"    $setup({data}, {clock}, {kinds['setup']:.4f});"
+        else:
+            yield f"    $hold({clock}, {data}, {kinds['hold']:.4f});"
+
+
+def storage(cell, name):
+    """reg and always lines for a latch group, and the pin that it stores."""
+    latches = children(cell, "latch")
+    if not latches:
+        return [], None
+    if len(latches) > 1 or children(cell, "ff"):
+        raise LibertyError(f"{name} has more than one storage group")
+    latch = latches[0]
+    states, attrs = latch["args"], latch["attrs"]
+    if not states or "enable" not in attrs or "data_in" not in attrs:
+        raise LibertyError(f"{name}: a latch needs its state, enable and data_in")
+    enable, data = expression(attrs["enable"]), expression(attrs["data_in"])
+    lines = [f"  reg {states[0]};", "  always @(*)", f"    if ({enable}) {states[0]} = {data};"]
+    used = " ".join(pin["attrs"].get(key, "") for pin in children(cell, "pin") for key in ("function", "three_state"))
+    if len(states) > 1 and re.search(rf"\b{re.escape(states[1])}\b", used):
+        lines.append(f"  wire {states[1]} = ~{states[0]};")
+    return lines, attrs["data_in"] if re.fullmatch(r"\w+", attrs["data_in"]) else None
 
 
 def expression(function):
@@ -132,6 +188,8 @@ def module(cell, source="the library"):
         lines.append(f"  output {', '.join(p['args'][0] for p in outputs)};")
     if inputs:
         lines.append(f"  input {', '.join(inputs)};")
+    stored, data = storage(cell, name)
+    lines += stored
     paths = []
     for pin in outputs:
         out = pin["args"][0]
@@ -164,7 +222,15 @@ def module(cell, source="the library"):
                 values = [rise, fall, off_rise, on_rise, off_fall, on_fall]
             else:
                 values = [rise, fall]
-            paths.append(f"    ({related} => {out}) = ({', '.join(f'{v:.4f}' for v in values)});")
+            edge = [EDGES[k.split("_")[0]] for k in kind if k in ("rising_edge", "falling_edge")]
+            if edge:
+                target = f"({out} +: {data})" if data else out
+                paths.append(f"    ({edge[0]} {related} => {target}) = ({', '.join(f'{v:.4f}' for v in values)});")
+            else:
+                paths.append(f"    ({related} => {out}) = ({', '.join(f'{v:.4f}' for v in values)});")
+    for pin in pins:
+        if pin["attrs"].get("direction") == "input":
+            paths += limits(pin, name)
     if paths:
         lines += ["  specify", *paths, "  endspecify"]
     lines.append("endmodule")

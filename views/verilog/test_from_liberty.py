@@ -38,6 +38,24 @@ class Generator(unittest.TestCase):
         # 01, 10, 0z, z1, 1z, z0
         self.assertIn("(A => Y) = (0.1100, 0.1200, 0.3100, 0.2100, 0.3200, 0.2200);", body)
 
+    def test_latch_stores_while_enabled(self):
+        status, out = run("cells.lib")
+        body = text(out, "case_latch")
+        self.assertIn("  reg IQ;\n  always @(*)\n    if (G) IQ = D;\n", body)
+        self.assertIn("assign Q = IQ;", body)
+        self.assertNotIn("IQN", body)
+
+    def test_latch_paths_and_largest_limits(self):
+        status, out = run("cells.lib")
+        body = text(out, "case_latch")
+        self.assertIn("(D => Q) = (0.4100, 0.4200);", body)
+        self.assertIn("(posedge G => (Q +: D)) = (0.5100, 0.5200);", body)
+        # the largest setup entry is in the rise table, the largest hold entry in the fall table
+        self.assertIn("$setuphold(negedge G, D, 0.3400, -0.0200);", body)
+
+    def test_latch_without_enable_fails(self):
+        self.assertEqual(run("latch_no_enable.lib")[0], 1)
+
     def test_cell_without_pins(self):
         status, out = run("cells.lib")
         self.assertIn("module case_fill ();", text(out, "case_fill"))

@@ -1,0 +1,15 @@
+`timescale 1ns/1ps
+// gentle_dice_1, written by views/verilog/from_liberty.py from views/lib/gentle_tt.lib; do not edit
+module gentle_dice_1 (Q, D, CLK, NCK);
+  output Q;
+  input D, CLK, NCK;
+  reg IQ;
+  always @(*)
+    if (CLK) IQ = D;
+  assign Q = IQ;
+  specify
+    (D => Q) = (0.5282, 0.4614);
+    (posedge CLK => (Q +: D)) = (0.5579, 0.4714);
+    $setuphold(negedge CLK, D, 1.6090, -0.0780);
+  endspecify
+endmodule

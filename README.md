@@ -35,11 +35,27 @@ The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_E
 | `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
 | `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
 
-Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The D input of `gentle_dice_1` must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. Its CLK and NCK pins must be driven as a complementary pair. Its Liberty and Verilog views are not built yet. The latches, clock buffer and larger drives are not built yet, and each stands in `signoff/pending`.
+Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells carry no ties, so a row needs `gentle_tap` at both ends and every 72 sites. The D input of `gentle_dice_1` must be driven by `sg13g2_inv_2` or a stronger cell, because D writes two storage nodes at once. Its CLK and NCK pins must be driven as a complementary pair. The QNUTL latch, clock buffer and larger drives are not built yet, and each stands in `signoff/pending`.
 
 ## Views
 
 `char/` characterises each cell on the netlist that `signoff extract` writes, with ngspice at the corners of the locked limits (tt: 1.20 V, 25 C; ss: 1.08 V, 125 C, worst-case R and C), into `views/lib/gentle_tt.lib` and `gentle_ss.lib`. Tables are 7 input slews by 7 loads (`char/grid.toml`), with the kit's thresholds and units. `gentle_c2_1` is a three-state cell (`function "!A"`, `three_state "A ^ B"`) with enable arcs and disable arcs measured against a 100 kohm pull to the other rail. Its tables hold for one input switching at a time; when A and B switch together it can be slower, by up to 3.4 times at 1 ns input slews. The Verilog delays are the tables' middle entries at tt.
+
+`gentle_dice_1` is a `latch` group (enable CLK, data_in D) whose output Q has a D-to-Q arc and a CLK-to-Q `rising_edge` arc, each 5 slews by 5 loads, and whose D pin has setup and hold against CLK falling on 2 by 2 slews (D by CLK, 0.01 and 1 ns). NCK is driven as the complement of CLK in every run, and the cell's `[[cell]]` entry in `signoff/gentle.toml` declares the pair legal. D writes N2 and N4 through the write gates, so the delay, energy and setup runs drive D through 1.55 kohm at tt and 2.41 kohm at ss, the chord resistance of the pull-up of `sg13g2_inv_2` (`benches/dice_write`). Delays from D are taken from the source's half-supply crossing, so they include the driver's own lag. Hold is searched with D driven directly, because a stiff driver corrupts the held value soonest.
+
+Setup and hold are found by bisection in one ngspice session per table. A 128 ps bracket (16 ps where the nearest point found gives a good guess) moves until it holds the edge and is then halved a fixed number of times, to 1 ps. A setup point fails when Q takes the wrong value, or when Q reaches its new value and later leaves it by more than 10% of the supply. Setup is searched at the least and the greatest Q load and the table takes the larger, and hold at the least load, where a disturbance of Q shows most. Pin capacitance is charge over swing, averaged over the open and held states. Leakage is given in all six states of D, CLK and the held Q. The Verilog model stores D while CLK is high, and its `$setuphold` takes the largest entries of the setup and hold tables.
+
+The figures below come from the `make lib` run that added the latch views. It took 126 s on two workers and 250 core-seconds, of which `gentle_dice_1` took 163 (502 search runs), `gentle_c2_1` 56, `gentle_buf_2` 21 and `gentle_inv_1` 10.
+
+| Figure of `gentle_dice_1` | tt | ss |
+|---|---|---|
+| Setup, D rising / falling (slews 0.01 ns) | 0.370 / 0.152 ns | 0.545 / 0.255 ns |
+| Hold, D rising / falling (slews 0.01 ns) | -0.095 / -0.078 ns | -0.145 / -0.126 ns |
+| D to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.528 / 0.461 ns | 0.777 / 0.706 ns |
+| CLK to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.558 / 0.471 ns | 0.815 / 0.724 ns |
+| Capacitance of D, CLK, NCK | 13.0, 2.30, 2.34 fF | 12.6, 2.24, 2.29 fF |
+
+In the capacitance runs of the same `make lib`, D drew 26 to 37 fF while open at tt, because it fights the storage devices, and 3.8 fF while held. A scratch run of `char/` with D driven through 1 ohm gave a setup of D rising of 0.098 ns and a D-to-Q rise of 0.282 ns at tt (same points), and signoff's arcs check passed every item on those tables. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
 
 ## Layout
 
@@ -52,7 +68,7 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 | `views/lef/` | committed LEF abstracts and the SITE |
 | `views/lib/` | Liberty at tt and ss, written by `char/` |
 | `views/verilog/` | Verilog models with specify blocks, and the script that writes them from the Liberty |
-| `char/` | the characteriser and the hand checks of the C-element's figures that signoff does not simulate |
+| `char/` | the characteriser, and the hand checks of the C-element's figures and the DICE latch's setup that signoff does not simulate as characterised |
 | `block/` | the first routed block: its netlist, the OpenROAD script and the KLayout merge |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | LEF and area checks, written cases and fault patches |
