@@ -68,8 +68,9 @@ First review
      - high
      - Smaller grids, warm-started bisection, one ngspice process per
        table.
-     - ``char/`` prints each cell's core-seconds. The ``make lib`` run
-       that added the DICE latch took 126 s on two workers (L4).
+     - ``char/`` prints each cell's core-seconds. With the DICE latch its
+       stage took 133 s on two workers in a ``make lib`` from an empty
+       build folder (L4).
    * - R8
      - ngspice ran on two threads unless its start-up file said otherwise.
      - high
@@ -443,7 +444,10 @@ step's characterisation runs and the signoff runs named in each row.
        swing, their overlaps and fringes, and, through the series device
        that the inputs turn on, its channel and the node beyond it,
        weighted by the share of the swing that the device passes. The
-       mean of the two off states is 3.53 fF, a ratio of 0.85.
+       mean of the two off states is 3.53 fF, a ratio of 0.85. On the
+       Liberty of the latch views step (2.810 fF) and the layout that
+       routes ``gentle_c2_1`` in 3 sites, ``make unit`` prints 3.414 fF, a
+       ratio of 0.82.
      - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
    * - C5
      - The C-element's Verilog was first written to hold its last driven
@@ -462,6 +466,8 @@ step's characterisation runs and the signoff runs named in each row.
      - ``char/handcheck.py`` compares the internal energy of a rise and a
        fall from A at the middle index point (3.780 fJ at tt) with the
        output node charged once, C_Y VDD^2 (4.314 fJ), a ratio of 0.88.
+       In the latch views step ``make unit`` prints 4.000 fJ against
+       4.046 fJ, a ratio of 0.99.
      - ``char/handcheck.py`` and ``tests/test_handcheck.py``.
 
 Latch views
@@ -469,9 +475,10 @@ Latch views
 
 ``char/`` characterises ``gentle_dice_1`` as a ``latch`` group (enable
 CLK, data_in D) at tt and ss, and ``views/verilog/from_liberty.py`` writes
-its Verilog with a ``$setuphold``. The figures below come from the
-``make lib`` run that added these views and from the scratch runs named in
-each row. The README gives the cell's setup, hold and delays.
+its Verilog with a ``$setuphold``. The figures below come from a
+``make lib`` run from an empty build folder, from signoff's arcs check on
+its Liberty, and from the scratch runs named in each row. The README gives
+the cell's setup, hold and delays.
 
 .. list-table::
    :header-rows: 1
@@ -514,8 +521,8 @@ each row. The README gives the cell's setup, hold and delays.
        the models load once. Each point starts from a 16 ps bracket about
        a guess from the nearest point found, and only then from 128 ps.
        The runs end 1 ns plus 20 kohm times the load after the later edge.
-       ``make lib`` took 126 s on two workers, 163 core-seconds of it for
-       ``gentle_dice_1``.
+       In a ``make lib`` from an empty build folder the stage took 133 s
+       on two workers, 172 core-seconds of it for ``gentle_dice_1``.
      - ``char/`` prints the core-seconds of each cell.
    * - L5
      - At the setup of D rising at tt (0.370 ns, least load), Q took its

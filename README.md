@@ -45,7 +45,7 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 
 Setup and hold are found by bisection in one ngspice session per table. A 128 ps bracket (16 ps where the nearest point found gives a good guess) moves until it holds the edge and is then halved a fixed number of times, to 1 ps. A setup point fails when Q takes the wrong value, or when Q reaches its new value and later leaves it by more than 10% of the supply. Setup is searched at the least and the greatest Q load and the table takes the larger, and hold at the least load, where a disturbance of Q shows most. Pin capacitance is charge over swing, averaged over the open and held states. Leakage is given in all six states of D, CLK and the held Q. The Verilog model stores D while CLK is high, and its `$setuphold` takes the largest entries of the setup and hold tables.
 
-The figures below come from the `make lib` run that added the latch views. It took 126 s on two workers and 250 core-seconds, of which `gentle_dice_1` took 163 (502 search runs), `gentle_c2_1` 56, `gentle_buf_2` 21 and `gentle_inv_1` 10.
+The figures below come from a `make lib` run from an empty `build` folder, which wrote the committed Liberty. Its characterisation stage took 133 s on two workers and 264 core-seconds, of which `gentle_dice_1` took 172 (502 search runs), `gentle_c2_1` 62, `gentle_buf_2` 20 and `gentle_inv_1` 10. The whole target, with the layouts and the extraction, took 3 min 26 s.
 
 | Figure of `gentle_dice_1` | tt | ss |
 |---|---|---|
@@ -55,7 +55,7 @@ The figures below come from the `make lib` run that added the latch views. It to
 | CLK to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.558 / 0.471 ns | 0.815 / 0.724 ns |
 | Capacitance of D, CLK, NCK | 13.0, 2.30, 2.34 fF | 12.6, 2.24, 2.29 fF |
 
-In the capacitance runs of the same `make lib`, D drew 26 to 37 fF while open at tt, because it fights the storage devices, and 3.8 fF while held. A scratch run of `char/` with D driven through 1 ohm gave a setup of D rising of 0.098 ns and a D-to-Q rise of 0.282 ns at tt (same points), and signoff's arcs check passed every item on those tables. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
+In the capacitance runs of that `make lib`, D drew 26 to 37 fF while open at tt, because it fights the storage devices, and 3.8 fF while held. A scratch run of `char/` with D driven through 1 ohm gave a setup of D rising of 0.098 ns and a D-to-Q rise of 0.282 ns at tt (same points), and signoff's arcs check passed every item on those tables. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
 
 ## Layout
 
