@@ -67,16 +67,20 @@ def within(hand, measured, tolerance=TOLERANCE):
 
 # --- Liberty ---------------------------------------------------------------
 
-def cell_text(liberty, cell):
-    start = liberty.find(f"cell ({cell})")
-    if start < 0:
-        raise HandError(f"no cell {cell} in the Liberty")
+def group_text(text, kind, name):
+    start = re.search(r"\b" + kind + r"\s*\(\s*" + re.escape(name) + r"\s*\)\s*\{", text)
+    if not start:
+        raise HandError(f"no {kind} {name} in the Liberty")
     depth = 0
-    for end in range(liberty.index("{", start), len(liberty)):
-        depth += {"{": 1, "}": -1}.get(liberty[end], 0)
+    for end in range(start.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
         if depth == 0:
-            return liberty[start:end + 1]
-    raise HandError(f"cell {cell} is not closed")
+            return text[start.start():end + 1]
+    raise HandError(f"{kind} {name} is not closed")
+
+
+def cell_text(liberty, cell):
+    return group_text(liberty, "cell", cell)
 
 
 def numbers(text):
@@ -267,21 +271,9 @@ def check_disable(tables, loads, pull, output_cap, thresholds):
 
 # --- the latch, by a second simulation ---------------------------------------
 
-def pin_text(cell, pin):
-    start = re.search(r"pin\s*\(\s*" + pin + r"\s*\)\s*\{", cell)
-    if not start:
-        raise HandError(f"no pin {pin}")
-    depth = 0
-    for end in range(start.end() - 1, len(cell)):
-        depth += {"{": 1, "}": -1}.get(cell[end], 0)
-        if depth == 0:
-            return cell[start.start():end + 1]
-    raise HandError(f"pin {pin} is not closed")
-
-
 def timing_tables(cell, pin, related, kind, forms):
     """The tables of the timing group of pin with this related pin and timing_type."""
-    body = pin_text(cell, pin)
+    body = group_text(cell, "pin", pin)
     for group in re.split(r"\btiming\s*\(\s*\)", body)[1:]:
         if (re.search(r'related_pin\s*:\s*"?' + related + r'"?\s*;', group)
                 and re.search(r"timing_type\s*:\s*" + kind + r"\s*;", group)):
