@@ -8,7 +8,7 @@ KIND_gentle_dice_1 := -order cells/gentle_dice_1.order
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
 HARDENING_JOBS ?= 2
-LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1
+LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1
 LIBS := build/lib/gentle_tt.lib build/lib/gentle_ss.lib
 CHAR := $(filter-out char/handcheck.py,$(wildcard char/*.py)) $(wildcard char/*.toml)
 HARDENING := $(wildcard hardening/*.py hardening/*.toml hardening/lists/*.toml) char/spice.py char/handcheck.py
@@ -51,9 +51,6 @@ $(LIBS) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=views/lef/%.lef)
 # critical charge and node spacing of the DICE latch, on the netlist that
 # signoff's own hit bench simulates
 hardening: build/hardening/critical_charge.txt build/hardening/spacing.txt
-
-build/extracted/gentle_dice_1.spice: build/gentle/gentle_dice_1.txt
-	signoff extract signoff/gentle.toml gentle_dice_1
 
 build/hardening/critical_charge.txt: build/extracted/gentle_dice_1.spice $(HARDENING) signoff/gentle.limits.toml
 	$(PYTHON_EXE) -m hardening.study --jobs $(HARDENING_JOBS)
