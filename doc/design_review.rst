@@ -562,7 +562,9 @@ the cell's setup, hold and delays.
      - ``views/lef/gentle_dice_1.lef`` gives D the direction OUTPUT,
        because ``gentle::directions`` takes every port on a drain or
        source for an output. D reaches only the write gates' diffusions.
-     - Not fixed in the views step. The schematic's ``*.PININFO`` line
-       gives D:I, and GENTLE can take the directions from it.
-     - Pending (``gentle:liberty:gentle_dice_1/*/pins``).
+     - Fixed. GENTLE's netlist reader takes each port's direction from
+       the schematic's ``*.PININFO`` line (D:I), and falls back to the
+       drain and source rule only for a port that the line leaves out.
+     - ``gentle/tests/netlist.test`` (netlist-5.1, netlist-5.2),
+       signoff's liberty pin items.
 

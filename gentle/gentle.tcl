@@ -16,8 +16,15 @@ proc gentle::say {text} {
 
 proc gentle::directions {cell} {
     set result [dict create]
+    set stated [expr {[dict exists $cell directions] ? [dict get $cell directions] : {}}]
     foreach p [dict get $cell ports] {
         if {$p in {VDD VSS}} continue
+        # the schematic's direction first, else an output wherever the port
+        # reaches a drain or source
+        if {[dict exists $stated $p]} {
+            dict set result $p [dict get $stated $p]
+            continue
+        }
         set kind input
         foreach d [dict get $cell devices] {
             if {$p eq [dict get $d drain] || $p eq [dict get $d source]} {

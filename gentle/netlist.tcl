@@ -177,7 +177,29 @@ proc gentle::netlist::parse {text {source <string>}} {
     if {$state eq "inside"} {
         Fail $source $cellLine ".subckt $cell has no .ends"
     }
-    return [dict create cell $cell ports $ports devices $devices]
+    return [dict create cell $cell ports $ports devices $devices \
+        directions [Pininfo $text $source $ports]]
+}
+
+# pin directions from xschem's *.PININFO comment, PORT:I, :O or :B; none
+# where the netlist has no such line
+proc gentle::netlist::Pininfo {text source ports} {
+    set result [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {![regexp -nocase {^\s*\*\.pininfo\s(.*)$} $line -> fields]} continue
+        foreach field [regexp -all -inline {\S+} $fields] {
+            if {![regexp {^(.+):([IOB])$} $field -> port kind]} {
+                Fail $source $n "*.PININFO entry $field is not PORT:I, PORT:O or PORT:B"
+            }
+            if {$port ni $ports} {
+                Fail $source $n "*.PININFO names $port, which is not a port of the .subckt"
+            }
+            dict set result $port [dict get {I input O output B inout} $kind]
+        }
+    }
+    return $result
 }
 
 # one M card as a device dict, with w the total width over all fingers

@@ -98,7 +98,7 @@ test netlist-1.1 {good inverter: cell, ports, device values} -body {
 test netlist-1.2 {result dict has exactly the documented keys} -body {
     set c [gentle::netlist::read [file join $cases inv_good.spice]]
     list [dict keys $c] [dict keys [lindex [dict get $c devices] 0]]
-} -result {{cell ports devices} {name type drain gate source body w l nf m}}
+} -result {{cell ports devices directions} {name type drain gate source body w l nf m}}
 
 test netlist-1.3 {continuation lines join into one device card} -body {
     set c [gentle::netlist::read [file join $cases continuation.spice]]
@@ -118,7 +118,7 @@ test netlist-1.5 {parse a string; model names and keywords in any case} -body {
 
 test netlist-1.6 {a cell with no devices} -body {
     gentle::netlist::parse ".subckt tap VDD VSS\n.ends\n"
-} -result {cell tap ports {VDD VSS} devices {}}
+} -result {cell tap ports {VDD VSS} devices {} directions {}}
 
 # bad netlists
 
@@ -317,5 +317,20 @@ test netlist-4.2 {the DICE latch keeps its node names N1 to N4 through the expor
     }
     list [dict get $cell ports] [lsort [lsearch -all -inline -regexp [lsort -unique $nets] {^N[0-9]$}]]
 } -result {{D CLK NCK Q VDD VSS} {N1 N2 N3 N4}}
+
+# pin directions
+
+test netlist-5.1 {*.PININFO gives each port its direction, and a netlist without one gives none} -body {
+    set text ".subckt t D Q VDD VSS\n*.PININFO D:I Q:O VDD:B VSS:B\nMM1 Q D VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n.ends"
+    list [dict get [gentle::netlist::parse $text] directions] \
+        [dict get [gentle::netlist::parse [string map {"*.PININFO D:I Q:O VDD:B VSS:B\n" ""} $text]] directions]
+} -result {{D input Q output VDD inout VSS inout} {}}
+
+test netlist-5.2 {a garbled *.PININFO entry or one naming no port fails with its line} -body {
+    lmap info {{D:X Q:O} {D:I Z:O} {D Q:O}} {
+        set text ".subckt t D Q VDD VSS\n*.PININFO $info\nMM1 Q D VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n.ends"
+        list [catch {gentle::netlist::parse $text} message] [string match "netlist: <string>:2: *" $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
 
 cleanupTests

@@ -10,7 +10,7 @@ MACRO gentle_dice_1
   SYMMETRY X Y ;
   SITE gentle_site ;
   PIN D
-    DIRECTION OUTPUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNADIFFAREA 2.063600 ;
     PORT
