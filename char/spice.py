@@ -62,7 +62,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(folder, lines):
+def prepare(folder, lines):
     os.makedirs(folder, exist_ok=True)
     for name in os.listdir(folder):
         if name.endswith(".txt"):
@@ -72,6 +72,9 @@ def run(folder, lines):
     with open(os.path.join(folder, "deck.cir"), "w") as f:
         f.write("\n".join(lines) + "\n.end\n")
 
+
+def run(folder, lines):
+    prepare(folder, lines)
     env = dict(os.environ, SPICE_USERINIT_DIR=folder)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env, capture_output=True,
@@ -91,14 +94,7 @@ class Session:
 
     def __init__(self, folder, lines):
         self.folder, self.count = folder, 0
-        os.makedirs(folder, exist_ok=True)
-        for name in os.listdir(folder):
-            if name.endswith(".txt"):
-                os.remove(os.path.join(folder, name))
-        with open(os.path.join(folder, ".spiceinit"), "w") as f:
-            f.write(spiceinit())
-        with open(os.path.join(folder, "deck.cir"), "w") as f:
-            f.write("\n".join(lines) + "\n.end\n")
+        prepare(folder, lines)
         self.log = open(os.path.join(folder, "ngspice.log"), "w")
         env = dict(os.environ, SPICE_USERINIT_DIR=folder)
         self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, env=env, text=True, bufsize=1,
