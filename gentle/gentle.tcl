@@ -106,9 +106,9 @@ proc gentle::run {arguments} {
             if {[dict get $options -order] ne {}} {
                 # a stated order is the one candidate, measured and routed
                 # like any other
-                set order [gentle::place::stated $fingers [dict get $options -order]]
-                lassign [gentle::place::measure $order $uses] gates sites
-                set candidates [list [list $order $sites [gentle::place::density $order] $gates]]
+                lassign [gentle::place::stated $fingers [dict get $options -order]] order slack
+                lassign [gentle::place::measure $order $uses $slack] gates sites
+                set candidates [list [list $order $sites [gentle::place::density $order] $gates $slack]]
                 lappend report "fingers [llength $fingers]" "columns [llength $order]" \
                     "candidates 1 (the order stated in [file tail [dict get $options -order]])" \
                     "widths found $sites sites"

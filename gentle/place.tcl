@@ -327,18 +327,19 @@ proc gentle::place::compare {a b} {
 # the same ordering wider by extra sites, with the room put in each gap in
 # turn, then at either end, where it gives pins a column beside the devices
 proc gentle::place::widened {candidate uses extra} {
-    lassign $candidate order sites density
+    lassign $candidate order sites density - base
     set n [llength $order]
     if {$n < 2} { return {} }
+    if {![llength $base]} { set base [lrepeat [expr {$n - 1}] 0] }
     set site [gentle::slice::get site]
-    lassign [measure $order $uses] gates natural
+    lassign [measure $order $uses $base] gates natural
     set room [expr {$extra * $site}]
     set ends [list [list $order [expr {$natural + $extra}] $density [lmap g $gates {expr {$g + $room}}]] \
         [list $order [expr {$natural + $extra}] $density $gates]]
     set result {}
     for {set g 0} {$g < $n - 1} {incr g} {
-        set slack [lrepeat [expr {$n - 1}] 0]
-        lset slack $g $room
+        set slack $base
+        lset slack $g [expr {[lindex $base $g] + $room}]
         lassign [measure $order $uses $slack] gates wide
         if {$wide == $natural + $extra} {
             lappend result [list $order $wide $density $gates]
@@ -711,8 +712,10 @@ proc gentle::place::ranked {} {
 
 # a column order stated for a cell: one column a line, "P LEFT N LEFT", each
 # half a finger named DEVICE or DEVICE.INDEX with the net on its left, or
-# "- -" for a half left empty; '#' starts a comment. Every finger is used
-# exactly once, and an error names the line that breaks this
+# "- -" for a half left empty, and "room N" between two columns for N sites
+# more between them; '#' starts a comment. Every finger is used exactly once,
+# and an error names the line that breaks this. Returns the order and the
+# room of each gap
 proc gentle::place::stated {fingers path} {
     if {[catch {open $path r} channel]} {
         error "place: cannot read the stated order $path"
@@ -721,11 +724,23 @@ proc gentle::place::stated {fingers path} {
     close $channel
     set used [dict create]
     set order {}
+    set slack {}
+    set room 0
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim [regsub {#.*$} $line {}]]
         if {$line eq {}} continue
+        if {[lindex $line 0] eq "room"} {
+            if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]] || [lindex $line 1] < 1} {
+                error "place: $path line $number: room is \"room N\" with N a whole number of sites"
+            }
+            if {![llength $order] || $room} {
+                error "place: $path line $number: room stands between two columns"
+            }
+            set room [expr {[lindex $line 1] * [gentle::slice::get site]}]
+            continue
+        }
         if {[catch {llength $line} count] || $count != 4} {
             error "place: $path line $number: a column is four words, P LEFT N LEFT: $line"
         }
@@ -763,7 +778,12 @@ proc gentle::place::stated {fingers path} {
         if {[dict get $col p] eq {} && [dict get $col n] eq {}} {
             error "place: $path line $number: a column with neither half"
         }
+        if {[llength $order]} { lappend slack $room }
+        set room 0
         lappend order $col
+    }
+    if {$room} {
+        error "place: $path: room after the last column"
     }
     foreach f $fingers {
         set name [dict get $f device]
@@ -772,5 +792,5 @@ proc gentle::place::stated {fingers path} {
             error "place: $path: finger $name is not in the stated order"
         }
     }
-    return $order
+    return [list $order $slack]
 }

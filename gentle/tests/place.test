@@ -275,7 +275,7 @@ test place-6.6 {QNUTL: the bounded search reaches the Euler bound of five breaks
 
 proc statedOf {file} {
     lassign [prep buf] cell fs uses cols
-    gentle::place::stated $fs [file join $::cases order $file]
+    lindex [gentle::place::stated $fs [file join $::cases order $file]] 0
 }
 
 test place-7.1 {a stated order reads into its columns, each finger turned to its left net} -body {
@@ -300,5 +300,23 @@ test place-7.3 {widening puts the room in each gap, then before the first column
         [expr {[lindex $first 3] eq [lmap g $gates {expr {$g + 2 * $site}}]}] \
         [expr {[lindex $last 1] - $sites}] [expr {[lindex $last 3] eq $gates}]
 } -result {4 2 1 2 1}
+
+test place-7.4 {room between two columns widens that gap only, and widening keeps it} -body {
+    lassign [prep buf] cell fs uses cols
+    lassign [gentle::place::stated $fs [file join $::cases order room.order]] order slack
+    lassign [gentle::place::measure $order $uses] plain narrow
+    lassign [gentle::place::measure $order $uses $slack] roomy wide
+    set site [gentle::slice::get site]
+    set widened [lindex [gentle::place::widened [list $order $wide 0 $roomy $slack] $uses 1] end]
+    list $slack [expr {$wide - $narrow}] [expr {[lindex $roomy 0] == [lindex $plain 0]}] \
+        [expr {[lindex $roomy 1] - [lindex $plain 1] == 2 * $site}] [expr {[lindex $widened 3] eq $roomy}] \
+        [expr {[lindex $widened 1] == $wide + 1}]
+} -result [list [list [expr {2 * 96}] 0] 2 1 1 1 1]
+
+test place-7.5 {room at either end, of no sites or not in sites fails, naming its line} -body {
+    lmap file {room_first room_last room_zero room_garbled} {
+        list $file [catch {statedOf $file.order} message] [lindex [regexp -inline {line [0-9]+|after the last column} $message] 0]
+    }
+} -result {{room_first 1 {line 2}} {room_last 1 {after the last column}} {room_zero 1 {line 3}} {room_garbled 1 {line 3}}}
 
 cleanupTests
