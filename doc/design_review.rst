@@ -333,10 +333,11 @@ DICE latch step
        end. (4) The P write gates are 0.84 um, not 0.90 um, so that the CLK
        contact, the passing N4 trunk and the NCK contact fit between the
        write gates' diffusions; the drive margin at ss falls from 1.33 to
-       1.27. The latch routes at 16 sites (try 10 of 17, 156,047 trials,
-       50 s in this session's run), against 17 sites for the kit's
-       unhardened ``sg13g2_dlhq_1``, and passes drc, lvs, pex, lef and
-       abutment. The choice search also routes ``gentle_c2_1`` at its
+       1.27. The latch routed at 16 sites (try 10 of 17, 156,047 trials,
+       50 s), against 17 sites for the kit's unhardened
+       ``sg13g2_dlhq_1``, and passed drc, lvs, pex, lef and abutment. With
+       the room of D6 it routes at 18 sites (try 10 of 17, 184,752
+       trials). The choice search also routes ``gentle_c2_1`` at its
        natural 3 sites, where it took 4 before.
      - ``gentle/tests/route.test`` (route-5.2, route-10.1 to route-10.5),
        ``gentle/tests/place.test`` (place-7.1 to place-7.3), signoff's
@@ -350,9 +351,13 @@ DICE latch step
        storage columns. A single strike between them can collect on both
        nodes of a pair that flips the latch, which the single-hit row does
        not model. N1 and N3 are 1.530 um apart.
-     - Not fixed. Room in that gap, or an order that puts a storage column
-       between the two drains, would part them.
-     - Pending (``plan:layout:dice_n2n4_spacing``).
+     - Fixed by two sites of room in that gap, stated in
+       ``cells/gentle_dice_1.order`` (``room 2``). An order with the write
+       gates standing alone and a storage column beside them did not route
+       in a scratch run. The latch is 18 sites wide, one more than
+       ``sg13g2_dlhq_1``.
+     - ``make hardening`` (``build/hardening/spacing.txt``),
+       ``gentle/tests/place.test`` (place-7.4, place-7.5).
 
 First routed block
 ------------------
@@ -375,12 +380,15 @@ With four ``gentle_dice_1`` latches, their clock buffer and inverter and
 four output buffers added (67 instances: 19 ``gentle_inv_1``, 21
 ``gentle_buf_2``, 8 ``gentle_c2_1``, 4 ``gentle_dice_1``, 8
 ``sg13g2_dfrbp_1`` and 7 ``sg13g2_nand2_1``), the run of ``make block``
-after commit 954c759 inserted the same 24 end taps and 14 row taps and 556
-``gentle_fill_1``, placed the latches in the N and FS orientations at 50 %
-utilisation of a 2003 um2 core, and left 18, 3, 2, 1, 1 and then 0
-detailed-routing violations after its iterations. The ``gentle_dice_1``
-instances have no Liberty cell yet, so the block's timing report leaves
-them out.
+after commit 954c759 (16-site latches) inserted the same 24 end taps and 14
+row taps and 556 ``gentle_fill_1``, placed the latches in the N and FS
+orientations at 50 % utilisation of a 2003 um2 core, and left 18, 3, 2, 1,
+1 and then 0 detailed-routing violations after its iterations. The run
+after commit f83457d, with the 18-site latches and their Liberty, placed 548
+fills at 50 % utilisation, again with the latches in N and FS, and left 20,
+1, 1 and then 0 violations. Its timing report gives a worst setup slack of
+0.00 ns, because the paths through the transparent latches borrow time, and
+0.40 ns of hold slack, for the record only.
 
 .. list-table::
    :header-rows: 1
@@ -501,9 +509,11 @@ Latch views
 ``char/`` characterises ``gentle_dice_1`` as a ``latch`` group (enable
 CLK, data_in D) at tt and ss, and ``views/verilog/from_liberty.py`` writes
 its Verilog with a ``$setuphold``. The figures below come from a
-``make lib`` run from an empty build folder, from signoff's arcs check on
-its Liberty, and from the scratch runs named in each row. The README gives
-the cell's setup, hold and delays.
+``make lib`` run from an empty build folder on the 16-site layout (after
+commit 954c759), from signoff's arcs check on its Liberty, and from the
+scratch runs named in each row. The 18-site layout of D6 moves the table
+figures by under 2% (the README gives the cell's setup, hold and delays
+from the run after commit f83457d); the rows were not run again on it.
 
 .. list-table::
    :header-rows: 1

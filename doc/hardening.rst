@@ -158,7 +158,7 @@ extraction. It makes 24 runs at each corner and prints these figures.
      - the largest delivered-charge error of the runs
      - none
 
-Results of ``signoff run --only spec,faults`` at commit ``1e78bf6``:
+Results of ``signoff run`` after commit ``f83457d``:
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +191,8 @@ that flipped is reported. The flip is taken to be monotonic in the charge.
 A list that flips already at the first grid step is reported as such,
 because its critical charge may lie lower.
 
-Made by ``make hardening`` at commit ``1e78bf6`` (176 runs, 141 s on one
-worker):
+Made by ``make hardening`` at commit ``f83457d`` (176 runs, 86 s on two
+workers):
 
 .. list-table::
    :header-rows: 1
@@ -230,32 +230,33 @@ worker):
      - not upset
    * - N1, N3
      - 1
-     - 8.44 fC
-     - 13.89 fC
-     - 7.56 fC
+     - 8.61 fC
+     - 14.06 fC
+     - 7.73 fC
      - 10.37 fC
    * - N1, N3
      - 0
      - 8.96 fC
-     - 9.84 fC
+     - 9.67 fC
      - 8.44 fC
      - 8.09 fC
    * - N2, N4
      - 1
-     - 8.09 fC
-     - 9.84 fC
-     - 7.21 fC
      - 8.44 fC
+     - 10.20 fC
+     - 7.56 fC
+     - 8.79 fC
    * - N2, N4
      - 0
-     - 8.61 fC
-     - 14.41 fC
-     - 7.56 fC
-     - 10.90 fC
+     - 8.79 fC
+     - 14.59 fC
+     - 7.73 fC
+     - 11.07 fC
 
 "Not upset" holds up to the 45 fC ceiling in both states. The least
-critical charge of the cell is 8.09 fC at tt and 7.21 fC at ss (``paper``,
-N2, N4, Q = 1), and 9.84 fC and 8.09 fC with the ``slow`` shape.
+critical charge of the cell is 8.44 fC at tt and 7.56 fC at ss (``paper``,
+N2, N4, Q = 1), and 9.67 fC and 8.09 fC with the ``slow`` shape (N1, N3,
+Q = 0).
 
 Hand check
 ----------
@@ -270,7 +271,7 @@ that N1 drives, whose channel counts only for the share of the swing above
 the threshold (0.5 V). The figures must agree within a factor of 1.3 either
 way, so a factor of two fails.
 
-Made by ``make hardening`` at commit ``1e78bf6``:
+Made by ``make hardening`` at commit ``f83457d``:
 
 .. list-table::
    :header-rows: 1
@@ -282,11 +283,11 @@ Made by ``make hardening`` at commit ``1e78bf6``:
      - 8.15 fF (wiring 2.27, junctions 0.22, overlap and fringe 0.27,
        gates 5.40)
    * - Hand value, C times 1.20 V
-     - 9.79 fC
+     - 9.78 fC
    * - Simulated critical charge
-     - 8.44 fC
+     - 8.61 fC
    * - Ratio
-     - 0.86
+     - 0.88
 
 Node spacing
 ------------
@@ -296,7 +297,7 @@ Metal1 or Metal2 through Via1, Metal1 and the contacts to the diffusion that
 is left when the gates are cut out. It reports the least distance between
 the diffusions of the two nets of every injected pair.
 
-Made by ``make hardening`` at commit ``1e78bf6``, from
+Made by ``make hardening`` at commit ``f83457d``, from
 ``build/gds/gentle_dice_1.gds``:
 
 .. list-table::
@@ -310,13 +311,14 @@ Made by ``make hardening`` at commit ``1e78bf6``, from
      - 1.530 um
      - the N drains of the N1 and N3 drivers
    * - N2, N4
-     - 0.210 um
+     - 1.170 um
      - the N drain of the N2 write gate and the N drain of the N4 driver,
-       adjacent islands at the kit's least active spacing
+       two sites of room apart
 
-Note that N2 and N4 are the two nodes of a pair that flips the latch, and
-that their drains lie at the least spacing the rules allow. A single strike
-between them can collect on both, which the single-hit row does not model.
+The two sites of room between the write gates and the storage columns are
+stated in ``cells/gentle_dice_1.order``. Without them the two drains were
+neighbouring islands 0.210 um apart, at the kit's least active spacing
+(design review, D6).
 
 Faults
 ------

@@ -6,7 +6,7 @@ MACRO gentle_dice_1
   CLASS CORE ;
   FOREIGN gentle_dice_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.680 BY 3.780 ;
+  SIZE 8.640 BY 3.780 ;
   SYMMETRY X Y ;
   SITE gentle_site ;
   PIN D
@@ -42,7 +42,7 @@ MACRO gentle_dice_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal2 ;
-        RECT 6.860 2.520 7.060 3.360 ;
+        RECT 7.820 2.520 8.020 3.360 ;
     END
   END Q
   PIN VDD
@@ -51,7 +51,7 @@ MACRO gentle_dice_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 7.680 4.000 ;
+        RECT 0.000 3.560 8.640 4.000 ;
     END
   END VDD
   PIN VSS
@@ -60,16 +60,16 @@ MACRO gentle_dice_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 7.680 0.220 ;
+        RECT 0.000 -0.220 8.640 0.220 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.105 0.300 7.145 3.480 ;
+        RECT 0.105 0.300 8.105 3.480 ;
       LAYER Metal1 ;
-        RECT 0.175 0.400 7.105 3.380 ;
+        RECT 0.175 0.400 8.065 3.380 ;
       LAYER Metal2 ;
-        RECT 2.135 0.470 4.715 3.310 ;
+        RECT 2.135 0.470 5.675 3.310 ;
   END
 END gentle_dice_1
 END LIBRARY

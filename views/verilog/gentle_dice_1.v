@@ -8,8 +8,8 @@ module gentle_dice_1 (Q, D, CLK, NCK);
     if (CLK) IQ = D;
   assign Q = IQ;
   specify
-    (D => Q) = (0.5282, 0.4614);
-    (posedge CLK => (Q +: D)) = (0.5579, 0.4714);
-    $setuphold(negedge CLK, D, 1.6090, -0.0780);
+    (D => Q) = (0.5327, 0.4628);
+    (posedge CLK => (Q +: D)) = (0.5627, 0.4732);
+    $setuphold(negedge CLK, D, 1.6100, -0.0760);
   endspecify
 endmodule

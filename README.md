@@ -19,7 +19,7 @@ The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_b
 
 The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
 
-`-order FILE` states a cell's column order, one column a line (P finger and the net on its left, N finger and the net on its left). GENTLE then skips its search and routes that order, widened as above. Only `gentle_dice_1` states one (`cells/gentle_dice_1.order`), because no order from the search routes.
+`-order FILE` states a cell's column order, one column a line (P finger and the net on its left, N finger and the net on its left), with `room N` between two columns for N sites more between them. GENTLE then skips its search and routes that order, widened as above. Only `gentle_dice_1` states one (`cells/gentle_dice_1.order`), because no order from the search routes.
 
 ## Tools
 
@@ -32,7 +32,7 @@ The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_E
 | `gentle_inv_1` | inverter | 3 | `sg13g2_inv_1` (3) |
 | `gentle_buf_2` | buffer | 5 | `sg13g2_buf_2` (5) |
 | `gentle_c2_1` | inverting 2-input C-element, no keeper | 3 | none |
-| `gentle_dice_1` | DICE latch, transparent while CLK is high, with NCK its complement | 16 | `sg13g2_dlhq_1` (17, not hardened) |
+| `gentle_dice_1` | DICE latch, transparent while CLK is high, with NCK its complement | 18 | `sg13g2_dlhq_1` (17, not hardened) |
 | `gentle_tap` | NWell tie to VDD, substrate tie to VSS | 1 | none |
 | `gentle_fill_1` | rails, NWell and pSD only | 1 | `sg13g2_fill_1` (1) |
 
@@ -46,17 +46,17 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 
 Setup and hold are found by bisection in one ngspice session per table. A 128 ps bracket (16 ps where the nearest point found gives a good guess) moves until it holds the edge and is then halved a fixed number of times, to 1 ps. A setup point fails when Q takes the wrong value, or when Q reaches its new value and later leaves it by more than 10% of the supply. Setup is searched at the least and the greatest Q load and the table takes the larger, and hold at the least load, where a disturbance of Q shows most. Pin capacitance is charge over swing, averaged over the open and held states. Leakage is given in all six states of D, CLK and the held Q. The Verilog model stores D while CLK is high, and its `$setuphold` takes the largest entries of the setup and hold tables.
 
-The figures below come from a `make lib` run from an empty `build` folder, which wrote the committed Liberty. Its characterisation stage took 133 s on two workers and 264 core-seconds, of which `gentle_dice_1` took 172 (502 search runs), `gentle_c2_1` 62, `gentle_buf_2` 20 and `gentle_inv_1` 10. The whole target, with the layouts and the extraction, took 3 min 26 s.
+The figures below come from the `make lib` run after commit f83457d that wrote the committed Liberty, on the 18-site layout. Its characterisation stage took 89 s on two workers and 177 core-seconds, of which `gentle_dice_1` took 115 (502 search runs), `gentle_c2_1` 42, `gentle_buf_2` 13 and `gentle_inv_1` 7.
 
 | Figure of `gentle_dice_1` | tt | ss |
 |---|---|---|
-| Setup, D rising / falling (slews 0.01 ns) | 0.370 / 0.152 ns | 0.545 / 0.255 ns |
-| Hold, D rising / falling (slews 0.01 ns) | -0.095 / -0.078 ns | -0.145 / -0.126 ns |
-| D to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.528 / 0.461 ns | 0.777 / 0.706 ns |
-| CLK to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.558 / 0.471 ns | 0.815 / 0.724 ns |
-| Capacitance of D, CLK, NCK | 13.0, 2.30, 2.34 fF | 12.6, 2.24, 2.29 fF |
+| Setup, D rising / falling (slews 0.01 ns) | 0.373 / 0.152 ns | 0.550 / 0.257 ns |
+| Hold, D rising / falling (slews 0.01 ns) | -0.095 / -0.076 ns | -0.145 / -0.123 ns |
+| D to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.533 / 0.463 ns | 0.786 / 0.709 ns |
+| CLK to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.563 / 0.473 ns | 0.824 / 0.727 ns |
+| Capacitance of D, CLK, NCK | 13.2, 2.29, 2.33 fF | 12.9, 2.23, 2.29 fF |
 
-In the capacitance runs of that `make lib`, D drew 26 to 37 fF while open at tt, because it fights the storage devices, and 3.8 fF while held. A scratch run of `char/` with D driven through 1 ohm gave a setup of D rising of 0.098 ns and a D-to-Q rise of 0.282 ns at tt (same points), and signoff's arcs check passed every item on those tables. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
+In the capacitance runs of the `make lib` on the 16-site layout (after commit 954c759), D drew 26 to 37 fF while open at tt, because it fights the storage devices, and 3.8 fF while held. A scratch run of `char/` on that layout with D driven through 1 ohm gave a setup of D rising of 0.098 ns and a D-to-Q rise of 0.282 ns at tt (same points), and signoff's arcs check passed every item on those tables. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
 
 ## Layout
 
