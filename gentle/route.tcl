@@ -1266,12 +1266,16 @@ proc gentle::route::route {order gates sites ports uses} {
     foreach {doglegs jumpers downward search} {0 0 1 fill  0 0 0 fill  1 0 1 fill  1 0 0 fill
             0 1 1 fill  0 1 0 fill  1 1 1 fill  1 1 0 fill  1 0 1 choice  1 1 1 choice} {
         set trim [expr {$search eq "choice" ? $step : 0}]
-        lassign [fixed $order $gates $width $uses $trim] shapes terminals lines
-        foreach s $shapes {
-            if {[set c [clash [lsearch -all -inline -not -exact $shapes $s] [list $s] $width]] ne {}} {
-                error "route: placement clash [lindex $c 1] with $s"
+        if {![info exists placement($trim)]} {
+            set placement($trim) [fixed $order $gates $width $uses $trim]
+            set shapes [lindex $placement($trim) 0]
+            foreach s $shapes {
+                if {[set c [clash [lsearch -all -inline -not -exact $shapes $s] [list $s] $width]] ne {}} {
+                    error "route: placement clash [lindex $c 1] with $s"
+                }
             }
         }
+        lassign $placement($trim) shapes terminals lines
         if {[catch {
             lassign [terminals $terminals $lines $ports $jumpers] signal terms
             lassign [place_jumpers $terms $shapes $ports $width] terms base
