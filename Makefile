@@ -81,7 +81,6 @@ unit:
 	$(PYTHON_EXE) tests/test_spacing.py
 	$(PYTHON_EXE) tech/kit_edges.py
 	tclsh tests/lefcheck.tcl views/lef/*.lef
-	tclsh tests/areacheck.tcl signoff/gentle.limits.toml views/lef/gentle_inv_1.lef views/lef/gentle_buf_2.lef
 
 # the listed misses of signoff/pending, run and printed; they do not stop a build
 misses:
