@@ -118,7 +118,7 @@ proc gentle::run {arguments} {
                 set widths {}
                 foreach c $candidates { lappend widths [lindex $c 1] }
                 lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
-                    "candidates [llength $candidates] (mirror images counted once)" \
+                    "candidates [llength $candidates] (mirror images and exchanged fingers counted once)" \
                     "widths found [lsort -integer -unique $widths] sites"
                 if {[info exists gentle::place::last_search] && [llength $fingers] > [dict get $options -limit]} {
                     lappend report "search $gentle::place::last_search"

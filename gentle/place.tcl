@@ -261,8 +261,8 @@ proc gentle::place::distinct {candidates} {
     set seen [dict create]
     set unique {}
     foreach c $candidates {
-        set key [signature [lindex $c 0]]
-        set mirror [signature [mirror [lindex $c 0]]]
+        set key [layout [lindex $c 0]]
+        set mirror [layout [mirror [lindex $c 0]]]
         if {[dict exists $seen $key] || [dict exists $seen $mirror]} continue
         dict set seen $key 1
         lappend unique $c
@@ -314,6 +314,12 @@ proc gentle::place::signature {order} {
         }
     }
     return $s
+}
+
+# the signature without finger numbers: fingers of one device are alike, so
+# orders that only exchange them draw the same layout
+proc gentle::place::layout {order} {
+    return [regsub -all {/[0-9]+/} [signature $order] {/}]
 }
 
 proc gentle::place::compare {a b} {
@@ -688,17 +694,13 @@ proc gentle::place::remember {order sites density} {
     }
 }
 
-# the signature of an order, and the lesser of it and its mirror image's
+# the signature of an order, and the pool's key: the lesser of its layout
+# and its mirror image's
 proc gentle::place::signatures {order} {
     set own [signature $order]
-    set other {}
-    foreach col [lreverse $order] {
-        foreach row {p n} {
-            set f [dict get $col $row]
-            lappend other [expr {$f eq {} ? "-" : "[dict get $f device]/[dict get $f index]/[dict get $f right]"}]
-        }
-    }
-    return [list $own [expr {[string compare $other $own] < 0 ? $other : $own}]]
+    set mine [layout $order]
+    set other [layout [mirror $order]]
+    return [list $own [expr {[string compare $other $mine] < 0 ? $other : $mine}]]
 }
 
 # the best keep entries of the pool, in compare order

@@ -11,6 +11,8 @@ namespace eval gentle::route {
     variable spent 0
     # the count stated for one cell
     variable cell_trials 400000
+    # sets of gate pad places tried against a cycle of vertical constraints
+    variable untangle_tries 243
 }
 
 proc gentle::route::allow {count} {
@@ -134,6 +136,52 @@ proc gentle::route::clash {shapes fresh width} {
         }
     }
     return {}
+}
+
+# the first Via1 that its net's Metal1 or Metal2 does not enclose as the
+# kit's V1.c, V1.c1, M2.c and M2.c1 read: the side rule on every side, and
+# the end rule on one of each two sides that meet at a corner, so that only
+# two opposite sides may both fall short of it. Returns {via metal reason} or {}
+proc gentle::route::enclosure {shapes} {
+    foreach {metal side end} [list m1 [rule V1_c] [rule V1_c1] m2 [rule Mn_c] [rule Mn_c1]] {
+        foreach via [lsearch -all -inline -index 0 $shapes via1] {
+            lassign $via - net x0 y0 x1 y1
+            set own {}
+            foreach s $shapes {
+                lassign $s layer snet sx0 sy0 sx1 sy1
+                if {$layer eq $metal && $snet eq $net} { lappend own [list $sx0 $sy0 $sx1 $sy1] }
+            }
+            if {![covered $own [list $x0 $y0 $x1 $y1]]} { return [list $via $metal "not covered"] }
+            set short {}
+            foreach {name strip} [list \
+                    left   {[list [expr {$x0 - $d}] $y0 $x0 $y1]} \
+                    right  {[list $x1 $y0 [expr {$x1 + $d}] $y1]} \
+                    bottom {[list $x0 [expr {$y0 - $d}] $x1 $y0]} \
+                    top    {[list $x0 $y1 $x1 [expr {$y1 + $d}]]}] {
+                set d $side
+                if {![covered $own [subst $strip]]} { return [list $via $metal "under the side rule on the $name"] }
+                set d $end
+                if {![covered $own [subst $strip]]} { lappend short $name }
+            }
+            if {("left" in $short || "right" in $short) && ("bottom" in $short || "top" in $short)} {
+                return [list $via $metal "under the end rule on the [join $short { and }]"]
+            }
+        }
+    }
+    return {}
+}
+
+# whether rectangles cover a box wholly
+proc gentle::route::covered {rects box} {
+    lassign $box bx0 by0 bx1 by1
+    set clipped {}
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set x0 [expr {max($x0, $bx0)}]; set x1 [expr {min($x1, $bx1)}]
+        set y0 [expr {max($y0, $by0)}]; set y1 [expr {min($y1, $by1)}]
+        if {$x1 > $x0 && $y1 > $y0} { lappend clipped [list $x0 $y0 $x1 $y1] }
+    }
+    return [expr {[union_area $clipped] == ($bx1 - $bx0) * ($by1 - $by0)}]
 }
 
 # area of the union of rectangles
@@ -335,18 +383,19 @@ proc gentle::route::runs {lines net} {
     return $runs
 }
 
-# the pad of a gate run: which line carries it and its centre. The pad is
-# kept Gat_b from every other net's gate line beside it, and its Metal1
-# landing is moved off the signal contacts and links of other nets where it
-# can be, because those run into the channel
-proc gentle::route::pad_site {run lines terminals} {
+# the places for the pad of a gate run, each {line centre across}. The pad
+# is kept Gat_b from every other net's gate line beside it. The first place
+# keeps its Metal1 landing off the signal contacts of other nets in both
+# rows where it can; where none does, the places that clear every other
+# net's contact of one row follow it, because a trunk that passes the other
+# row's straps can still take that side of them
+proc gentle::route::pad_sites {run lines terminals} {
     variable supplies
     set pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
     set landing [expr {[rule Cnt_a] + 2 * [rule M1_c1]}]
     set space [rule Gat_b]
     set net [lindex $run 0 1]
-    set best {}
-    set best_clearance {}
+    set spots {}
     foreach line $run {
         lassign $line i - gx0 - gx1 -
         set centre [expr {($gx0 + $gx1) / 2}]
@@ -368,21 +417,38 @@ proc gentle::route::pad_site {run lines terminals} {
             # the landing's endcaps lie along the trunk, or across it
             foreach across {0 1} {
                 lassign [around $cx [expr {$across ? [rule Cnt_a] : $landing}]] lx0 lx1
-                set clearance 1000000
+                set clearance [dict create p 1000000 n 1000000]
                 foreach t $terminals {
-                    lassign $t - tnet tx0 - tx1 -
+                    lassign $t row tnet tx0 - tx1 -
                     if {$tnet eq $net || $tnet in $supplies} continue
-                    set clearance [expr {min($clearance, max($tx0 - $lx1, $lx0 - $tx1))}]
+                    dict set clearance $row [expr {min([dict get $clearance $row], max($tx0 - $lx1, $lx0 - $tx1))}]
                 }
-                if {$clearance >= [rule M1_b]} { return [list $line $cx $across] }
-                if {$best eq {} || $clearance > $best_clearance} {
-                    set best [list $line $cx $across]
-                    set best_clearance $clearance
-                }
+                lappend spots [list [list $line $cx $across] [dict get $clearance p] [dict get $clearance n]]
             }
         }
     }
-    return $best
+    if {![llength $spots]} { return {} }
+
+    # clear of both rows, else the greatest least clearance
+    set clear [rule M1_b]
+    set first {}
+    set best {}
+    foreach spot $spots {
+        lassign $spot place p n
+        if {min($p, $n) >= $clear} { set first $place; break }
+        if {$best eq {} || min($p, $n) > $best} { set first $place; set best [expr {min($p, $n)}] }
+    }
+    set result [list $first]
+    if {$best eq {}} { return $result }
+    foreach index {2 1} {
+        foreach spot $spots {
+            if {[lindex $spot $index] >= $clear} {
+                if {[lindex $spot 0] ni $result} { lappend result [lindex $spot 0] }
+                break
+            }
+        }
+    }
+    return $result
 }
 
 # Metal1 reach of a terminal along a trunk: x0 x1
@@ -392,7 +458,7 @@ proc gentle::route::reach {term} {
 
 # terminals of every signal net: diffusion contacts, links of a P and an N
 # contact at one place, gate runs and pins
-proc gentle::route::terminals {terminals lines ports jumpers_everywhere} {
+proc gentle::route::terminals {terminals lines ports jumpers_everywhere {picks {}}} {
     variable supplies
     set terms {}
     set nets {}
@@ -427,15 +493,17 @@ proc gentle::route::terminals {terminals lines ports jumpers_everywhere} {
             lappend terms [dict create kind diff row n net $net x0 $x0 x1 $x1 box [lrange $t 2 5]]
         }
         foreach run [runs $lines $net] {
-            set spot [pad_site $run $lines $terminals]
-            if {$spot eq {}} {
+            set spots [pad_sites $run $lines $terminals]
+            if {![llength $spots]} {
                 error "route: no room for a gate contact on $net"
             }
-            lassign $spot line centre across
+            set key [list $net [lindex $run 0 0] [lindex $run 0 6]]
+            set pick [expr {[dict exists $picks $key] ? [dict get $picks $key] : 0}]
+            lassign [lindex $spots $pick] line centre across
             set landing [expr {$across ? [rule Cnt_a] : [rule Cnt_a] + 2 * [rule M1_c1]}]
             lassign [around $centre $landing] x0 x1
             lappend terms [dict create kind gate net $net side [lindex $run 0 6] run $run line $line \
-                centre $centre across $across x0 $x0 x1 $x1]
+                centre $centre across $across x0 $x0 x1 $x1 key $key spots [llength $spots]]
         }
     }
 
@@ -554,7 +622,15 @@ proc gentle::route::place_jumpers {terms base ports width} {
                 trial
                 set fresh [jumper_shapes $net $x $ty $by $column]
                 if {[clash $base $fresh $width] ne {}} continue
-                lassign [around $x [expr {$va + 2 * [rule V1_c1]}]] x0 x1
+                # a trunk meets the jumper beside a via, or through a Via1 on
+                # its Metal2 column, so it reaches both
+                set reach [expr {$va + 2 * [rule V1_c1]}]
+                lassign [around $x $reach] x0 x1
+                if {$column ne {}} {
+                    lassign [around $column $reach] c0 c1
+                    set x0 [expr {min($x0, $c0)}]
+                    set x1 [expr {max($x1, $c1)}]
+                }
                 set placed $term
                 dict set placed centre $x
                 dict set placed column [expr {$column eq {} ? $x : $column}]
@@ -906,14 +982,15 @@ proc gentle::route::segment_shapes {segment terms y width} {
             }
             jump {
                 # a trunk near a contact meets the jumper's landing there in
-                # Metal1, because a second Via1 would sit too close
+                # Metal1, because a second Via1 would sit too close; else its
+                # Via1 lands on the jumper's Metal2 column
                 set x [dict get $term centre]
                 set near {}
                 foreach v [dict get $term vias] {
                     if {abs($v - $y) < [rule V1_a] + [rule V1_b]} { set near $v }
                 }
                 if {$near eq {}} {
-                    lappend shapes {*}[trunk_via $net $x $y]
+                    lappend shapes {*}[trunk_via $net [dict get $term column] $y]
                 } else {
                     set land [expr {[rule V1_a] + 2 * [rule V1_c]}]
                     lassign [around $x $land] x0 x1
@@ -1254,6 +1331,84 @@ proc gentle::route::Choose {options domains assigned edges width margin} {
     return {}
 }
 
+# whether the vertical constraints hold a cycle, which no heights can meet
+proc gentle::route::tangled {edges count} {
+    set below [dict create]
+    foreach e $edges {
+        lassign $e upper lower
+        dict lappend below $upper $lower
+    }
+    # colours: 1 on the path, 2 done
+    set colour [dict create]
+    for {set start 0} {$start < $count} {incr start} {
+        if {[dict exists $colour $start]} continue
+        set stack [list [list $start 0]]
+        dict set colour $start 1
+        while {[llength $stack]} {
+            lassign [lindex $stack end] node next
+            set out [expr {[dict exists $below $node] ? [dict get $below $node] : {}}]
+            if {$next >= [llength $out]} {
+                dict set colour $node 2
+                set stack [lrange $stack 0 end-1]
+                continue
+            }
+            lset stack end 1 [expr {$next + 1}]
+            set child [lindex $out $next]
+            if {[dict exists $colour $child]} {
+                if {[dict get $colour $child] == 1} { return 1 }
+                continue
+            }
+            dict set colour $child 1
+            lappend stack [list $child 0]
+        }
+    }
+    return 0
+}
+
+# other pad places for the gate runs that have them, until the vertical
+# constraints hold no cycle; each set of places tried spends a trial, and at
+# most untangle_tries sets are tried. Returns {terms pins segments edges},
+# the first places' where no set is free of cycles
+proc gentle::route::untangle {placed terminals lines ports jumpers signal width doglegs} {
+    variable untangle_tries
+    set keys {}
+    set counts {}
+    foreach term $placed {
+        if {[dict get $term kind] eq "gate" && [dict get $term spots] > 1} {
+            lappend keys [dict get $term key]
+            lappend counts [dict get $term spots]
+        }
+    }
+    set first {}
+    set picks [lrepeat [llength $keys] 0]
+    for {set tried 0} {$tried < $untangle_tries} {incr tried} {
+        # next set of places, the first run's varying fastest
+        set k 0
+        while {$k < [llength $picks]} {
+            lset picks $k [expr {[lindex $picks $k] + 1}]
+            if {[lindex $picks $k] < [lindex $counts $k]} break
+            lset picks $k 0
+            incr k
+        }
+        if {$k == [llength $picks]} break
+        trial
+        set chosen [dict create]
+        foreach key $keys pick $picks { dict set chosen $key $pick }
+        lassign [terminals $terminals $lines $ports $jumpers $chosen] - fresh
+        set terms $placed
+        for {set i 0} {$i < [llength $terms]} {incr i} {
+            if {[dict get [lindex $terms $i] kind] eq "gate"} { lset terms $i [lindex $fresh $i] }
+        }
+        set pins [pins $signal $terms $ports $width]
+        set segments [segments $signal $terms $pins $doglegs]
+        set edges [constraints $segments $terms $lines]
+        if {![tangled $edges [llength $segments]]} { return [list $terms $pins $segments $edges] }
+    }
+    set pins [pins $signal $placed $ports $width]
+    set segments [segments $signal $placed $pins $doglegs]
+    return [list $placed $pins $segments [constraints $segments $placed $lines]]
+}
+
 # route one placement; returns {shapes trunks}, each trunk {net y pin}, or
 # raises "route: ..." naming what failed
 proc gentle::route::route {order gates sites ports uses} {
@@ -1287,6 +1442,10 @@ proc gentle::route::route {order gates sites ports uses} {
                 set pins [pins $signal $terms $ports $width]
                 set segments [segments $signal $terms $pins $doglegs]
                 set edges [constraints $segments $terms $lines]
+                if {[tangled $edges [llength $segments]]} {
+                    lassign [untangle $terms $terminals $lines $ports $jumpers $signal $width $doglegs] \
+                        terms pins segments edges
+                }
                 if {[catch {left_edge $segments $terms $edges $base $width $downward} filled options]} {
                     if {[spent_stop $options]} { throw {GENTLE TRIALS} $filled }
                     if {!$downward} { error $filled }
@@ -1298,6 +1457,10 @@ proc gentle::route::route {order gates sites ports uses} {
             # a jumper leaves its contacts' Metal1 apart from the trunk
             if {[set c [clash $placed $placed $width]] ne {}} {
                 error "route: clash [lindex $c 0] with [lindex $c 1]"
+            }
+            if {[set e [enclosure $placed]] ne {}} {
+                lassign $e via metal reason
+                error "route: Via1 of [lindex $via 1] at [lrange $via 2 end], [expr {$metal eq "m1" ? "Metal1" : "Metal2"}] $reason"
             }
             foreach net $signal {
                 foreach island [islands $net $placed] {

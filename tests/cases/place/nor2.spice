@@ -1,0 +1,7 @@
+* NOR2 at the kit's sizes: P stack VDD-A-p1-B-Y, N pair sharing Y.
+.subckt nor2 A B Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
