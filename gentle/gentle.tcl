@@ -64,7 +64,7 @@ proc gentle::run {arguments} {
     set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1 -trials $gentle::route::cell_trials \
         -order {}]
     if {[llength $arguments] % 2 == 0} {
-        error "usage: gentle.tcl NETLIST ?-rules FILE? ?-kind logic|tap|fill? ?-out DIR? ?-sites N? ?-trials N? ?-order FILE?"
+        error "usage: gentle.tcl NETLIST ?-out DIR? ?-kind logic|tap|fill? ?-sites N? ?-rules FILE? ?-order FILE? ?-trials N? ?-limit N?"
     }
     set netlist [lindex $arguments 0]
     foreach {key value} [lrange $arguments 1 end] {
@@ -199,6 +199,12 @@ proc gentle::run {arguments} {
 
 if {[catch {gentle::run $gentle_args} message]} {
     puts stderr $message
+    # gentle.sh prints this file last, after Magic's own output
+    if {[info exists gentle_error_file]} {
+        set f [open $gentle_error_file w]
+        puts $f $message
+        close $f
+    }
     exit 1
 }
 exit 0

@@ -17,18 +17,30 @@ namespace eval gentle::netlist {
 # call ::read inside gentle::netlist, because this proc shadows the global
 # command there
 proc gentle::netlist::read {path} {
-    if {[catch {open $path r} chan]} {
-        return -code error "netlist: cannot read $path"
+    if {[catch {open $path r} chan options]} {
+        return -code error "netlist: cannot read $path: [Reason $chan $options]"
     }
     try {
         fconfigure $chan -translation auto
         set text [::read $chan]
-    } on error {} {
-        return -code error "netlist: cannot read $path"
+    } on error {message options} {
+        return -code error "netlist: cannot read $path: [Reason $message $options]"
     } finally {
         close $chan
     }
+    if {[string trim $text] eq ""} {
+        return -code error "netlist: $path is empty"
+    }
     return [parse $text $path]
+}
+
+# the system's words for a failed open or read, else Tcl's message
+proc gentle::netlist::Reason {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX" && [llength $code] == 3} {
+        return [lindex $code 2]
+    }
+    return $message
 }
 
 # statements with their first line number

@@ -9,10 +9,36 @@ set work [makeDirectory gentle-run]
 exec [file join $root cells export.sh] gentle_inv_1 [file join $work netlist]
 set inverter [file join $work netlist gentle_inv_1.spice]
 
+# exit status and output of one gentle.sh run
 proc run {args} {
-    global root work
-    set status [catch {exec [file join $root gentle gentle.sh] {*}$args 2>@1} output]
+    global root
+    set status 0
+    if {[catch {exec [file join $root gentle gentle.sh] {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error $output }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
     return [list $status $output]
+}
+
+proc lastLine {output} {
+    return [lindex [split $output \n] end]
+}
+
+# name and content of every file under a folder
+proc contents {dir} {
+    set result {}
+    foreach path [lsort [glob -nocomplain -directory $dir *]] {
+        if {[file isdirectory $path]} {
+            lappend result [file tail $path] [contents $path]
+        } else {
+            set f [open $path rb]
+            lappend result [file tail $path] [read $f]
+            close $f
+        }
+    }
+    return $result
 }
 
 proc listing {dir} {
@@ -40,20 +66,20 @@ test gentle-1.2 {a rule file with a used key deleted stops before anything is wr
     file mkdir $out
     set marker [makeFile keep marker $out]
     lassign [run $inverter [file join $work run2] -out $out -rules $bad] status output
-    list $status [regexp {M1_b} $output] [listing $out]
+    list $status [regexp {M1_b} [lastLine $output]] [listing $out]
 } -result {1 1 marker}
 
 test gentle-1.3 {a garbled netlist stops with its line number and writes nothing} -body {
     set netlist [makeFile ".subckt gentle_inv_1 A Y VDD VSS\nMM1 Y A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n.ends\n" garbled.spice $work]
     set out [file join $work garbled]
     lassign [run $netlist [file join $work run3] -out $out] status output
-    list $status [regexp {:2:} $output] [file exists $out]
+    list $status [regexp {:2:} [lastLine $output]] [file exists $out]
 } -result {1 1 0}
 
 test gentle-1.4 {a wrong kit's rule file path fails} -body {
     set out [file join $work nokit]
     lassign [run $inverter [file join $work run4] -out $out -rules /opt/pdk/nokit/rules.json] status output
-    list $status [regexp {rules: cannot read} $output] [file exists $out]
+    list $status [regexp {rules: cannot read} [lastLine $output]] [file exists $out]
 } -result {1 1 0}
 
 test gentle-1.5 {a netlist that does not route stops when the cell's routing trials are spent and writes nothing} -body {
@@ -62,13 +88,60 @@ test gentle-1.5 {a netlist that does not route stops when the cell's routing tri
     set marker [makeFile keep marker $out]
     set netlist [file join $root tests cases place swap2.spice]
     lassign [run $netlist [file join $work run5] -out $out -trials 300] status output
-    list $status [regexp {gentle: swap2: stopped with all 300 routing trials spent} $output] [listing $out]
+    list $status [regexp {gentle: swap2: stopped with all 300 routing trials spent} [lastLine $output]] [listing $out]
 } -result {1 1 marker}
 
 test gentle-1.6 {a routing trial count that is not a whole number fails before anything is written} -body {
     set out [file join $work garbled_count]
     lassign [run $inverter [file join $work run6] -out $out -trials 3e5] status output
-    list $status [regexp {routing trial count} $output] [file exists $out]
+    list $status [regexp {routing trial count} [lastLine $output]] [file exists $out]
 } -result {1 1 0}
+
+test gentle-2.1 {a missing netlist stops before Magic starts, with the reason last} -body {
+    set out [file join $work missing_out]
+    set rundir [file join $work run_missing]
+    lassign [run [file join $work no_such.spice] $rundir -out $out] status output
+    list $status [regexp {^netlist: cannot read \S*no_such\.spice: no such file or directory$} [lastLine $output]] \
+        [llength [split $output \n]] [file exists $out] [file exists $rundir]
+} -result {1 1 1 0 0}
+
+test gentle-2.2 {an empty netlist stops before Magic starts, with the reason last} -body {
+    set netlist [file join $work empty.spice]
+    close [open $netlist w]
+    set out [file join $work empty_out]
+    set rundir [file join $work run_empty]
+    lassign [run $netlist $rundir -out $out] status output
+    list [file size $netlist] $status [regexp {^netlist: \S*empty\.spice is empty$} [lastLine $output]] \
+        [file exists $out] [file exists $rundir]
+} -result {0 1 1 0 0}
+
+test gentle-2.3 {a device line cut short stops before Magic starts, with its line and reason last} -body {
+    set netlist [makeFile ".subckt gentle_inv_1 A Y VDD VSS\nMM1 Y A VSS\n.ends\n" truncated.spice $work]
+    set out [file join $work truncated_out]
+    set rundir [file join $work run_truncated]
+    lassign [run $netlist $rundir -out $out] status output
+    list $status [regexp {^netlist: \S*truncated\.spice:2: device MM1: expected drain gate source body model} \
+        [lastLine $output]] [file exists $out] [file exists $rundir]
+} -result {1 1 0 0}
+
+test gentle-2.4 {a failed run into the folders of an earlier one leaves its views as they were} -body {
+    set out [file join $work kept_out]
+    set rundir [file join $work run_kept]
+    lassign [run $inverter $rundir -out $out] first
+    set before [list [contents $out] [contents [file join $rundir mag]] [contents [file join $rundir gds]] \
+        [contents [file join $rundir build]]]
+    lassign [run $inverter $rundir -out $out -trials 1] status output
+    set after [list [contents $out] [contents [file join $rundir mag]] [contents [file join $rundir gds]] \
+        [contents [file join $rundir build]]]
+    list $first $status [regexp {^gentle: gentle_inv_1: stopped with all 1 routing trials spent} [lastLine $output]] \
+        [listing $out] [expr {$before eq $after}]
+} -result {0 1 1 {gds gentle lef mag} 1}
+
+test gentle-2.5 {an unknown option or one without a value stops with usage and the reason last} -body {
+    set rundir [file join $work run_options]
+    lassign [run $inverter $rundir -output x] status1 output1
+    lassign [run $inverter $rundir -out] status2 output2
+    list $status1 [lastLine $output1] [regexp {^usage: } $output1] $status2 [lastLine $output2] [file exists $rundir]
+} -result {2 {gentle: unknown option -output} 1 2 {gentle: option -out has no value} 0}
 
 cleanupTests

@@ -142,9 +142,9 @@ test netlist-2.5 {missing .ends points at the .subckt line} -body {
     readError missing_ends.spice
 } -match glob -result {netlist: *missing_ends.spice:3: .subckt missing_ends has no .ends}
 
-test netlist-2.6 {missing file} -body {
+test netlist-2.6 {missing file, with the reason} -body {
     set path [file join $cases no_such_file.spice]
-    expr {[readError no_such_file.spice] eq "netlist: cannot read $path"}
+    expr {[readError no_such_file.spice] eq "netlist: cannot read $path: no such file or directory"}
 } -result 1
 
 test netlist-2.7 {missing w} -body {
@@ -200,6 +200,28 @@ test netlist-2.14 {errors carry the errorcode GENTLE NETLIST} -body {
     catch {gentle::netlist::parse "" t} msg opts
     list $msg [dict get $opts -errorcode]
 } -result {{netlist: t:1: no .subckt in the file} {GENTLE NETLIST}}
+
+test netlist-2.15 {an empty file and one of blank lines are named empty} -body {
+    set dir [tmpFolder empty]
+    set empty [file join $dir empty.spice]
+    set blank [file join $dir blank.spice]
+    close [open $empty w]
+    set f [open $blank w]
+    puts $f "  \n\t"
+    close $f
+    set result {}
+    foreach path [list $empty $blank] {
+        catch {gentle::netlist::read $path} msg
+        lappend result [expr {$msg eq "netlist: $path is empty"}]
+    }
+    file delete -force $dir
+    set result
+} -result {1 1}
+
+test netlist-2.16 {a folder given as the netlist fails with the reason} -body {
+    catch {gentle::netlist::read $cases} msg
+    expr {$msg eq "netlist: cannot read $cases: illegal operation on a directory"}
+} -result 1
 
 # export
 

@@ -15,7 +15,17 @@ GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the 
 
 The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_buf_2`, `gentle_c2_1` and four `gentle_dice_1` latches, whose CLK and NCK come from a `gentle_buf_2` and a `gentle_inv_1`, beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb` and `first.def`, and `block/merge.py` streams them with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges. `signoff/first.toml` judges the same block as a user's design (`signoff run signoff/first.toml --only drc,lvs`).
 
-`gentle/gentle.sh NETLIST RUNDIR` draws one cell. It gives each cell 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search; `-trials N` states another count. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried, and writes nothing to the output folders. The report `build/gentle/NAME.txt` gives the trials that a cell used.
+`gentle/gentle.sh NETLIST RUNDIR [options]` draws one cell. The netlist is read with tclsh before Magic starts, and Magic then runs in RUNDIR, which holds `drive.tcl`, `magic.log` and the cell's views. The views are copied to the output folder only once the cell is drawn, so a failed run leaves the views of an earlier run in RUNDIR and in the output folder as they were. Every failure exits non-zero (2 for a usage error) and prints its reason as the last line on stderr. Each cell gets 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried. The report `build/gentle/NAME.txt` gives the trials that a cell used.
+
+| Option | Effect | Default |
+|---|---|---|
+| `-out DIR` | output folder, which receives `mag`, `gds`, `lef` and `gentle` | `build` in RUNDIR |
+| `-kind logic\|tap\|fill` | a cell from its transistors, or a tap or fill cell of rails and wells | `logic` |
+| `-sites N` | width of a tap or fill cell, in sites | 1 |
+| `-rules FILE` | DRC rule deck that the rule table is loaded from | the kit's `sg13g2_tech_default.json` |
+| `-order FILE` | stated column order, described below | searched |
+| `-trials N` | routing trials for the cell | 400000 |
+| `-limit N` | most fingers for an exhaustive order search; larger cells get the bounded search | 8 |
 
 The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
 
