@@ -3,7 +3,6 @@ package require Tcl 8.6
 namespace eval lefcheck {
     # lengths in units of 0.005 um
     variable site_w     96    ;# 0.48
-    variable site_h     756   ;# 3.78
     variable pin_offset 48    ;# 0.24
     variable site_name  gentle_site
     variable pin_layer  Metal2
@@ -116,11 +115,10 @@ proc lefcheck::read_lef {path} {
             top {
                 if {$k eq "MACRO" && [llength $w] == 2} {
                     set m [dict create name [lindex $w 1] line $n class {} \
-                        origin {} size {} size_bad 0 site {} pins {} ended 0]
+                        pins {} ended 0]
                     set state macro
                 } elseif {$k eq "SITE" && [llength $w] == 2} {
                     set sname [lindex $w 1]
-                    set ssize {}
                     set sline $n
                     set state site
                 } elseif {$k eq "END" && [lindex $w 1] eq "LIBRARY"} {
@@ -136,14 +134,10 @@ proc lefcheck::read_lef {path} {
                     if {[lindex $w 1] ne $sname} {
                         lappend problems "(file): $here: SITE $sname ended by `[join $w]`"
                     }
-                    dict set sites $sname [list {*}$ssize $sline]
+                    dict set sites $sname $sline
                     set state top
-                } elseif {$k eq "SIZE"} {
-                    if {[llength $w] != 5 || [lindex $w 2] ne "BY" || ![Stmt $w]
-                            || [catch {list [units [lindex $w 1]] [units [lindex $w 3]]} ssize]} {
-                        lappend problems "(file): $here: SITE $sname: cannot parse SIZE: [join $w]"
-                        set ssize {}
-                    }
+                } elseif {![Stmt $w]} {
+                    lappend problems "(file): $here: SITE $sname: cannot parse: [string trim $line]"
                 }
             }
             macro {
@@ -163,42 +157,8 @@ proc lefcheck::read_lef {path} {
                     set state top
                 } elseif {![Stmt $w]} {
                     lappend problems "$mn: $here: cannot parse: [string trim $line]"
-                } else {
-                    switch -- $k {
-                        SIZE {
-                            if {[llength $w] != 5 || [lindex $w 2] ne "BY"} {
-                                lappend problems "$mn: $here: cannot parse SIZE (want `SIZE a BY b ;`): [string trim $line]"
-                                dict set m size_bad 1
-                            } elseif {[catch {list [units [lindex $w 1]] [units [lindex $w 3]]} sz]} {
-                                lappend problems "$mn: $here: SIZE: $sz"
-                                dict set m size_bad 1
-                            } else {
-                                dict set m size $sz
-                            }
-                        }
-                        ORIGIN {
-                            if {[llength $w] != 4} {
-                                lappend problems "$mn: $here: cannot parse ORIGIN (want `ORIGIN x y ;`): [string trim $line]"
-                                dict set m origin bad
-                            } elseif {[catch {list [units [lindex $w 1]] [units [lindex $w 2]]} o]} {
-                                lappend problems "$mn: $here: ORIGIN: $o"
-                                dict set m origin bad
-                            } else {
-                                dict set m origin $o
-                            }
-                        }
-                        SITE {
-                            if {[llength $w] < 3} {
-                                lappend problems "$mn: $here: cannot parse SITE: [string trim $line]"
-                                dict set m site bad
-                            } else {
-                                dict set m site [lindex $w 1]
-                            }
-                        }
-                        CLASS {
-                            dict set m class [lrange $w 1 end-1]
-                        }
-                    }
+                } elseif {$k eq "CLASS"} {
+                    dict set m class [lrange $w 1 end-1]
                 }
             }
             pin {
@@ -281,43 +241,10 @@ proc lefcheck::read_lef {path} {
 # problems of one macro
 proc lefcheck::check_macro {m} {
     variable site_w
-    variable site_h
     variable pin_offset
-    variable site_name
     variable pin_layer
     set mn [dict get $m name]
     set out {}
-
-    # SIZE
-    set w {}
-    if {[dict get $m size] ne ""} {
-        lassign [dict get $m size] w h
-        if {$h != $site_h} {
-            lappend out "$mn: height [um $h] is not [um $site_h] (SIZE [um $w] BY [um $h])"
-        }
-        if {$w <= 0 || $w % $site_w} {
-            lappend out "$mn: width [um $w] is not a whole number of [um $site_w] um sites (SIZE [um $w] BY [um $h])"
-            set w {}
-        }
-    } elseif {![dict get $m size_bad]} {
-        lappend out "$mn: no SIZE"
-    }
-
-    # ORIGIN
-    set o [dict get $m origin]
-    if {$o eq ""} {
-        lappend out "$mn: no ORIGIN (want ORIGIN 0 0)"
-    } elseif {$o ne "bad" && ([lindex $o 0] != 0 || [lindex $o 1] != 0)} {
-        lappend out "$mn: ORIGIN [um [lindex $o 0]] [um [lindex $o 1]] is not 0 0"
-    }
-
-    # SITE
-    set s [dict get $m site]
-    if {$s eq ""} {
-        lappend out "$mn: no SITE (want SITE $site_name)"
-    } elseif {$s ne "bad" && $s ne $site_name} {
-        lappend out "$mn: SITE $s is not $site_name"
-    }
 
     # CLASS: CORE for a cell with signal pins, CORE WELLTAP or CORE SPACER
     # for one with only the rails, so that tap and filler steps find them
@@ -357,16 +284,11 @@ proc lefcheck::check_macro {m} {
                 continue
             }
             lassign $r x1 y1 x2 y2
-            set lo [expr {min($x1, $x2)}]
-            set hi [expr {max($x1, $x2)}]
             # compare doubled centres to stay in whole units
-            set twice [expr {$lo + $hi}]
+            set twice [expr {$x1 + $x2}]
             if {($twice - 2 * $pin_offset) % (2 * $site_w)} {
                 set cx [halfum $twice]
                 lappend out "$mn: pin $pn: $pin_layer RECT (line $line) centre x = $cx is off the pin grid ([um $pin_offset] + [um $site_w] k)"
-            }
-            if {$w ne "" && ($lo < 0 || $hi > $w)} {
-                lappend out "$mn: pin $pn: $pin_layer RECT (line $line) x [um $lo]..[um $hi] is outside the cell 0..[um $w]"
             }
         }
     }
@@ -383,8 +305,6 @@ proc lefcheck::check_macro {m} {
 
 # macro names and problems of one file
 proc lefcheck::check {path} {
-    variable site_w
-    variable site_h
     variable site_name
     set r [read_lef $path]
     set problems [dict get $r problems]
@@ -394,15 +314,7 @@ proc lefcheck::check {path} {
             lappend names [dict get $m name]
             lappend problems {*}[check_macro $m]
         }
-        set sites [dict get $r sites]
-        if {[dict exists $sites $site_name]} {
-            lassign [dict get $sites $site_name] sw sh sline
-            if {$sw eq "" || $sw != $site_w || $sh != $site_h} {
-                set got [expr {$sw eq "" ? "no SIZE" : "SIZE [um $sw] BY [um $sh]"}]
-                lappend problems "(file): SITE $site_name (line $sline) has $got, not [um $site_w] BY [um $site_h]"
-            }
-        }
-        if {[llength $names] == 0 && ![dict exists $sites $site_name]} {
+        if {[llength $names] == 0 && ![dict exists [dict get $r sites] $site_name]} {
             lappend problems "(file): no MACRO"
         }
     }

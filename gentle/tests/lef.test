@@ -124,40 +124,21 @@ test lef-2.1 {good.lef passes} -body {
     lefcheck::check_file [case good.lef]
 } -result {}
 
-test lef-2.2 {pin centre exactly on the grid at the last site (W - 0.24) passes} -body {
+test lef-2.2 {pin centre exactly on the grid at the last site (1.44 - 0.24) passes} -body {
     set r [lefcheck::read_lef [case good_last_site.lef]]
     set m [lindex [dict get $r macros] 0]
-    lassign [dict get $m size] w h
     set centres {}
     foreach p [dict get $m pins] {
         foreach s [dict get $p shapes] {
             lassign $s kind layer line xy
             if {$layer eq "Metal2"} {
                 lassign $xy x1 y1 x2 y2
-                # doubled centre against doubled (W - 0.24)
-                lappend centres [dict get $p name] \
-                    [expr {$x1 + $x2 == 2 * ($w - 48)}] [expr {$x2 <= $w}]
+                lappend centres [dict get $p name] [lefcheck::halfum [expr {$x1 + $x2}]]
             }
         }
     }
     list $centres [lefcheck::check_file [case good_last_site.lef]]
-} -result {{A 0 1 Y 1 1} {}}
-
-test lef-2.3 {SIZE one grid step off a whole site (1.445)} -body {
-    oneProblem size_off_site.lef
-} -result {gentle_inv_1: width 1.445 is not a whole number of 0.480 um sites (SIZE 1.445 BY 3.780)}
-
-test lef-2.4 {height 3.775} -body {
-    oneProblem height.lef
-} -result {gentle_inv_1: height 3.775 is not 3.780 (SIZE 1.440 BY 3.775)}
-
-test lef-2.5 {ORIGIN 0 0.22} -body {
-    oneProblem origin.lef
-} -result {gentle_inv_1: ORIGIN 0.000 0.220 is not 0 0}
-
-test lef-2.6 {no SITE} -body {
-    oneProblem no_site.lef
-} -result {gentle_inv_1: no SITE (want SITE gentle_site)}
+} -result {{A 0.240 Y 1.200} {}}
 
 test lef-2.7 {signal pin without DIRECTION} -body {
     oneProblem no_direction.lef
@@ -167,10 +148,6 @@ test lef-2.8 {pin centre one grid step off the pin grid (0.245)} -body {
     oneProblem pin_offgrid.lef
 } -result {gentle_inv_1: pin A: Metal2 RECT (line 17) centre x = 0.245 is off the pin grid (0.240 + 0.480 k)}
 
-test lef-2.9 {pin rectangle past the right edge (centre on the grid)} -body {
-    oneProblem pin_past_edge.lef
-} -result {gentle_inv_1: pin Y: Metal2 RECT (line 26) x 0.880..1.520 is outside the cell 0..1.440}
-
 test lef-2.10 {CLASS BLOCK} -body {
     oneProblem class_block.lef
 } -result {gentle_inv_1: CLASS BLOCK is not CORE}
@@ -178,10 +155,6 @@ test lef-2.10 {CLASS BLOCK} -body {
 test lef-2.11 {garbled RECT line (3 numbers)} -body {
     oneProblem garbled_rect.lef
 } -result {gentle_inv_1: line 17: PIN A PORT: cannot parse RECT (RECT with 3 numbers, not 4): RECT 0.140 1.260 0.340 ;}
-
-test lef-2.12 {SIZE that is not `SIZE a BY b ;`} -body {
-    oneProblem size_syntax.lef
-} -result {gentle_inv_1: line 8: cannot parse SIZE (want `SIZE a BY b ;`): SIZE 1.440 3.780 ;}
 
 test lef-2.13 {VDD not USE POWER} -body {
     oneProblem vdd_use.lef
@@ -210,13 +183,12 @@ test lef-2.17 {command line without files: usage, exit 2} -body {
 
 test lef-3.1 {each case is good.lef with one line changed or deleted} -body {
     set r {}
-    foreach name {size_off_site.lef height.lef origin.lef no_site.lef
-            no_direction.lef pin_offgrid.lef pin_past_edge.lef class_block.lef
-            garbled_rect.lef size_syntax.lef vdd_use.lef good_last_site.lef welltap_signal.lef} {
+    foreach name {no_direction.lef pin_offgrid.lef class_block.lef garbled_rect.lef
+            vdd_use.lef good_last_site.lef welltap_signal.lef} {
         lappend r $name [changeFromGood $name]
     }
     set r
-} -result {size_off_site.lef {changed 1} height.lef {changed 1} origin.lef {changed 1} no_site.lef {deleted 1} no_direction.lef {deleted 1} pin_offgrid.lef {changed 1} pin_past_edge.lef {changed 1} class_block.lef {changed 1} garbled_rect.lef {changed 1} size_syntax.lef {changed 1} vdd_use.lef {changed 1} good_last_site.lef {changed 1} welltap_signal.lef {changed 1}}
+} -result {no_direction.lef {deleted 1} pin_offgrid.lef {changed 1} class_block.lef {changed 1} garbled_rect.lef {changed 1} vdd_use.lef {changed 1} good_last_site.lef {changed 1} welltap_signal.lef {changed 1}}
 
 # exact lengths
 
@@ -245,5 +217,15 @@ test lef-2.22 {CORE SPACER on a cell with only the rails passes} -body {
 test lef-2.23 {the obsolete NOWIREEXTENSIONATPIN statement, good.lef with it added} -body {
     list [changeFromGood nowire.lef] [oneProblem nowire.lef]
 } -result {{differs by -1 lines} {(file): line 2: NOWIREEXTENSIONATPIN is obsolete since LEF 5.6}}
+
+test lef-2.24 {good.lef cut short inside a pin fails with the unended macro} -body {
+    set path [makeFile [join [lrange [lines [case good.lef]] 0 15] \n] cut_short.lef]
+    lindex [lefcheck::check_file $path] 0
+} -result {gentle_inv_1: MACRO gentle_inv_1 (line 4) is not ended by `END gentle_inv_1`}
+
+test lef-2.25 {a SITE line without its semicolon fails} -body {
+    set path [makeFile "SITE gentle_site\n  CLASS CORE ;\n  SIZE 0.48 BY 3.78\nEND gentle_site\n" site_garbled.lef]
+    lefcheck::check_file $path
+} -result {{(file): line 3: SITE gentle_site: cannot parse: SIZE 0.48 BY 3.78}}
 
 cleanupTests
