@@ -65,22 +65,30 @@ views: cells lib
 	cp build/lib/*.lib views/lib/
 	$(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib views/verilog
 
+# each suite's output and exit status go to build/unit/KIND-NAME.log and
+# .status, and KIND (tcltest, unittest or check) tells tests/unit_totals.py
+# how to count it. A failing suite does not stop the ones after it.
+suite = { $(2); echo $$? > build/unit/$(1).status; } 2>&1 | tee build/unit/$(1).log
+
 unit:
-	tclsh gentle/tests/all.tcl
-	$(PYTHON_EXE) tests/test_gds_probe.py
-	$(PYTHON_EXE) views/verilog/test_from_liberty.py
-	$(PYTHON_EXE) tests/test_handcheck.py
-	$(PYTHON_EXE) tests/test_char.py
-	$(PYTHON_EXE) -m char.handcheck
-	rm -rf build/verilog && $(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib build/verilog
-	diff -r build/verilog views/verilog --exclude='*.py' --exclude=__pycache__
-	$(PYTHON_EXE) benches/dice_write/test_run.py
-	$(PYTHON_EXE) benches/dice_write/run.py
-	$(PYTHON_EXE) tests/test_kit_edges.py
-	$(PYTHON_EXE) tests/test_hardening.py
-	$(PYTHON_EXE) tests/test_spacing.py
-	$(PYTHON_EXE) tech/kit_edges.py
-	tclsh tests/lefcheck.tcl views/lef/*.lef
+	rm -rf build/unit && mkdir -p build/unit
+	$(call suite,tcltest-gentle,tclsh gentle/tests/all.tcl)
+	$(call suite,unittest-gds_probe,$(PYTHON_EXE) tests/test_gds_probe.py)
+	$(call suite,unittest-from_liberty,$(PYTHON_EXE) views/verilog/test_from_liberty.py)
+	$(call suite,unittest-handcheck,$(PYTHON_EXE) tests/test_handcheck.py)
+	$(call suite,unittest-char,$(PYTHON_EXE) tests/test_char.py)
+	$(call suite,check-handcheck,$(PYTHON_EXE) -m char.handcheck)
+	$(call suite,check-verilog,rm -rf build/verilog && $(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib build/verilog \
+		&& diff -r build/verilog views/verilog --exclude='*.py' --exclude=__pycache__)
+	$(call suite,unittest-dice_write,$(PYTHON_EXE) benches/dice_write/test_run.py)
+	$(call suite,check-dice_write,$(PYTHON_EXE) benches/dice_write/run.py)
+	$(call suite,unittest-kit_edges,$(PYTHON_EXE) tests/test_kit_edges.py)
+	$(call suite,unittest-hardening,$(PYTHON_EXE) tests/test_hardening.py)
+	$(call suite,unittest-spacing,$(PYTHON_EXE) tests/test_spacing.py)
+	$(call suite,check-kit_edges,$(PYTHON_EXE) tech/kit_edges.py)
+	$(call suite,check-lefcheck,tclsh tests/lefcheck.tcl views/lef/*.lef)
+	$(call suite,unittest-unit_totals,$(PYTHON_EXE) tests/test_unit_totals.py)
+	$(PYTHON_EXE) tests/unit_totals.py build/unit
 
 # the listed misses of signoff/pending, run and printed; they do not stop a build
 misses:

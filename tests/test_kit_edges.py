@@ -3,7 +3,7 @@ import re
 import subprocess
 import sys
 import tempfile
-import traceback
+import unittest
 
 sys.dont_write_bytecode = True  # no __pycache__ in tech/
 
@@ -181,23 +181,13 @@ def test_command_line():
     assert r.stdout.splitlines()[0] == "kit_edges: FAIL: kit GDS is missing: %s" % g, r.stdout
 
 
-# run the cases as a plain script, because pytest cannot be imported by
+# run the cases through unittest, because pytest cannot be imported by
 # $PYTHON_EXE (the plain asserts still let pytest collect them elsewhere)
 def main():
-    cases = [(n, f) for n, f in globals().items() if n.startswith("test_") and callable(f)]
-    passed = failed = 0
-    for name, fn in cases:
-        try:
-            fn()
-        except Exception:
-            failed += 1
-            print("FAIL %s" % name)
-            print("".join("    " + l for l in traceback.format_exc().splitlines(True)))
-        else:
-            passed += 1
-            print("PASS %s" % name)
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    cases = [f for n, f in globals().items() if n.startswith("test_") and callable(f)]
+    suite = unittest.TestSuite(unittest.FunctionTestCase(f) for f in cases)
+    result = unittest.TextTestRunner(verbosity=2).run(suite)
+    return 0 if result.wasSuccessful() else 1
 
 
 if __name__ == "__main__":
