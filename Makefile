@@ -13,7 +13,10 @@ LIBS := build/lib/gentle_tt.lib build/lib/gentle_ss.lib
 CHAR := $(filter-out char/handcheck.py,$(wildcard char/*.py)) $(wildcard char/*.toml)
 HARDENING := $(wildcard hardening/*.py hardening/*.toml hardening/lists/*.toml) char/spice.py char/handcheck.py
 
-.PHONY: all cells block lib views hardening test unit misses signoff clean
+PLACE_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/place/*.spice))))
+WIDTHS := tests/cases/place/widths.txt
+
+.PHONY: all cells block lib views hardening test unit widths cases misses signoff clean
 .SECONDARY:
 
 all: cells block lib
@@ -90,9 +93,26 @@ unit:
 	$(call suite,unittest-unit_totals,$(PYTHON_EXE) tests/test_unit_totals.py)
 	$(PYTHON_EXE) tests/unit_totals.py build/unit
 
+# every netlist of tests/cases/place drawn and its width held to the table,
+# so that a change that widens a cell fails
+widths: $(PLACE_CASES:%=build/cases/%.result)
+	tclsh tests/widths.tcl $(WIDTHS) build/cases signoff/cases.toml
+
+build/cases/%.result: tests/cases/place/%.spice $(WIDTHS) $(GENTLE)
+	@mkdir -p build/cases
+	@trials=$$(tclsh tests/widths.tcl --trials $(WIDTHS) $*) && \
+	{ gentle/gentle.sh $< build/cases/run/$* -out build/cases -trials $$trials > build/cases/$*.out 2>&1; \
+	  echo "status $$?"; tail -n 1 build/cases/$*.out; } > $@.part && mv $@.part $@
+	@tail -n 1 $@
+
+# the routed cases through the kit's DRC and LVS
+cases: widths cells
+	signoff run signoff/cases.toml --only drc,lvs > build/cases/signoff.txt; status=$$?; cat build/cases/signoff.txt; exit $$status
+
 # the listed misses of signoff/pending, run and printed; they do not stop a build
 misses:
 	-tclsh gentle/tests/all.tcl -file layout.test -constraints listedMiss -match layout-3.1
+	-tclsh tests/widths.tcl --misses $(WIDTHS)
 
 signoff: all
 	signoff run signoff/gentle.toml > build/signoff.txt; status=$$?; cat build/signoff.txt; exit $$status
@@ -101,6 +121,8 @@ signoff: all
 test: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; \
 	echo "stage unit tests $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory cases || exit 1; \
+	echo "stage width table and its cases $$(($$(date +%s) - start)) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit 1; \
 	echo "stage signoff run $$(($$(date +%s) - start)) s"
 

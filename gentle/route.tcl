@@ -435,11 +435,10 @@ proc gentle::route::pad_sites {run lines terminals} {
     set best {}
     foreach spot $spots {
         lassign $spot place p n
-        if {min($p, $n) >= $clear} { set first $place; break }
+        if {min($p, $n) >= $clear} { return [list $place] }
         if {$best eq {} || min($p, $n) > $best} { set first $place; set best [expr {min($p, $n)}] }
     }
     set result [list $first]
-    if {$best eq {}} { return $result }
     foreach index {2 1} {
         foreach spot $spots {
             if {[lindex $spot $index] >= $clear} {

@@ -382,4 +382,114 @@ test route-10.5 {the choice search takes the segment with the fewest choices lef
         [gentle::route::fewest {{4} {1 2 3}} {0 0}] [gentle::route::fewest {{1 2} {3 4}} {}]
 } -result {1 0 1 0}
 
+# gate pads and cycles of vertical constraints
+
+test route-11.1 {a cycle of vertical constraints is found in either order, a chain is none} -body {
+    list [gentle::route::tangled {{0 1 68} {1 0 68}} 2] [gentle::route::tangled {{1 0 68} {0 1 68}} 2] \
+        [gentle::route::tangled {{0 1 68} {1 2 68} {2 0 68}} 3] [gentle::route::tangled {{0 1 68} {1 2 68} {0 2 68}} 3] \
+        [gentle::route::tangled {} 2]
+} -result {1 1 1 0 0}
+
+test route-11.2 {a gate with no place clear of both rows lists the centred place, then those clear of the N and the P row} -body {
+    lassign [prep nand2] cell uses cs
+    lassign [lindex $cs 0] order sites density gates
+    lassign [gentle::route::fixed $order $gates [expr {$sites * [gentle::slice::get site]}] $uses 0] - terminals lines
+    lmap line $lines {
+        lmap spot [gentle::route::pad_sites [list $line] $lines $terminals] {lrange $spot 1 2}
+    }
+} -result {{{102 1} {119 1} {85 1}} {{221 1}}}
+
+test route-11.3 {the kit-size NAND2 routes in 4 sites once A's pad leaves the N contact of Y, as the 3fbaaea router drew it} -body {
+    lassign [prep nand2] cell uses cs
+    gentle::route::allow 400000
+    lassign [routeOf $cell $uses [lindex $cs 0]] shapes trunks
+    lsort -index 0 $trunks
+} -result {{A 294 144} {B 378 240} {Y 378 48}}
+
+test route-11.4 {with no other set of pad places to try, the NAND2's first placement does not route in 4 sites} -setup {
+    set kept $gentle::route::untangle_tries
+    set gentle::route::untangle_tries 0
+} -body {
+    lassign [prep nand2] cell uses cs
+    gentle::route::allow 400000
+    list [catch {routeOf $cell $uses [lindex $cs 0]} message] [string match "route: no clean route in 4 sites:*no track for A, Y*" $message]
+} -cleanup {
+    set gentle::route::untangle_tries $kept
+} -result {1 1}
+
+test route-11.5 {one set of pad places past the first is enough for the NAND2} -setup {
+    set kept $gentle::route::untangle_tries
+    set gentle::route::untangle_tries 1
+} -body {
+    lassign [prep nand2] cell uses cs
+    gentle::route::allow 400000
+    llength [lindex [routeOf $cell $uses [lindex $cs 0]] 1]
+} -cleanup {
+    set gentle::route::untangle_tries $kept
+} -result 3
+
+# Via1 enclosure
+
+# a Via1 at x y with Metal2 out to the given distances on each side, and a
+# Metal1 landing that meets V1_c1 all round
+proc viaIn {x y left right bottom top {net A}} {
+    set va [R V1_a]
+    set x0 [expr {$x - $va / 2}]
+    set y0 [expr {$y - $va / 2}]
+    set e [R V1_c1]
+    list [list via1 $net $x0 $y0 [expr {$x0 + $va}] [expr {$y0 + $va}]] \
+        [list m2 $net [expr {$x0 - $left}] [expr {$y0 - $bottom}] [expr {$x0 + $va + $right}] [expr {$y0 + $va + $top}]] \
+        [list m1 $net [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x0 + $va + $e}] [expr {$y0 + $va + $e}]]
+}
+
+test route-12.1 {a Via1 at a Metal2 corner passes with the end rule on one of its two sides there, and fails one step short} -body {
+    set c [R Mn_c]
+    set c1 [R Mn_c1]
+    # the via ends a column that runs down from it, with a stub out to its left
+    set result {}
+    foreach top [list $c1 [expr {$c1 - 1}]] {
+        lassign [viaIn 300 300 60 $c $c $top] via stub landing
+        set column [list m2 A [expr {[lindex $via 2] - $c}] 100 [expr {[lindex $via 4] + $c}] [expr {[lindex $via 5] + $top}]]
+        lappend result [lrange [gentle::route::enclosure [list $via $stub $column $landing]] 1 2]
+    }
+    set result
+} -result {{} {m2 {under the end rule on the right and top}}}
+
+test route-12.2 {a straight Metal2 piece may leave two opposite sides at the side rule, not two that meet} -body {
+    set c [R Mn_c]
+    set c1 [R Mn_c1]
+    list [gentle::route::enclosure [viaIn 300 300 $c $c $c1 $c1]] \
+        [lrange [gentle::route::enclosure [viaIn 300 300 $c1 $c1 $c $c]] 1 2] \
+        [lrange [gentle::route::enclosure [viaIn 300 300 $c $c1 $c $c1]] 1 2]
+} -result {{} {} {m2 {under the end rule on the left and bottom}}}
+
+test route-12.3 {a Via1 one step under the side rule, or off its Metal2, fails; another net's Metal2 does not count} -body {
+    set c [R Mn_c]
+    set c1 [R Mn_c1]
+    lassign [viaIn 300 300 $c $c $c1 $c1] via m2 landing
+    list [lrange [gentle::route::enclosure [viaIn 300 300 [expr {$c - 1}] $c $c1 $c1]] 1 2] \
+        [lrange [gentle::route::enclosure [list $via]] 1 2] \
+        [lrange [gentle::route::enclosure [list $via [lreplace $m2 1 1 B] $landing]] 1 2]
+} -result {{m2 {under the side rule on the left}} {m1 {not covered}} {m2 {not covered}}}
+
+test route-12.4 {a jumper run out to a pin column takes its trunk's Via1 on the column, where Metal2 encloses it} -body {
+    set va [R V1_a]
+    set shapes [gentle::route::jumper_shapes X 300 500 150 240]
+    set term [dict create kind jump net X centre 300 column 240 vias {500 150} x0 0 x1 0 pin 0]
+    set segment [dict create net X terms {0} pin {} x0 100 x1 329]
+    set fresh [gentle::route::segment_shapes $segment [list $term] 336 960]
+    set via [lsearch -inline -index 0 $fresh via1]
+    list [expr {([lindex $via 2] + [lindex $via 4]) / 2}] [gentle::route::enclosure [concat $shapes $fresh]]
+} -result {240 {}}
+
+test route-12.5 {a jumper's stubs hold each Via1 at a Metal2 corner with the end rule on its far side; one step short fails} -body {
+    set shapes [gentle::route::jumper_shapes X 300 500 150 240]
+    set stubs [lsearch -all -inline -index 0 $shapes m2]
+    # the bottom stub is the lower of the two pieces after the column
+    set bottom [lindex [lsort -integer -index 5 [lrange $stubs 1 end]] 0]
+    set short [lreplace $bottom 4 4 [expr {[lindex $bottom 4] - 1}]]
+    set cut [lreplace $shapes [lsearch -exact $shapes $bottom] [lsearch -exact $shapes $bottom] $short]
+    list [gentle::route::enclosure $shapes] [lrange [gentle::route::enclosure $cut] 1 2]
+} -result {{} {m2 {under the end rule on the right and top}}}
+
 cleanupTests
