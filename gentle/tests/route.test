@@ -399,6 +399,15 @@ test route-11.2 {a gate with no place clear of both rows lists the centred place
     }
 } -result {{{102 1} {119 1} {85 1}} {{221 1}}}
 
+test route-11.6 {the places clear of one row follow the contacts of that row, in either order} -body {
+    set lines {{0 A 500 60 526 696 both}}
+    set left_n  {{n Y 440 110 472 230 ndiffc} {p Z 560 450 592 646 pdiffc}}
+    set right_n {{n Y 554 110 586 230 ndiffc} {p Z 434 450 466 646 pdiffc}}
+    lmap terminals [list $left_n $right_n] {
+        lmap spot [gentle::route::pad_sites $lines $lines $terminals] {lrange $spot 1 2}
+    }
+} -result {{{513 1} {530 1} {496 0}} {{513 1} {496 1} {530 0}}}
+
 test route-11.3 {the kit-size NAND2 routes in 4 sites once A's pad leaves the N contact of Y, as the 3fbaaea router drew it} -body {
     lassign [prep nand2] cell uses cs
     gentle::route::allow 400000
