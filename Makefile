@@ -21,6 +21,7 @@ all: cells block lib
 cells: $(CELLS:%=build/gentle/%.txt) build/lef/gentle_site.lef
 
 block: build/block/first.gds
+	$(PYTHON_EXE) block/summary.py build/block/first.log
 
 build/netlist/%.spice: cells/%.sch cells/export.sh
 	cells/export.sh $* build/netlist

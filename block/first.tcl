@@ -95,6 +95,7 @@ if {[file size $out/drt.rpt] > 0} {
 filler_placement gentle_fill_1
 check_placement -verbose -report_file_name $out/check_placement_filled.rpt
 puts "check_placement after fill: no violation"
+report_cell_usage -verbose
 
 # reported for the record; the block's timing is not signed off
 report_worst_slack -max
