@@ -1,10 +1,10 @@
 Design review
 =============
 
-This table follows each finding of the plan's review (R1 to R15) and of its
-second review (S1 to S5) into the project. A finding whose covering test
-belongs to a part that is not built yet says so, and the part stands in
-``signoff/pending``.
+These tables follow each finding of the plan's three reviews, and of the
+steps that built the DICE latch, the first block and the views, into the
+project. A finding whose covering test belongs to a part that is not built
+yet says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -24,18 +24,18 @@ First review
      - high
      - The NWell band runs past both sides by NW.c. The template states
        the largest device-to-tie distance with the half-pitch offset of
-       alternate rows and checks it against LU.a and LU.b. Taps at both row
-       ends come with the block.
-     - ``gentle/tests/slice.test`` (one site past the LU.a bound fails).
-       The routed block's DRC comes with the first block.
+       alternate rows and checks it against LU.a and LU.b. The block's
+       ``tapcell`` puts ``gentle_tap`` at both ends of every row.
+     - ``gentle/tests/slice.test`` (one site past the LU.a bound fails),
+       and the routed check of ``signoff/gentle.toml`` on the first block.
    * - R2
      - Metal2 pins midway between the router's tracks blocked two tracks
        each.
      - medium
-     - Pins are drawn at x = 0.24 + 0.48 k. The block's Metal2 tracks at
-       offset 0.24 come with the block.
-     - ``gentle/tests/lef.test`` on every committed LEF. The block comes
-       later.
+     - Pins are drawn at x = 0.24 + 0.48 k, and ``block/first.tcl`` makes
+       the block's Metal2 and Metal4 tracks at an offset of 0.24 um.
+     - ``gentle/tests/lef.test`` on every committed LEF, and the first
+       block, which routes with no violation left.
    * - R3
      - Magic's default LEF was CLASS BLOCK with no site and no pin
        direction.
@@ -83,8 +83,9 @@ First review
      - low
      - Each cell report gives the area with the share of gentle_tap at the
        template's pitch.
-     - ``build/gentle/NAME.txt``; ``tests/areacheck.tcl`` holds the
-       inverter and buffer to the locked area rows.
+     - ``build/gentle/NAME.txt``, and the area goals of
+       ``signoff/gentle.limits.toml``, which hold the inverter and the
+       buffer to the outline of their kit counterparts.
    * - R10
      - After N1, N3, N5, N7 the QNUTL lost Q after microseconds of hold.
      - high
@@ -123,14 +124,15 @@ First review
      - medium
      - The characteriser writes its own start-up file. The schematic
        export makes ``$HOME/.xschem`` first.
-     - ``gentle/tests/netlist.test`` exports with an empty HOME; the
-       deck test comes with characterisation (step 4).
+     - ``gentle/tests/netlist.test`` exports with an empty HOME, and
+       ``tests/test_char.py`` (StartUp) checks the start-up file of a run
+       folder.
 
 Second review
 -------------
 
-These cases were found by reading the plan. None of them has been
-simulated yet, because each concerns a part that is not built.
+These cases were found by reading the plan, before any of the parts they
+concern was built.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +164,10 @@ simulated yet, because each concerns a part that is not built.
      - The NWell bottom, pSD band and tie strip under VSS are the kit's
        edge shapes, measured from sg13g2_inv_1, sg13g2_buf_2 and
        sg13g2_tiehi, and the diffusion rows keep their rules to them. The
-       gentle_site rows still cannot hold the kit's CoreSite cells.
-     - ``tech/kit_edges.py`` and signoff's abutment check with three kit
-       cells. The mixed block stays pending.
+       first block places gentle cells and kit cells in overlapping rows of
+       gentle_site and CoreSite.
+     - ``tech/kit_edges.py``, signoff's abutment check with three kit
+       cells, and the routed check of the first block.
    * - S4
      - The C-element Verilog from a three-state Liberty gives Z where the
        circuit holds its charge.
@@ -208,9 +211,11 @@ Third review
    * - T3
      - The widest nets of the DICE latch are storage nodes, which must not
        go on Metal3.
-     - Only CLK, NCK and D may go on Metal3. The DICE latch does not route
-       yet, so no net of it is on Metal3.
-     - Pending (``plan:route:dice_crossings``).
+     - Only CLK, NCK and D may go on Metal3. The DICE latch routes from its
+       stated order (``cells/gentle_dice_1.order``) at 18 sites on Metal1
+       and Metal2 only, so no net of it is on Metal3.
+     - Not covered by a check. The GDS of ``gentle_dice_1`` built at
+       commit cc33e7c holds no Metal3 or Via2 shape.
    * - T4
      - The estimate counted only Metal1.
      - The estimate counts the nets and P-to-N links crossing each contact
