@@ -3,7 +3,7 @@
 CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1 gentle_tap gentle_fill_1
 KIND_gentle_tap := -kind tap
 KIND_gentle_fill_1 := -kind fill
-# the DICE latch states its column order (design review, D5)
+# the DICE latch routes only from its stated column order
 KIND_gentle_dice_1 := -order cells/gentle_dice_1.order
 GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3

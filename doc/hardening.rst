@@ -26,8 +26,8 @@ The pulse is the double exponential I(t) = I0 (exp(-t/tf) - exp(-t/tr)),
 which carries I0 (tf - tr). It is written as a piecewise-linear source of 64
 corners, spaced geometrically from tr/4 to 10 tf, where the current returns
 to zero. ngspice places a time point on every corner, so the charge does not
-depend on the time step. An EXP source delivered half its charge at a 10 ps
-step (design review, R12).
+depend on the time step. An EXP source, which forces no time points,
+delivered half its charge at a 10 ps step.
 
 The charge is held to 2% of the stated value twice. The corners are
 integrated before the run, so a pulse written with too few corners is
@@ -317,8 +317,9 @@ Made by ``make hardening`` at commit ``f83457d``, from
 
 The two sites of room between the write gates and the storage columns are
 stated in ``cells/gentle_dice_1.order``. Without them the two drains were
-neighbouring islands 0.210 um apart, at the kit's least active spacing
-(design review, D6).
+neighbouring islands 0.210 um apart, at the kit's least active spacing,
+where a single strike between them can collect on both nodes of a pair
+that flips the latch.
 
 Faults
 ------

@@ -65,6 +65,6 @@ With the stated driver the drawn cell writes both values at both corners.
 | tt | pass | pass | 429 ps | 385 ps | 2.24 kohm | 1.45 | 1.42 |
 | ss | pass | pass | 634 ps | 595 ps | 3.06 kohm | 1.27 | 1.26 |
 
-These are the runs of this session with write gates of 0.70/0.84 um. With an ideal D (`--drive 1`) CLK to Q is 227 ps (rise) and 325 ps (fall) at tt, and 343 ps and 496 ps at ss. Behind the `sg13g2_inv_1` figures (`--drive 3100 --corner tt`, `--drive 4820 --corner ss`) the cell writes a 0 but not a 1 at either corner.
+The table is the output of `benches/dice_write/run.py` in the `make unit` at commit cc33e7c, with write gates of 0.70/0.84 um. Run at the same commit with an ideal D (`--drive 1`), CLK to Q is 227 ps (rise) and 325 ps (fall) at tt, and 343 ps and 496 ps at ss. Behind the `sg13g2_inv_1` figures (`--drive 3100 --corner tt`, `--drive 4820 --corner ss`) the cell writes a 0 but not a 1 at either corner.
 
-The sizes come from runs of this bench on edited copies of the exported netlist. With every storage gate at 0.13 um, write gates of 0.96/1.24 um write a 1 only up to 1.66 kohm at tt, and they leave 0.62 um between the diffusions, too little for their two gate contacts in one column. Lengthening the storage gates weakens the ring that the write must overpower. With all eight at 0.30 um, the drive margin is 1.50 and 1.33 with write gates of 0.70/0.90 um, 1.45 and 1.27 with 0.66/0.86 um, and 1.35 and 1.19 with 0.60/0.80 um (tt and ss). The P write gates are drawn at 0.84 um, not 0.90 um, so that the CLK contact, one passing trunk and the NCK contact fit between the write gates' diffusions (design review, D5). With N at 0.70 um the P width sets the write of a 1: 0.84, 0.76 and 0.70 um give drive margins of 1.27, 1.18 and 1.11 at ss.
+The sizes come from runs of this bench on edited copies of the exported netlist. With every storage gate at 0.13 um, write gates of 0.96/1.24 um write a 1 only up to 1.66 kohm at tt, and they leave 0.62 um between the diffusions, too little for their two gate contacts in one column. Lengthening the storage gates weakens the ring that the write must overpower. With all eight at 0.30 um, the drive margin is 1.50 and 1.33 with write gates of 0.70/0.90 um, 1.45 and 1.27 with 0.66/0.86 um, and 1.35 and 1.19 with 0.60/0.80 um (tt and ss). The P write gates are drawn at 0.84 um, not 0.90 um, so that the CLK contact, one passing trunk and the NCK contact fit between the write gates' diffusions. With N at 0.70 um the P width sets the write of a 1: 0.84, 0.76 and 0.70 um give drive margins of 1.27, 1.18 and 1.11 at ss.
