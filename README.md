@@ -2,28 +2,43 @@
 
 GENTLE is a library of radiation-hardened storage cells for IHP SG13G2, and the layout synthesiser that draws it. The synthesiser is Tcl running inside Magic 8.3 with the kit's technology file. It reads a transistor netlist exported from an xschem schematic, takes every width, spacing and enclosure from a rule table loaded from the kit's DRC values, orders the transistors for least width, and draws straight-gate layouts into one slice template of 9 tracks (3.78 um) on a 0.48 um site.
 
+## Setup
+
+The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD, ngspice, Tcl with tcllib, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that cannot pass yet are listed with their reasons in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
+
+A clone must have the project's `shared` folder beside it, as `../shared`. signoff's lock check compares `signoff/gentle.limits.toml` with its locked copy in `../shared/lock`, and where the folder is missing it compares nothing and reports the check as N/A.
+
+Two variables must be exported before `make` is run.
+
+| Variable | On this machine | Use |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the folder that holds `ihp-sg13g2` |
+| `PYTHON_EXE` | `/opt/eda/bin/python3` | a Python 3 that imports `klayout.db`, for the characteriser, the hardening study and the block merge |
+
+`.ci/run` exports the same two when they are unset (it names `/opt/eda/bin/python`, a link to that `python3`). The Makefile falls back to `python3` on the PATH, which fails wherever that Python lacks the KLayout module.
+
 ## Commands
 
-| Command | What it does |
-|---|---|
-| `make` | exports the schematics, draws every cell and writes `build/mag`, `build/gds`, `build/lef` and the reports in `build/gentle`, places and routes the first block in `build/block`, and characterises the cells into `build/lib` |
-| `make test` | runs the unit tests, then `signoff run signoff/gentle.toml` |
-| `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` |
-| `make misses` | runs the listed misses of `signoff/pending` and prints them without failing |
+| Command | What it does | Time on two cores |
+|---|---|---|
+| `make -j2 cells` | exports the schematics, draws every cell into `build/mag`, `build/gds` and `build/lef` with its report in `build/gentle`, and writes `build/lef/gentle_site.lef` | 152 s |
+| `make block` | places and routes the first block in `build/block`, and prints its instance counts and detailed-route violations | 12 s |
+| `make lib` | extracts the logic cells and the latch with `signoff extract` and characterises them at tt and ss into `build/lib` | 109 s |
+| `make` | runs `cells`, `block` and `lib` | not timed |
+| `make views` | copies the built LEF and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty | under 1 s |
+| `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` | 78 s |
+| `make unit` | runs the unit tests | 155 s |
+| `make signoff` | runs `signoff run signoff/gentle.toml` and keeps its output in `build/signoff.txt` | 343 s |
+| `make test` | runs `make unit`, then `make signoff` | the sum of the two above |
+| `make misses` | runs the listed misses of `signoff/pending` and prints them without failing | 3 s |
 
-`make views` copies freshly built abstracts and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty. `.ci/run` installs what the tests use and calls `make test`.
-
-The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_buf_2`, `gentle_c2_1` and four `gentle_dice_1` latches, whose CLK and NCK come from a `gentle_buf_2` and a `gentle_inv_1`, beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb` and `first.def`, and `block/merge.py` streams them with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges. `signoff/first.toml` judges the same block as a user's design (`signoff run signoff/first.toml --only drc,lvs`).
+The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. `.ci/run` installs what the tests use and runs the same targets.
 
 `gentle/gentle.sh NETLIST RUNDIR` draws one cell. It gives each cell 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search; `-trials N` states another count. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried, and writes nothing to the output folders. The report `build/gentle/NAME.txt` gives the trials that a cell used.
 
 The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
 
 `-order FILE` states a cell's column order, one column a line (P finger and the net on its left, N finger and the net on its left), with `room N` between two columns for N sites more between them. GENTLE then skips its search and routes that order, widened as above. Only `gentle_dice_1` states one (`cells/gentle_dice_1.order`), because no order from the search routes.
-
-## Tools
-
-The flow needs Magic, xschem, netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD, ngspice, Tcl with tcllib, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that cannot pass yet are listed with their reasons in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
 
 ## Cells
 
@@ -56,7 +71,95 @@ The figures below come from the `make lib` run after commit f83457d that wrote t
 | CLK to Q, rise / fall (slew 0.15 ns, load 0.01 pF) | 0.563 / 0.473 ns | 0.824 / 0.727 ns |
 | Capacitance of D, CLK, NCK | 13.2, 2.29, 2.33 fF | 12.9, 2.23, 2.29 fF |
 
-In the capacitance runs of the `make lib` on the 16-site layout (after commit 954c759), D drew 26 to 37 fF while open at tt, because it fights the storage devices, and 3.8 fF while held. A scratch run of `char/` on that layout with D driven through 1 ohm gave a setup of D rising of 0.098 ns and a D-to-Q rise of 0.282 ns at tt (same points), and signoff's arcs check passed every item on those tables. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
+D loads its driver far more while the latch is open than while it holds, because it fights the storage devices. In the capacitance runs of the `make lib` at commit cc33e7c, D drew 38 fF rising and 26 fF falling while open and 3.8 fF while held at tt, and the Liberty gives the mean of those runs. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
+
+## Blocks
+
+The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_buf_2`, `gentle_c2_1` and four `gentle_dice_1` latches, whose CLK and NCK come from a `gentle_buf_2` and a `gentle_inv_1`, beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb`, `first.def` and the log `first.log`, and `block/merge.py` streams the DEF with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges.
+
+`make block` ends by printing the block's instance counts and the detailed-route violations left after each iteration, which `block/summary.py` reads from `build/block/first.log`. A missing log, a detailed route that did not complete, or a log without the cell usage report of `report_cell_usage -verbose` fails the rule. At commit 8ef55e0 it printed:
+
+```
+block: 653 instances
+  gentle cells    52  (19 gentle_inv_1, 21 gentle_buf_2, 8 gentle_c2_1, 4 gentle_dice_1)
+  kit cells       15  (8 sg13g2_dfrbp_1, 7 sg13g2_nand2_1)
+  taps            38  (38 gentle_tap)
+  fill           548  (548 gentle_fill_1)
+block: 0 detailed-route violations after 4 iterations (20, 1, 1, 0)
+```
+
+### Placing the cells in a block
+
+A user's OpenROAD script places the gentle cells as `block/first.tcl` does, and the steps that differ from a block of kit cells alone are shown below. The paths are those of the committed views, relative to the project's root. `gentle_site` is 0.48 by 3.78 um, the size of the kit's `CoreSite`.
+
+The LEF files are read in this order: the kit's technology LEF, the kit's cell LEF, `gentle_site.lef`, then the gentle cells. Every gentle macro names `gentle_site`, so the site must be read before them. Read in name order (a glob of `views/lef`), every cell but `gentle_tap` comes before the site and loses it, with warning ODB-0186.
+
+```tcl
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+read_lef $kit/lef/sg13g2_tech.lef
+read_lef $kit/lef/sg13g2_stdcell.lef
+read_lef views/lef/gentle_site.lef
+foreach cell {gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1 gentle_tap gentle_fill_1} {
+  read_lef views/lef/$cell.lef
+}
+```
+
+The floorplan names `gentle_site` and adds `CoreSite`, and OpenROAD then makes an overlapping row of each site at every row height, so kit cells and gentle cells share the rows. With the die origin at 0, the core's lower-left corner is given on the site grid, a multiple of 0.48 um in x and of 3.78 um in y. OpenROAD moves a corner off that grid up to the next grid point (warning IFP-0028), away from the edge that the tracks below are computed from.
+
+```tcl
+initialize_floorplan -site gentle_site -additional_sites CoreSite \
+  -die_area {0 0 64.32 68.04} -core_area {10.08 11.34 54.24 56.70}
+```
+
+The pins of the gentle cells are on Metal2 at x = 0.24 + 0.48 k from the cell origin, and their Metal1 runs on 0.42 um tracks from the row edge. Every routing layer up to Metal5 therefore gets tracks at an x offset of 0.24 um and a 0.42 um pitch in y, with the y offset equal to the core's lower edge modulo 0.42 um. The kit's technology LEF puts the Metal2 tracks at an offset of 0, midway between the pins. On the first block at commit cc33e7c, the detailed router left 20, 1, 1 and 0 violations after its iterations with these tracks, 84, 45, 82, 49, 6 and 0 with the technology LEF's tracks, and 58, 15, 40 and 0 with the `make_tracks.tcl` of the kit's ORFS platform.
+
+```tcl
+set y_offset [expr {round(100 * 11.34) % 42 / 100.0}]
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset $y_offset -y_pitch 0.42
+}
+make_tracks TopMetal1
+make_tracks TopMetal2
+```
+
+The gentle logic cells carry no ties, so every row needs `gentle_tap` at both ends and every 72 sites (34.56 um). `tapcell` places its taps twice the `-distance` apart within a row and shifts alternate rows by the distance, so the distance is half the in-row pitch. Given 34.56 um, it leaves 144 sites between taps, and `check_placement` does not report it.
+
+```tcl
+tapcell -tapcell_master gentle_tap -endcap_master gentle_tap -distance 17.28
+```
+
+The power grid, placement and routing are those of a block of kit cells, with signals routed on Metal2 to Metal5. The kit's `pdn.tcl` in the ORFS platform (`$FLOW_HOME/platforms/ihp-sg13g2`) stopped with error PDN-0185 on a core 48 um wide and ran on one of 57.6 by 60.5 um, and `block/first.tcl` holds a grid for smaller cores. After routing, `gentle_fill_1` fills every gap, beside kit cells as well as gentle cells.
+
+```tcl
+filler_placement gentle_fill_1
+report_cell_usage -verbose
+```
+
+Timing is read at both corners by defining them first and reading each corner's Liberty files into it. Where the tt and ss files are read with no corners defined, OpenROAD times with the tables of the file read last and gives no warning. `report_checks -scenes ss` reports one corner.
+
+```tcl
+define_corners tt ss
+read_liberty -corner tt $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty -corner tt views/lib/gentle_tt.lib
+read_liberty -corner ss $kit/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner ss views/lib/gentle_ss.lib
+```
+
+### Checking a block
+
+`block/merge.py` streams a routed DEF with the kit's GDS and the gentle cells' GDS into one GDS. The cells' GDS is not committed, so `make cells` must be run first. The script prints each placed master with its instance count, and fails where a master has no geometry. `block/summary.py LOG` prints the same summary for a user's OpenROAD log, where the script runs `report_cell_usage -verbose` after the fill.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--def` | `build/block/first.def` | the routed DEF |
+| `--lef-dir` | `build/lef` | the folder whose `*.lef` files are read after the kit's LEF (`views/lef` serves as well) |
+| `--gds-dir` | `build/gds` | the folder whose `*.gds` files give the gentle cells their layout |
+| `--top` | `first` | the top cell of the DEF |
+| `--out` | `build/block/first.gds` | the merged GDS |
+
+`signoff/first.toml` is the example of a block configuration. It names the design file (`signoff/first.json`, with the top module, its Verilog, clock and reset), the netlist, routed database and GDS under `[files]`, and under `[platform]` the lists that replace the kit's own. The LEF list holds the kit's technology and cell LEF, `views/lef/gentle_site.lef` and the LEF of every gentle cell that the block places. The GDS and netlist lists add `build/gds/*.gds` and `build/netlist/*.spice` to the kit's files. The block is checked with `signoff run signoff/NAME.toml --only drc,lvs`.
+
+Each gentle cell inside the block fails lvs when judged on its own (items `inside/gentle_*`), because the tapless cells' bodies are the substrate and a floating NWell. The comparison of the whole block (`top/NAME`) passes. The project lists this as a tool row of `signoff/pending` for the first block (`first:lvs:inside/gentle_*`), and a user's configuration needs the same row under its own name. Without the row the run ends `SIGNOFF FAIL`, and with it `SIGNOFF PARTIAL`, with drc passed and lvs open.
 
 ## Layout
 
@@ -71,7 +174,7 @@ In the capacitance runs of the `make lib` on the 16-site layout (after commit 95
 | `views/lib/` | Liberty at tt and ss, written by `char/` |
 | `views/verilog/` | Verilog models with specify blocks, and the script that writes them from the Liberty |
 | `char/` | the characteriser, and the hand checks of the C-element's figures and the DICE latch's setup that signoff does not simulate as characterised |
-| `block/` | the first routed block: its netlist, the OpenROAD script and the KLayout merge |
+| `block/` | the first routed block: its netlist, the OpenROAD script, the KLayout merge and the summary that `make block` prints |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | LEF and area checks, written cases and fault patches |
+| `tests/` | the LEF check, written cases and fault patches |
 | `doc/` | the design review and the hardening study |
