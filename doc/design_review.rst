@@ -414,6 +414,8 @@ fills at 50 % utilisation, again with the latches in N and FS, and left 20,
        fails lvs for each gentle cell judged on its own, because the
        tapless cells' bodies are the substrate and a floating NWell. The
        same run passes the block's own comparison and finds no open well.
+       At commit 1b63f44 ``gentle_dice_1`` also fails there because its
+       labels N1 to N4 are read as pins that the schematic lacks.
      - None in the cells, which carry no ties by design and get no well
        labels (third review, T5). The routed check compares every body in
        the block and passes.

@@ -159,7 +159,7 @@ read_liberty -corner ss views/lib/gentle_ss.lib
 
 `signoff/first.toml` is the example of a block configuration. It names the design file (`signoff/first.json`, with the top module, its Verilog, clock and reset), the netlist, routed database and GDS under `[files]`, and under `[platform]` the lists that replace the kit's own. The LEF list holds the kit's technology and cell LEF, `views/lef/gentle_site.lef` and the LEF of every gentle cell that the block places. The GDS and netlist lists add `build/gds/*.gds` and `build/netlist/*.spice` to the kit's files. The block is checked with `signoff run signoff/NAME.toml --only drc,lvs`.
 
-Each gentle cell inside the block fails lvs when judged on its own (items `inside/gentle_*`), because the tapless cells' bodies are the substrate and a floating NWell. The comparison of the whole block (`top/NAME`) passes. The project lists this as a tool row of `signoff/pending` for the first block (`first:lvs:inside/gentle_*`), and a user's configuration needs the same row under its own name. Without the row the run ends `SIGNOFF FAIL`, and with it `SIGNOFF PARTIAL`, with drc passed and lvs open.
+Each gentle cell inside the block fails lvs when judged on its own (items `inside/gentle_*`), because the tapless cells' bodies are the substrate and a floating NWell. `gentle_dice_1` fails there also because its labels N1 to N4, which the hardening study needs, are read as pins that the schematic lacks. The comparison of the whole block (`top/NAME`) passes. The project lists this as a tool row of `signoff/pending` for the first block (`first:lvs:inside/gentle_*`), and a user's configuration needs the same row under its own name. Without the row the run ends `SIGNOFF FAIL`, and with it `SIGNOFF PARTIAL`, with drc passed and lvs open.
 
 ## Layout
 
