@@ -92,6 +92,7 @@ unit:
 	$(call suite,check-kit_edges,$(PYTHON_EXE) tech/kit_edges.py)
 	$(call suite,check-lefcheck,tclsh tests/lefcheck.tcl views/lef/*.lef)
 	$(call suite,unittest-unit_totals,$(PYTHON_EXE) tests/test_unit_totals.py)
+	$(call suite,unittest-block_summary,$(PYTHON_EXE) block/test_summary.py)
 	$(PYTHON_EXE) tests/unit_totals.py build/unit
 
 # every netlist of tests/cases/place drawn and its width held to the table,

@@ -1378,7 +1378,6 @@ proc gentle::route::untangle {placed terminals lines ports jumpers signal width 
             lappend counts [dict get $term spots]
         }
     }
-    set first {}
     set picks [lrepeat [llength $keys] 0]
     for {set tried 0} {$tried < $untangle_tries} {incr tried} {
         # next set of places, the first run's varying fastest

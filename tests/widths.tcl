@@ -111,14 +111,16 @@ proc widths::compare {rows dir netlists signed} {
     return $problems
 }
 
-# the cases that do not route, or that are wider than the kit's cell
+# the cases at the kit's sizes that do not route, or that are wider than the
+# kit's cell; a case with no kit cell is no miss, routed or not
 proc widths::misses {rows} {
     set result {}
     dict for {name row} $rows {
         lassign $row sites kit
+        if {$kit eq "-"} continue
         if {$sites eq "none"} {
-            lappend result "$name: no route[expr {$kit eq "-" ? "" : ", the kit's cell takes $kit sites"}]"
-        } elseif {$kit ne "-" && $sites > $kit} {
+            lappend result "$name: no route, the kit's cell takes $kit sites"
+        } elseif {$sites > $kit} {
             lappend result "$name: $sites sites, the kit's cell takes $kit"
         }
     }

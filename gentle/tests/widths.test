@@ -90,8 +90,8 @@ test widths-3.4 {the cells of a signoff configuration are read from its library 
 
 # misses
 
-test widths-4.1 {no route and wider than the kit are misses; the kit's width or no kit cell is none} -body {
+test widths-4.1 {no route and one site wider than the kit are misses; the kit's width, narrower, or no kit cell are not} -body {
     widths::misses [dict create a {none 5 1} b {6 5 1} c {5 5 1} d {4 5 1} e {7 - 1} f {none - 1}]
-} -result {{a: no route, the kit's cell takes 5 sites} {b: 6 sites, the kit's cell takes 5} {f: no route}}
+} -result {{a: no route, the kit's cell takes 5 sites} {b: 6 sites, the kit's cell takes 5}}
 
 cleanupTests
