@@ -34,7 +34,7 @@ Two variables must be exported before `make` is run.
 | `make test` | runs `make unit`, `make cases` and `make signoff` | the sum of the three above |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing, among them the rows of the width table that do not route or are wider than the kit's cell | 3 s |
 
-The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from a clone at commit cea0901, run the same way after `make -j2 cells`, with other jobs sharing the machine. `.ci/run` installs what the tests use and runs the same targets.
+The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from a clone at commit cea0901, run the same way after `make -j2 cells` (and `make lib` before `unit`), with other jobs sharing the machine. `.ci/run` installs what the tests use and runs the same targets.
 
 `gentle/gentle.sh NETLIST RUNDIR [options]` draws one cell. The netlist is read with tclsh before Magic starts, and Magic then runs in RUNDIR, which holds `drive.tcl`, `magic.log` and the cell's views. The views are copied to the output folder only once the cell is drawn, so a failed run leaves the views of an earlier run in RUNDIR and in the output folder as they were. Every failure exits non-zero (2 for a usage error) and prints its reason as the last line on stderr. Each cell gets 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried. The report `build/gentle/NAME.txt` gives the trials that a cell used.
 
