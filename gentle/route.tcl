@@ -13,6 +13,15 @@ namespace eval gentle::route {
     variable cell_trials 400000
     # sets of gate pad places tried against a cycle of vertical constraints
     variable untangle_tries 243
+    # the ways of routing one placement, in turn, each as doglegs, jumpers,
+    # top down, search (fill, choice or moves) and short supply contacts
+    variable variants {0 0 1 fill 0  0 0 0 fill 0  1 0 1 fill 0  1 0 0 fill 0
+            0 1 1 fill 0  0 1 0 fill 0  1 1 1 fill 0  1 1 0 fill 0  1 0 1 choice 0  1 1 1 choice 0
+            1 0 1 choice 1  1 0 1 moves 1}
+    # trials of one choice search that moves pads and pins, and those it
+    # has left; none bound the other searches
+    variable move_trials 10000
+    variable remaining {}
 }
 
 proc gentle::route::allow {count} {
@@ -233,8 +242,10 @@ proc gentle::route::box {layer net cx cy w h} {
 # fixed shapes of a placement: diffusion, gates, diffusion contacts and straps.
 # With a trim, each signal contact tall enough to keep Cnt_a gives up that
 # much at its channel end, which leaves a gate pad beside it the room to sit
-# one height further out
-proc gentle::route::fixed {order gates width uses {trim 0}} {
+# one height further out. With short supplies, each supply contact keeps only
+# Cnt_a at its rail end, so that trunks can run in the row between it and
+# the channel, as the kit's cells run them
+proc gentle::route::fixed {order gates width uses {trim 0} {short 0}} {
     variable supplies
     lassign [gentle::slice::get nrow] nb nt
     lassign [gentle::slice::get prow] pb pt
@@ -304,12 +315,17 @@ proc gentle::route::fixed {order gates width uses {trim 0}} {
         }
     }
 
-    if {$trim} {
+    if {$trim || $short} {
         set trimmed {}
         foreach t $terminals {
             lassign $t row net x0 y0 x1 y1 cont
-            if {$net ni $supplies && $y1 - $y0 - $trim >= $ca} {
-                if {$row eq "p"} { incr y0 $trim } else { incr y1 -$trim }
+            if {$net in $supplies} {
+                set cut [expr {$short ? $y1 - $y0 - $ca : 0}]
+            } else {
+                set cut $trim
+            }
+            if {$cut > 0 && $y1 - $y0 - $cut >= $ca} {
+                if {$row eq "p"} { incr y0 $cut } else { incr y1 -$cut }
             }
             lappend trimmed [list $row $net $x0 $y0 $x1 $y1 $cont]
         }
@@ -388,8 +404,10 @@ proc gentle::route::runs {lines net} {
 # keeps its Metal1 landing off the signal contacts of other nets in both
 # rows where it can; where none does, the places that clear every other
 # net's contact of one row follow it, because a trunk that passes the other
-# row's straps can still take that side of them
-proc gentle::route::pad_sites {run lines terminals} {
+# row's straps can still take that side of them. With every, the other
+# places follow, for trunks that run in the rows and leave the contacts'
+# sides free
+proc gentle::route::pad_sites {run lines terminals {every 0}} {
     variable supplies
     set pad [expr {[rule Cnt_a] + 2 * [rule Cnt_d]}]
     set landing [expr {[rule Cnt_a] + 2 * [rule M1_c1]}]
@@ -431,20 +449,28 @@ proc gentle::route::pad_sites {run lines terminals} {
 
     # clear of both rows, else the greatest least clearance
     set clear [rule M1_b]
+    set result {}
     set first {}
     set best {}
     foreach spot $spots {
         lassign $spot place p n
-        if {min($p, $n) >= $clear} { return [list $place] }
+        if {min($p, $n) >= $clear} { set result [list $place]; break }
         if {$best eq {} || min($p, $n) > $best} { set first $place; set best [expr {min($p, $n)}] }
     }
-    set result [list $first]
-    foreach index {2 1} {
-        foreach spot $spots {
-            if {[lindex $spot $index] >= $clear} {
-                if {[lindex $spot 0] ni $result} { lappend result [lindex $spot 0] }
-                break
+    if {![llength $result]} {
+        set result [list $first]
+        foreach index {2 1} {
+            foreach spot $spots {
+                if {[lindex $spot $index] >= $clear} {
+                    if {[lindex $spot 0] ni $result} { lappend result [lindex $spot 0] }
+                    break
+                }
             }
+        }
+    }
+    if {$every} {
+        foreach spot $spots {
+            if {[lindex $spot 0] ni $result} { lappend result [lindex $spot 0] }
         }
     }
     return $result
@@ -457,7 +483,7 @@ proc gentle::route::reach {term} {
 
 # terminals of every signal net: diffusion contacts, links of a P and an N
 # contact at one place, gate runs and pins
-proc gentle::route::terminals {terminals lines ports jumpers_everywhere {picks {}}} {
+proc gentle::route::terminals {terminals lines ports jumpers_everywhere {picks {}} {every 0}} {
     variable supplies
     set terms {}
     set nets {}
@@ -492,7 +518,7 @@ proc gentle::route::terminals {terminals lines ports jumpers_everywhere {picks {
             lappend terms [dict create kind diff row n net $net x0 $x0 x1 $x1 box [lrange $t 2 5]]
         }
         foreach run [runs $lines $net] {
-            set spots [pad_sites $run $lines $terminals]
+            set spots [pad_sites $run $lines $terminals $every]
             if {![llength $spots]} {
                 error "route: no room for a gate contact on $net"
             }
@@ -501,8 +527,10 @@ proc gentle::route::terminals {terminals lines ports jumpers_everywhere {picks {
             lassign [lindex $spots $pick] line centre across
             set landing [expr {$across ? [rule Cnt_a] : [rule Cnt_a] + 2 * [rule M1_c1]}]
             lassign [around $centre $landing] x0 x1
-            lappend terms [dict create kind gate net $net side [lindex $run 0 6] run $run line $line \
+            set term [dict create kind gate net $net side [lindex $run 0 6] run $run line $line \
                 centre $centre across $across x0 $x0 x1 $x1 key $key spots [llength $spots]]
+            if {$every} { dict set term places $spots }
+            lappend terms $term
         }
     }
 
@@ -1176,10 +1204,15 @@ proc gentle::route::Descend {order assigned allowed spans edges width margin} {
 # Metal1 strap or a Metal2 drop. A choice is kept where it is clear of the
 # cell. The segment with the fewest choices left is taken next, and each of
 # its choices strikes out the choices of the other segments that clash with
-# it; every clash test spends one trial
-proc gentle::route::choice {segments terms edges base width} {
+# it; every clash test spends one trial. With moves, each segment also
+# chooses a place for each of its gate pads and a pin column within a site
+# of its terminals, and the search gives up after budget trials.
+# Returns {placed track segments}, the segments with their chosen pins
+proc gentle::route::choice {segments terms edges base width {moves 0} {budget {}}} {
     variable compatible
+    variable remaining
     array unset compatible
+    set remaining $budget
     set heights [lreverse [lsort -integer [heights]]]
     set count [llength $segments]
     set margin [expr {2 * [rule Gat_b] + [rule Cnt_a]}]
@@ -1192,36 +1225,52 @@ proc gentle::route::choice {segments terms edges base width} {
             if {[dict get [lindex $terms $id] kind] eq "diff"} { lappend contacts $id }
         }
         set mine {}
-        for {set m 0} {$m < (1 << [llength $contacts])} {incr m} {
-            set local $terms
-            set drops 0
-            set i 0
-            foreach id $contacts {
-                if {($m >> $i) & 1} {
-                    set t [lindex $local $id]
-                    dict set t kind drop
-                    lset local $id $t
-                    incr drops
+        foreach layout [layouts $segment $terms $width $moves] {
+            lassign $layout laid_terms laid
+            for {set m 0} {$m < (1 << [llength $contacts])} {incr m} {
+                set local $laid_terms
+                set drops 0
+                set i 0
+                foreach id $contacts {
+                    if {($m >> $i) & 1} {
+                        set t [lindex $local $id]
+                        dict set t kind drop
+                        lset local $id $t
+                        incr drops
+                    }
+                    incr i
                 }
-                incr i
-            }
-            foreach y $heights {
-                trial
-                set fresh [joined [segment_shapes $segment $local $y $width]]
-                lassign [reach_of $fresh] x0 x1
-                set near {}
-                foreach b $base {
-                    if {[lindex $b 4] >= $x0 - $margin && [lindex $b 2] <= $x1 + $margin} { lappend near $b }
+                foreach y $heights {
+                    if {$remaining ne {} && [incr remaining -1] < 0} {
+                        error "route: no choice of heights, straps, drops, pads and pins within $budget trials"
+                    }
+                    trial
+                    set fresh [joined [segment_shapes $laid $local $y $width]]
+                    lassign [reach_of $fresh] x0 x1
+                    set near {}
+                    foreach b $base {
+                        if {[lindex $b 4] >= $x0 - $margin && [lindex $b 2] <= $x1 + $margin} { lappend near $b }
+                    }
+                    if {[clash $near $fresh $width] ne {} || [clash $fresh $fresh $width] ne {}} continue
+                    lappend mine [list $y $drops $fresh $x0 $x1 [dict get $laid pin] $laid]
                 }
-                if {[clash $near $fresh $width] ne {} || [clash $fresh $fresh $width] ne {}} continue
-                lappend mine [list $y $drops $fresh $x0 $x1]
             }
         }
         if {![llength $mine]} {
             error "route: no height clear of the cell for [dict get $segment net]"
         }
-        # fewest drops first, then from the top down
-        set mine [lsort -integer -index 1 $mine]
+        # fewest drops first, then from the top down; with moves, farthest
+        # from the middle of the channel first, because a trunk in a row
+        # leaves the channel to the pads
+        if {$moves} {
+            lassign [gentle::slice::get nrow] - top
+            lassign [gentle::slice::get prow] bottom -
+            set middle [expr {($top + $bottom) / 2}]
+            set mine [lsort -decreasing -command [list apply {{middle a b} {
+                expr {abs([lindex $a 0] - $middle) - abs([lindex $b 0] - $middle)}}} $middle] $mine]
+        } else {
+            set mine [lsort -integer -index 1 $mine]
+        }
         lappend options $mine
         set all {}
         for {set i 0} {$i < [llength $mine]} {incr i} { lappend all $i }
@@ -1229,16 +1278,69 @@ proc gentle::route::choice {segments terms edges base width} {
     }
     set found [Choose $options $domains {} $edges $width $margin]
     if {$found eq {}} {
+        if {$remaining ne {} && $remaining < 0} {
+            error "route: no choice of heights, straps, drops, pads and pins within $budget trials"
+        }
         error "route: no choice of heights, straps and drops for every segment"
     }
     set placed $base
     set track [dict create]
+    set chosen $segments
     dict for {k i} $found {
-        lassign [lindex $options $k $i] y - fresh
+        lassign [lindex $options $k $i] y - fresh - - - segment
         lappend placed {*}$fresh
         dict set track $k $y
+        lset chosen $k $segment
     }
-    return [list $placed $track]
+    return [list $placed $track $chosen]
+}
+
+# the ways a segment can lie before its height is chosen, each {terms
+# segment}: as given, and with moves each other place of one of its gate
+# pads, with every pin column whose via lands within a site of its
+# terminals. Only one pad moves at a time, because the sets of places of
+# several pads grow as a power
+proc gentle::route::layouts {segment terms width moves} {
+    if {!$moves} { return [list [list $terms $segment]] }
+    set sets [list $terms]
+    foreach id [dict get $segment terms] {
+        set term [lindex $terms $id]
+        if {[dict get $term kind] ne "gate" || ![dict exists $term places]} continue
+        foreach place [lrange [dict get $term places] 1 end] {
+            lassign $place line centre across
+            set landing [expr {$across ? [rule Cnt_a] : [rule Cnt_a] + 2 * [rule M1_c1]}]
+            lassign [around $centre $landing] x0 x1
+            set local $terms
+            lset local $id [dict replace $term line $line centre $centre across $across x0 $x0 x1 $x1]
+            lappend sets $local
+        }
+    }
+
+    set site [gentle::slice::get site]
+    set reach [expr {[rule V1_a] + 2 * [rule V1_c1]}]
+    set pin [dict get $segment pin]
+    set result {}
+    foreach local $sets {
+        set xs {}
+        foreach id [dict get $segment terms] { lappend xs {*}[reach [lindex $local $id]] }
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        set columns [list $pin]
+        if {$pin ne {}} {
+            for {set x [gentle::slice::get pin_offset]} {$x < $width} {incr x $site} {
+                lassign [around $x $reach] px0 px1
+                if {$x != $pin && $px0 >= $lo - $site && $px1 <= $hi + $site} { lappend columns $x }
+            }
+        }
+        foreach column $columns {
+            set all $xs
+            if {$column ne {}} { lappend all {*}[around $column $reach] }
+            set here [dict replace $segment pin $column \
+                x0 [tcl::mathfunc::min {*}$all] x1 [tcl::mathfunc::max {*}$all]]
+            lappend result [list $local $here]
+        }
+    }
+    return $result
 }
 
 # shapes of one net on Metal1 or Metal2 that face each other closer than
@@ -1278,17 +1380,19 @@ proc gentle::route::reach_of {shapes} {
 # whether choice i of segment k and choice j of segment l can stand together
 proc gentle::route::Fits {options k i l j edges width margin} {
     variable compatible
+    variable remaining
     if {$k > $l} { lassign [list $l $j $k $i] k i l j }
     if {[info exists compatible($k,$i,$l,$j)]} { return $compatible($k,$i,$l,$j) }
-    lassign [lindex $options $k $i] ky - kshapes kx0 kx1
-    lassign [lindex $options $l $j] ly - lshapes lx0 lx1
-    set ok 1
+    lassign [lindex $options $k $i] ky - kshapes kx0 kx1 kpin
+    lassign [lindex $options $l $j] ly - lshapes lx0 lx1 lpin
+    set ok [expr {$kpin eq {} || $kpin ne $lpin}]
     foreach e $edges {
         lassign $e upper lower gap
         if {$upper == $k && $lower == $l && $ky - $ly < $gap} { set ok 0 }
         if {$upper == $l && $lower == $k && $ly - $ky < $gap} { set ok 0 }
     }
     if {$ok && $kx0 <= $lx1 + $margin && $lx0 <= $kx1 + $margin} {
+        if {$remaining ne {} && [incr remaining -1] < 0} { return 0 }
         trial
         set ok [expr {[clash $kshapes $lshapes $width] eq {}}]
     }
@@ -1307,8 +1411,10 @@ proc gentle::route::fewest {domains assigned} {
 }
 
 proc gentle::route::Choose {options domains assigned edges width margin} {
+    variable remaining
     set count [llength $domains]
     if {[dict size $assigned] == $count} { return $assigned }
+    if {$remaining ne {} && $remaining < 0} { return {} }
     set k [fewest $domains $assigned]
     foreach i [lindex $domains $k] {
         set next $domains
@@ -1319,6 +1425,7 @@ proc gentle::route::Choose {options domains assigned edges width margin} {
             set kept {}
             foreach j [lindex $next $l] {
                 if {[Fits $options $k $i $l $j $edges $width $margin]} { lappend kept $j }
+                if {$remaining ne {} && $remaining < 0} { return {} }
             }
             if {![llength $kept]} { set ok 0; break }
             lset next $l $kept
@@ -1415,28 +1522,35 @@ proc gentle::route::route {order gates sites ports uses} {
     set step [expr {[gentle::slice::get track_pitch] / 6}]
     set reasons {}
     # whole trunks before doglegs, Metal1 links before jumpers, top down
-    # first; last the choice search, where each contact may take a Metal2
-    # drop and the contacts give up one height step at their channel end
-    foreach {doglegs jumpers downward search} {0 0 1 fill  0 0 0 fill  1 0 1 fill  1 0 0 fill
-            0 1 1 fill  0 1 0 fill  1 1 1 fill  1 1 0 fill  1 0 1 choice  1 1 1 choice} {
-        set trim [expr {$search eq "choice" ? $step : 0}]
-        if {![info exists placement($trim)]} {
-            set placement($trim) [fixed $order $gates $width $uses $trim]
-            set shapes [lindex $placement($trim) 0]
+    # first; then the choice search, where each contact may take a Metal2
+    # drop and the contacts give up one height step at their channel end;
+    # last the choice search again with the supply contacts cut short, and
+    # once more with the pads and pins moved as well
+    variable variants
+    variable move_trials
+    foreach {doglegs jumpers downward search short} $variants {
+        set trim [expr {$search in {choice moves} ? $step : 0}]
+        set key $trim,$short
+        if {![info exists placement($key)]} {
+            set placement($key) [fixed $order $gates $width $uses $trim $short]
+            set shapes [lindex $placement($key) 0]
             foreach s $shapes {
                 if {[set c [clash [lsearch -all -inline -not -exact $shapes $s] [list $s] $width]] ne {}} {
                     error "route: placement clash [lindex $c 1] with $s"
                 }
             }
         }
-        lassign $placement($trim) shapes terminals lines
+        lassign $placement($key) shapes terminals lines
         if {[catch {
-            lassign [terminals $terminals $lines $ports $jumpers] signal terms
+            set moves [expr {$search eq "moves"}]
+            lassign [terminals $terminals $lines $ports $jumpers {} $moves] signal terms
             lassign [place_jumpers $terms $shapes $ports $width] terms base
-            if {$search eq "choice"} {
+            if {$search in {choice moves}} {
                 set pins [pins $signal $terms $ports $width 1]
                 set segments [segments $signal $terms $pins $doglegs]
-                set filled [choice $segments $terms [constraints $segments $terms $lines 1] $base $width]
+                set filled [choice $segments $terms [constraints $segments $terms $lines 1] $base $width \
+                    $moves [expr {$moves ? $move_trials : {}}]]
+                set segments [lindex $filled 2]
             } else {
                 set pins [pins $signal $terms $ports $width]
                 set segments [segments $signal $terms $pins $doglegs]

@@ -30,6 +30,15 @@ proc prep {name} {
     return [list $cell $uses $cs]
 }
 
+# the routing variants that keep every supply contact whole
+proc fullSupplies {} {
+    set kept {}
+    foreach {doglegs jumpers downward search short} $gentle::route::variants {
+        if {!$short} { lappend kept $doglegs $jumpers $downward $search $short }
+    }
+    return $kept
+}
+
 proc routeOf {cell uses candidate} {
     lassign $candidate order sites density gates
     gentle::route::route $order $gates $sites [dict get $cell ports] $uses
@@ -323,9 +332,16 @@ test route-9.3 {a count one smaller stops one trial earlier} -body {
     list $spent [string match "*all 299 routing trials spent*" $message]
 } -result {299 1}
 
-test route-9.4 {with a count to spare the swapped pair fails in every placement, widened or not} -body {
+# the search that moves pads and pins would spend its own count on each of
+# the 112 tries, so it is held to one trial here to keep the test short
+test route-9.4 {with a count to spare the swapped pair fails in every placement, widened or not} -setup {
+    set kept $gentle::route::move_trials
+    set gentle::route::move_trials 1
+} -body {
     lassign [stopAfter 1000000] spent message
     list [expr {$spent < 1000000}] [regexp {^gentle: swap2: none of [0-9]+ placements routes, widened or not \([0-9]+ routing trials\)$} $message]
+} -cleanup {
+    set gentle::route::move_trials $kept
 } -result {1 1}
 
 # Metal2 drops, joined pieces, trimmed contacts and the choice search
@@ -408,13 +424,16 @@ test route-11.3 {the kit-size NAND2 routes in 4 sites once A's pad leaves the N 
 
 test route-11.4 {with no other set of pad places to try, the NAND2's first placement does not route in 4 sites} -setup {
     set kept $gentle::route::untangle_tries
+    set keptVariants $gentle::route::variants
     set gentle::route::untangle_tries 0
+    set gentle::route::variants [fullSupplies]
 } -body {
     lassign [prep nand2] cell uses cs
     gentle::route::allow 400000
     list [catch {routeOf $cell $uses [lindex $cs 0]} message] [string match "route: no clean route in 4 sites:*no track for A, Y*" $message]
 } -cleanup {
     set gentle::route::untangle_tries $kept
+    set gentle::route::variants $keptVariants
 } -result {1 1}
 
 test route-11.5 {one set of pad places past the first is enough for the NAND2} -setup {
@@ -491,5 +510,90 @@ test route-12.5 {a jumper's stubs hold each Via1 at a Metal2 corner with the end
     set cut [lreplace $shapes [lsearch -exact $shapes $bottom] [lsearch -exact $shapes $bottom] $short]
     list [gentle::route::enclosure $shapes] [lrange [gentle::route::enclosure $cut] 1 2]
 } -result {{} {m2 {under the end rule on the right and top}}}
+
+# short supply contacts, and pads and pins moved by the choice search
+
+# one column of an inverter whose fingers are w wide
+proc supplyCase {w} {
+    list [dict create p [dict create type pmos gate A left VDD right Y w $w l 26 device MP index 0] \
+        n [dict create type nmos gate A left VSS right Y w $w l 26 device MN index 0]]
+}
+
+test route-13.1 {short supplies cut a supply contact one step over Cnt_a to Cnt_a at its rail end, and leave one at Cnt_a and the signal contacts whole} -body {
+    set result {}
+    foreach extra {0 1} {
+        set order [supplyCase [expr {[R Cnt_a] + 2 * [R Cnt_c] + $extra}]]
+        set uses [uses $order]
+        lassign [gentle::place::measure $order $uses] gates sites
+        set width [expr {$sites * [gentle::slice::get site]}]
+        lassign [gentle::route::fixed $order $gates $width $uses 0 0] - whole
+        lassign [gentle::route::fixed $order $gates $width $uses 0 1] - short
+        foreach a $whole b $short {
+            lassign $a row net - y0 - y1
+            lassign $b - - - t0 - t1
+            lappend result [list $extra $row $net [expr {$t0 - $y0}] [expr {$y1 - $t1}] [expr {$t1 - $t0 - [R Cnt_a]}]]
+        }
+    }
+    lsort $result
+} -result {{0 n VSS 0 0 0} {0 n Y 0 0 0} {0 p VDD 0 0 0} {0 p Y 0 0 0} {1 n VSS 0 1 0} {1 n Y 0 0 1} {1 p VDD 1 0 0} {1 p Y 0 0 1}}
+
+test route-13.2 {with every, the pad places of the NAND2's gates follow the usual ones, each once} -body {
+    lassign [prep nand2] cell uses cs
+    lassign [lindex $cs 0] order sites density gates
+    lassign [gentle::route::fixed $order $gates [expr {$sites * [gentle::slice::get site]}] $uses 0] - terminals lines
+    lmap line $lines {
+        lmap spot [gentle::route::pad_sites [list $line] $lines $terminals 1] {lrange $spot 1 2}
+    }
+} -result {{{102 1} {119 1} {85 1} {102 0} {85 0} {119 0} {72 0} {72 1}} {{221 1} {204 0} {204 1} {187 0} {187 1} {221 0} {234 0} {234 1}}}
+
+test route-13.3 {a moved pin takes a column whose via lands a site beyond the terminals, not one a step further} -body {
+    set reach [expr {[R V1_a] + 2 * [R V1_c1]}]
+    set site [gentle::slice::get site]
+    set result {}
+    foreach step {0 1} {
+        # the via on column 48 starts exactly a site left of the contact
+        set x0 [expr {48 - $reach / 2 + $site + $step}]
+        set term [dict create kind diff row p net A x0 $x0 x1 [expr {$x0 + 32}] box {}]
+        set segment [dict create net A terms {0} pin 144 x0 0 x1 0]
+        lappend result [lmap way [gentle::route::layouts $segment [list $term] $::W 1] {dict get [lindex $way 1] pin}]
+    }
+    set result
+} -result {{144 48} 144}
+
+proc routeWith {name variants {moveTrials {}}} {
+    set keptVariants $gentle::route::variants
+    set keptTrials $gentle::route::move_trials
+    set gentle::route::variants $variants
+    if {$moveTrials ne {}} { set gentle::route::move_trials $moveTrials }
+    lassign [prep $name] cell uses cs
+    gentle::route::allow 400000
+    set failed [catch {routeOf $cell $uses [lindex $cs 0]} message]
+    set gentle::route::variants $keptVariants
+    set gentle::route::move_trials $keptTrials
+    list $failed $message
+}
+
+test route-13.4 {the kit-size 4-drive buffer routes in its 8 sites once the supply contacts are cut short, not with them whole} -body {
+    lassign [routeWith buf4 [fullSupplies]] failed
+    lassign [routeWith buf4 {1 0 1 choice 1}] routed result
+    list $failed $routed [lsort -unique [lmap t [lindex $result 1] {lindex $t 0}]]
+} -result {1 0 {A X n1}}
+
+test route-13.5 {the kit-size AOI21 and OAI21 route in their 5 sites only with pads and pins moved} -body {
+    set result {}
+    foreach name {aoi21 oai21} {
+        lassign [routeWith $name [concat [fullSupplies] {1 0 1 choice 1}]] failed
+        lassign [routeWith $name {1 0 1 moves 1}] moved
+        lappend result $failed $moved
+    }
+    set result
+} -result {1 0 1 0}
+
+# the count is the least that finds the AOI21's route
+test route-13.6 {the AOI21's first placement routes with moves in 2324 trials of the search and not in 2323} -body {
+    lassign [routeWith aoi21 {1 0 1 moves 1} 2324] failed
+    lassign [routeWith aoi21 {1 0 1 moves 1} 2323] short message
+    list $failed $short [string match "*no choice of heights, straps, drops, pads and pins within 2323 trials*" $message]
+} -result {0 1 1}
 
 cleanupTests

@@ -27,7 +27,7 @@ The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_b
 | `-trials N` | routing trials for the cell | 400000 |
 | `-limit N` | most fingers for an exhaustive order search; larger cells get the bounded search | 8 |
 
-The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
+The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Where that fails too, the choice search runs again with every supply contact cut to a single contact at its rail end, which lets trunks run inside the diffusion rows under the supply contacts, as the kit's cells route them. Last, it runs once more with each segment also free to move one of its gate pads to another place and its pin to another column within a site of its terminals. This last search is held to 10,000 trials of each placement, because its choices grow quickly with the number of pads. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
 
 `-order FILE` states a cell's column order, one column a line (P finger and the net on its left, N finger and the net on its left), with `room N` between two columns for N sites more between them. GENTLE then skips its search and routes that order, widened as above. Only `gentle_dice_1` states one (`cells/gentle_dice_1.order`), because no order from the search routes.
 
