@@ -60,6 +60,20 @@ proc gentle::paint::shapes {shapes} {
     }
 }
 
+# the Metal2 shape that a port's label goes on: the first of its net that is
+# centred on a pin column, else its first. A contact's Metal2 drop can come
+# before the pin and lie off the pin grid
+proc gentle::paint::pin_of {net shapes} {
+    set site [gentle::slice::get site]
+    set offset [gentle::slice::get pin_offset]
+    set own [lsearch -all -inline -exact -index 0 [lsearch -all -inline -exact -index 1 $shapes $net] m2]
+    foreach s $own {
+        lassign $s - - x0 - x1 -
+        if {($x0 + $x1) % 2 == 0 && (($x0 + $x1) / 2 - $offset) % $site == 0} { return $s }
+    }
+    return [lindex $own 0]
+}
+
 # ports: signals on their Metal2 pins, supplies on the rails
 proc gentle::paint::ports {ports directions shapes width} {
     set height [gentle::slice::get height]
@@ -74,7 +88,7 @@ proc gentle::paint::ports {ports directions shapes width} {
             box_at {*}[lrange [gentle::route::box m1 VSS [expr {$width / 2}] 0 $width $rail] 2 5]
             set layer metal1
         } else {
-            set pin [lsearch -inline -index 0 [lsearch -all -inline -index 1 $shapes $p] m2]
+            set pin [pin_of $p $shapes]
             if {$pin eq {}} {
                 error "paint: port $p has no Metal2 pin"
             }

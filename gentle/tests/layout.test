@@ -209,4 +209,17 @@ test layout-4.4 {the transmission gate's GDS has one Via1 cut for every via1 in 
     cut_count [build $tgate]
 } -result {0 1 1 1}
 
+# X reaches its trunk from one contact through a Metal2 drop that is drawn
+# before the pin, off the pin grid
+test layout-5.1 {the 4-drive buffer's port X is its Metal2 pin on a pin column, not a contact's drop} -body {
+    lassign [build [file join $root tests cases place buf4.spice]] out name
+    set f [open [file join $out lef $name.lef]]
+    set text [read $f]
+    close $f
+    regexp {PIN X\s.*?RECT ([0-9.]+) [0-9.]+ ([0-9.]+) } $text -> x0 x1
+    set centre [expr {round(($x0 + $x1) * 100)}]
+    # pin columns sit at 0.24 um and every 0.48 um on
+    list [expr {($centre - 48) % 96}] [expr {round(($x1 - $x0) * 1000)}]
+} -result {0 200}
+
 cleanupTests

@@ -6,7 +6,7 @@ configure {*}$argv
 set testDir [file dirname [file normalize [info script]]]
 set repo    [file dirname [file dirname $testDir]]
 set cases   [file join $repo tests cases place]
-foreach part {rules netlist place route} {
+foreach part {rules netlist place route paint} {
     source [file join $repo gentle $part.tcl]
 }
 source [file join $repo tech slice.tcl]
@@ -595,5 +595,19 @@ test route-13.6 {the AOI21's first placement routes with moves in 2324 trials of
     lassign [routeWith aoi21 {1 0 1 moves 1} 2323] short message
     list $failed $short [string match "*no choice of heights, straps, drops, pads and pins within 2323 trials*" $message]
 } -result {0 1 1}
+
+# port labels
+
+test route-14.1 {a port's label goes on its net's first Metal2 centred on a pin column, else on the first} -body {
+    set site [gentle::slice::get site]
+    set column [expr {[gentle::slice::get pin_offset] + 2 * $site}]
+    set drop [list m2 X 255 100 295 400]
+    set result {}
+    foreach x [list $column [expr {$column + 1}]] {
+        set pin [list m2 X [expr {$x - 20}] 300 [expr {$x + 20}] 500]
+        lappend result [gentle::paint::pin_of X [list [list m2 Y 100 0 140 300] $drop $pin]]
+    }
+    set result
+} -result [list [list m2 X 220 300 260 500] [list m2 X 255 100 295 400]]
 
 cleanupTests
