@@ -62,11 +62,9 @@ The router first fills the channel from one side, then backtracks over trunk hei
 | `nor2` | 4 | 4 |
 | `or2` | 5 | 5 |
 | `inv_ng4` (as `sg13g2_inv_4`) | 6 | 6 |
-| `aoi21` | no route | 5 |
-| `oai21` | no route | 5 |
-| `buf4` | no route | 8 |
-
-The three that do not route stand in `signoff/pending` as listed misses.
+| `aoi21` | 5 | 5 |
+| `oai21` | 5 | 5 |
+| `buf4` | 8 | 8 |
 
 ## Cells
 
