@@ -27,14 +27,14 @@ Two variables must be exported before `make` is run.
 | `make` | runs `cells`, `block` and `lib` | not timed |
 | `make views` | copies the built LEF and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty | under 1 s |
 | `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` | 78 s |
-| `make unit` | runs the unit tests, each suite's output kept in `build/unit`, and ends with one line `unit: N passed, N failed` | 258 s |
-| `make -j2 widths` | draws every netlist of `tests/cases/place` into `build/cases` and fails where a width differs from the table `tests/cases/place/widths.txt` | 312 s |
-| `make cases` | runs `make widths`, then the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 21 s after `make widths` |
+| `make unit` | runs the unit tests, each suite's output kept in `build/unit`, and ends with one line `unit: N passed, N failed` | 282 s |
+| `make -j2 widths` | draws every netlist of `tests/cases/place` into `build/cases` and fails where a width differs from the table `tests/cases/place/widths.txt` | 388 s |
+| `make cases` | runs `make widths`, then the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 24 s after `make widths` |
 | `make signoff` | runs `signoff run signoff/gentle.toml` and keeps its output in `build/signoff.txt` | 343 s |
 | `make test` | runs `make unit`, `make cases` and `make signoff` | the sum of the three above |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing, among them the rows of the width table that do not route or are wider than the kit's cell | 3 s |
 
-The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from a clone at commit cea0901, run the same way after `make -j2 cells` (and `make lib` before `unit`), with other jobs sharing the machine. `.ci/run` installs what the tests use and runs the same targets.
+The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from the clone at commit 744e9b1 in which `.ci/run` had just passed, run the same way after it had built the cells and the Liberty. `.ci/run` installs what the tests use and runs the same targets.
 
 `gentle/gentle.sh NETLIST RUNDIR [options]` draws one cell. The netlist is read with tclsh before Magic starts, and Magic then runs in RUNDIR, which holds `drive.tcl`, `magic.log` and the cell's views. The views are copied to the output folder only once the cell is drawn, so a failed run leaves the views of an earlier run in RUNDIR and in the output folder as they were. Every failure exits non-zero (2 for a usage error) and prints its reason as the last line on stderr. Each cell gets 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried. The report `build/gentle/NAME.txt` gives the trials that a cell used.
 
