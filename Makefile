@@ -93,6 +93,7 @@ unit:
 	$(call suite,check-lefcheck,tclsh tests/lefcheck.tcl views/lef/*.lef)
 	$(call suite,unittest-unit_totals,$(PYTHON_EXE) tests/test_unit_totals.py)
 	$(call suite,unittest-block_summary,$(PYTHON_EXE) block/test_summary.py)
+	$(call suite,unittest-gds_sums,$(PYTHON_EXE) tests/test_gds_sums.py)
 	$(PYTHON_EXE) tests/unit_totals.py build/unit
 
 # every netlist of tests/cases/place drawn and its width held to the table,
@@ -107,8 +108,10 @@ build/cases/%.result: tests/cases/place/%.spice $(WIDTHS) $(GENTLE)
 	  echo "status $$?"; tail -n 1 build/cases/$*.out; } > $@.part && mv $@.part $@
 	@tail -n 1 $@
 
-# the routed cases through the kit's DRC and LVS
+# the GDS of every cell and routed case held to the committed sums, then the
+# routed cases through the kit's DRC and LVS
 cases: widths cells
+	$(PYTHON_EXE) tests/gds_sums.py compare tests/cases/gds_sums.txt build
 	signoff run signoff/cases.toml --only drc,lvs > build/cases/signoff.txt; status=$$?; cat build/cases/signoff.txt; exit $$status
 
 # the listed misses of signoff/pending, run and printed; they do not stop a build
