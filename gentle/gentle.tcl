@@ -60,106 +60,91 @@ proc gentle::fill_shapes {width} {
         [gentle::route::box m1 VDD [expr {$width / 2}] $height $width $rail]]
 }
 
-proc gentle::run {arguments} {
+proc gentle::usage {} {
+    return "usage: gentle.tcl NETLIST ?-out DIR? ?-kind logic|tap|fill? ?-sites N? ?-rules FILE? ?-order FILE? ?-trials N? ?-limit N?"
+}
+
+proc gentle::options {arguments} {
     set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1 -trials $gentle::route::cell_trials \
         -order {}]
-    if {[llength $arguments] % 2 == 0} {
-        error "usage: gentle.tcl NETLIST ?-out DIR? ?-kind logic|tap|fill? ?-sites N? ?-rules FILE? ?-order FILE? ?-trials N? ?-limit N?"
-    }
-    set netlist [lindex $arguments 0]
+    if {[llength $arguments] % 2 == 0} { error [usage] }
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} { error "gentle: unknown option $key" }
         dict set options $key $value
     }
-    if {[dict get $options -rules] eq {}} {
-        gentle::rules::load
-    } else {
-        gentle::rules::load [dict get $options -rules]
+    if {[dict get $options -kind] ni {logic tap fill}} {
+        error "gentle: unknown kind [dict get $options -kind]"
     }
-    gentle::cuts::load
-    gentle::cuts::check
-    gentle::slice::derive
-    set cell [gentle::netlist::read $netlist]
+    foreach {key count} {-trials "the routing trial count" -limit "the finger count searched in full"
+            -sites "the width in sites of a tap or fill cell"} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "gentle: $key, $count, must be a whole number of at least 1: $value"
+        }
+    }
+    dict set options netlist [lindex $arguments 0]
+    return $options
+}
+
+# candidates, routing and the report of a cell with devices
+proc gentle::logic_cell {cell options report} {
     set name [dict get $cell cell]
     set ports [dict get $cell ports]
-    set kind [dict get $options -kind]
-    set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source] and [gentle::rules::source tech]" \
-        "cuts [gentle::cuts::source]"]
-    set site [gentle::slice::get site]
-
-    switch -- $kind {
-        tap {
-            set sites [dict get $options -sites]
-            set shapes [tap_shapes [expr {$sites * $site}]]
-            lappend report "kind tap" "candidates 0"
+    set devices [dict get $cell devices]
+    if {[llength $devices] == 0} { error "gentle: $name has no devices" }
+    set fingers [gentle::place::fingers $devices]
+    set uses [gentle::place::net_uses $fingers $ports]
+    if {[dict get $options -order] ne {}} {
+        # a stated order is the one candidate, measured and routed
+        # like any other
+        lassign [gentle::place::stated $fingers [dict get $options -order]] order slack
+        lassign [gentle::place::measure $order $uses $slack] gates sites
+        set candidates [list [list $order $sites [gentle::place::density $order] $gates $slack]]
+        lappend report "fingers [llength $fingers]" "columns [llength $order]" \
+            "candidates 1 (the order stated in [file tail [dict get $options -order]])" \
+            "widths found $sites sites"
+    } else {
+        set columns [gentle::place::columns $fingers]
+        set candidates [gentle::place::candidates $columns $uses [dict get $options -limit]]
+        set widths {}
+        foreach c $candidates { lappend widths [lindex $c 1] }
+        lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
+            "candidates [llength $candidates] (mirror images and exchanged fingers counted once)" \
+            "widths found [lsort -integer -unique $widths] sites"
+        if {[info exists gentle::place::last_search] && [llength $fingers] > [dict get $options -limit]} {
+            lappend report "search $gentle::place::last_search"
         }
-        fill {
-            set sites [dict get $options -sites]
-            set shapes [fill_shapes [expr {$sites * $site}]]
-            lappend report "kind fill" "candidates 0"
-        }
-        logic {
-            set devices [dict get $cell devices]
-            if {[llength $devices] == 0} { error "gentle: $name has no devices" }
-            set fingers [gentle::place::fingers $devices]
-            set uses [gentle::place::net_uses $fingers $ports]
-            if {[dict get $options -order] ne {}} {
-                # a stated order is the one candidate, measured and routed
-                # like any other
-                lassign [gentle::place::stated $fingers [dict get $options -order]] order slack
-                lassign [gentle::place::measure $order $uses $slack] gates sites
-                set candidates [list [list $order $sites [gentle::place::density $order] $gates $slack]]
-                lappend report "fingers [llength $fingers]" "columns [llength $order]" \
-                    "candidates 1 (the order stated in [file tail [dict get $options -order]])" \
-                    "widths found $sites sites"
-            } else {
-                set columns [gentle::place::columns $fingers]
-                set candidates [gentle::place::candidates $columns $uses [dict get $options -limit]]
-                set widths {}
-                foreach c $candidates { lappend widths [lindex $c 1] }
-                lappend report "fingers [llength $fingers]" "columns [llength $columns]" \
-                    "candidates [llength $candidates] (mirror images and exchanged fingers counted once)" \
-                    "widths found [lsort -integer -unique $widths] sites"
-                if {[info exists gentle::place::last_search] && [llength $fingers] > [dict get $options -limit]} {
-                    lappend report "search $gentle::place::last_search"
-                }
-            }
-            lassign [lindex $candidates 0] best best_sites
-            lappend report {*}[gentle::route::estimate_lines [gentle::route::estimate $best $ports $uses $best_sites]]
-            gentle::route::allow [dict get $options -trials]
-            set found [gentle::route::choose $name $candidates $uses $ports]
-            lappend report {*}[dict get $found report]
-            lassign [dict get $found chosen] order sites density gates
-            set routed [dict get $found routed]
-            lassign $routed shapes trunks
-            lappend report "routed at try [dict get $found tried] of [dict get $found queued] (the candidates, then each widened by one and two sites)"
-            lappend report "routing trials $gentle::route::spent of $gentle::route::allowance"
-            lappend report "chosen [gentle::place::signature $order]"
-            lappend report "width $sites sites, channel density $density"
-            foreach t $trunks {
-                lassign $t net y pin
-                lappend report "net $net trunk y [gentle::slice::um $y][expr {$pin eq {} ? {} : " pin x [gentle::slice::um $pin]"}]"
-            }
-            foreach s $shapes {
-                lassign $s layer net x0 y0 x1 y1
-                if {$layer eq "m2" && $y1 - $y0 > 0} {
-                    lappend report "metal2 $net x [gentle::slice::um [expr {($x0 + $x1) / 2}]] y [gentle::slice::um $y0] to [gentle::slice::um $y1]"
-                }
-            }
-        }
-        default { error "gentle: unknown kind $kind" }
-    }
-    set width [expr {$sites * $site}]
-    set height [gentle::slice::get height]
-    lappend report "area [format %.4f [expr {$width * $height / 40000.0}]] um2 ([gentle::slice::um $width] by [gentle::slice::um $height])"
-    # gentle_tap takes one site of every tap pitch along a row
-    set pitch [gentle::slice::get tap_pitch_sites]
-    if {$kind eq "logic"} {
-        lappend report "area with tap share [format %.4f [expr {$width * $height / 40000.0 * $pitch / ($pitch - 1)}]] um2 (one gentle_tap every $pitch sites)"
     }
 
-    # draw in the run folder
-    set work [file normalize [pwd]]
+    # route
+    lassign [lindex $candidates 0] best best_sites
+    lappend report {*}[gentle::route::estimate_lines [gentle::route::estimate $best $ports $uses $best_sites]]
+    gentle::route::allow [dict get $options -trials]
+    set found [gentle::route::choose $name $candidates $uses $ports]
+    lappend report {*}[dict get $found report]
+    lassign [dict get $found chosen] order sites density gates
+    lassign [dict get $found routed] shapes trunks
+    lappend report "routed at try [dict get $found tried] of [dict get $found queued] (the candidates, then each widened by one and two sites)"
+    lappend report "routing trials $gentle::route::spent of $gentle::route::allowance"
+    lappend report "chosen [gentle::place::signature $order]"
+    lappend report "width $sites sites, channel density $density"
+    foreach t $trunks {
+        lassign $t net y pin
+        lappend report "net $net trunk y [gentle::slice::um $y][expr {$pin eq {} ? {} : " pin x [gentle::slice::um $pin]"}]"
+    }
+    foreach s $shapes {
+        lassign $s layer net x0 y0 x1 y1
+        if {$layer eq "m2" && $y1 - $y0 > 0} {
+            lappend report "metal2 $net x [gentle::slice::um [expr {($x0 + $x1) / 2}]] y [gentle::slice::um $y0] to [gentle::slice::um $y1]"
+        }
+    }
+    return [list $shapes $sites $report]
+}
+
+# views are drawn in the run folder WORK and copied to OUT once all are written
+proc gentle::write_views {cell kind shapes width report work out} {
+    set name [dict get $cell cell]
+    set ports [dict get $cell ports]
     foreach dir {mag gds lef gentle} { file mkdir [file join $work $dir] }
     cellname rename (UNNAMED) $name
     load $name -silent
@@ -188,12 +173,56 @@ proc gentle::run {arguments} {
     puts $f [join $report \n]
     close $f
 
-    # copy out only now that every view is written
-    set out [dict get $options -out]
     foreach {dir ext} {mag mag gds gds lef lef gentle txt} {
         file mkdir [file join $out $dir]
         file copy -force [file join $work $dir $name.$ext] [file join $out $dir $name.$ext]
     }
+}
+
+proc gentle::run {arguments} {
+    set options [options $arguments]
+    if {[dict get $options -rules] eq {}} {
+        gentle::rules::load
+    } else {
+        gentle::rules::load [dict get $options -rules]
+    }
+    gentle::cuts::load
+    gentle::cuts::check
+    gentle::slice::derive
+    set netlist [dict get $options netlist]
+    set cell [gentle::netlist::read $netlist]
+    set name [dict get $cell cell]
+    set kind [dict get $options -kind]
+    set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source] and [gentle::rules::source tech]" \
+        "cuts [gentle::cuts::source]"]
+    set site [gentle::slice::get site]
+
+    switch -- $kind {
+        tap {
+            set sites [dict get $options -sites]
+            set shapes [tap_shapes [expr {$sites * $site}]]
+            lappend report "kind tap" "candidates 0"
+        }
+        fill {
+            set sites [dict get $options -sites]
+            set shapes [fill_shapes [expr {$sites * $site}]]
+            lappend report "kind fill" "candidates 0"
+        }
+        logic {
+            lassign [logic_cell $cell $options $report] shapes sites report
+        }
+    }
+
+    # area, with a logic cell's share of the taps
+    set width [expr {$sites * $site}]
+    set height [gentle::slice::get height]
+    lappend report "area [format %.4f [expr {$width * $height / 40000.0}]] um2 ([gentle::slice::um $width] by [gentle::slice::um $height])"
+    set pitch [gentle::slice::get tap_pitch_sites]
+    if {$kind eq "logic"} {
+        lappend report "area with tap share [format %.4f [expr {$width * $height / 40000.0 * $pitch / ($pitch - 1)}]] um2 (one gentle_tap every $pitch sites)"
+    }
+
+    write_views $cell $kind $shapes $width $report [file normalize [pwd]] [dict get $options -out]
     gentle::say "$name: $sites sites, [llength $shapes] shapes"
 }
 

@@ -97,6 +97,34 @@ test gentle-1.6 {a routing trial count that is not a whole number fails before a
     list $status [regexp {routing trial count} [lastLine $output]] [file exists $out]
 } -result {1 1 0}
 
+test gentle-1.7 {a finger limit or a width in sites that is not a whole number of at least 1 fails, naming the option} -body {
+    set result {}
+    foreach {option value} {-limit 0 -limit 2.5 -limit {} -sites 0 -sites -1 -sites abc} {
+        set out [file join $work counts]
+        lassign [run $inverter [file join $work run7] -out $out $option $value] status output
+        lappend result $status [regexp "^gentle: $option, .* must be a whole number of at least 1: " [lastLine $output]] \
+            [file exists $out]
+    }
+    set result
+} -result {1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0}
+
+test gentle-1.8 {a finger limit and a width of one are taken} -body {
+    set out [file join $work counts_one]
+    lassign [run $inverter [file join $work run8] -out $out -limit 1] status1
+    set f [open [file join $out gentle gentle_inv_1.txt]]
+    set report [read $f]
+    close $f
+    set fill [makeFile ".subckt gentle_fill_1 VDD VSS\n.ends\n" fill.spice $work]
+    lassign [run $fill [file join $work run9] -out $out -kind fill -sites 1] status2
+    list $status1 [regexp {search .*limit 1} $report] $status2 [file exists [file join $out gds gentle_fill_1.gds]]
+} -result {0 1 0 1}
+
+test gentle-1.9 {an unknown kind fails before anything is written} -body {
+    set out [file join $work kind]
+    lassign [run $inverter [file join $work run10] -out $out -kind cap] status output
+    list $status [lastLine $output] [file exists $out]
+} -result {1 {gentle: unknown kind cap} 0}
+
 test gentle-2.1 {a missing netlist stops before Magic starts, with the reason last} -body {
     set out [file join $work missing_out]
     set rundir [file join $work run_missing]
