@@ -29,32 +29,18 @@ Two variables must be exported before `make` is run.
 | `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` | 78 s |
 | `make unit` | runs the unit tests, each suite's output kept in `build/unit`, and ends with one line `unit: N passed, N failed` | 282 s |
 | `make -j2 widths` | draws every netlist of `tests/cases/place` into `build/cases` and fails where a width differs from the table `tests/cases/place/widths.txt` | 388 s |
-| `make cases` | runs `make widths`, then the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 24 s after `make widths` |
+| `make cases` | runs `make widths` and `make cells`, holds the GDS of every cell and routed case to the checksums in `tests/cases/gds_sums.txt`, then runs the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 24 s after `make widths` |
 | `make signoff` | runs `signoff run signoff/gentle.toml` and keeps its output in `build/signoff.txt` | 343 s |
 | `make test` | runs `make unit`, `make cases` and `make signoff` | the sum of the three above |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing, among them the rows of the width table that do not route or are wider than the kit's cell | 3 s |
 
 The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from the clone at commit 744e9b1 in which `.ci/run` had just passed, run the same way after it had built the cells and the Liberty. `.ci/run` installs what the tests use and runs the same targets.
 
-`gentle/gentle.sh NETLIST RUNDIR [options]` draws one cell. The netlist is read with tclsh before Magic starts, and Magic then runs in RUNDIR, which holds `drive.tcl`, `magic.log` and the cell's views. The views are copied to the output folder only once the cell is drawn, so a failed run leaves the views of an earlier run in RUNDIR and in the output folder as they were. Every failure exits non-zero (2 for a usage error) and prints its reason as the last line on stderr. Each cell gets 400,000 routing trials, counting one for every height or place tried for a trunk segment or a jumper and every clash test of the choice search. When the count is spent, GENTLE stops with a message that names the cell, the count and the best channel density among the placements tried. The report `build/gentle/NAME.txt` gives the trials that a cell used.
-
-| Option | Effect | Default |
-|---|---|---|
-| `-out DIR` | output folder, which receives `mag`, `gds`, `lef` and `gentle` | `build` in RUNDIR |
-| `-kind logic\|tap\|fill` | a cell from its transistors, or a tap or fill cell of rails and wells | `logic` |
-| `-sites N` | width of a tap or fill cell, in sites | 1 |
-| `-rules FILE` | DRC rule deck that the rule table is loaded from | the kit's `sg13g2_tech_default.json` |
-| `-order FILE` | stated column order, described below | searched |
-| `-trials N` | routing trials for the cell | 400000 |
-| `-limit N` | most fingers for an exhaustive order search; larger cells get the bounded search | 8 |
-
-The router first fills the channel from one side, then backtracks over trunk heights. Where both fail, it runs the choice search: each trunk segment chooses a height and, for each diffusion contact it serves, a Metal1 strap or a Metal2 drop that the other trunks pass under. The contacts give up one height step (0.07 um) at their channel end in this search. Where that fails too, the choice search runs again with every supply contact cut to a single contact at its rail end, which lets trunks run inside the diffusion rows under the supply contacts, as the kit's cells route them. Last, it runs once more with each segment also free to move one of its gate pads to another place and its pin to another column within a site of its terminals. This last search is held to 10,000 trials of each placement, because its choices grow quickly with the number of pads. Each candidate placement is also tried one and two sites wider, with the room put in each gap and then at either end.
-
-`-order FILE` states a cell's column order, one column a line (P finger and the net on its left, N finger and the net on its left), with `room N` between two columns for N sites more between them. GENTLE then skips its search and routes that order, widened as above. Only `gentle_dice_1` states one (`cells/gentle_dice_1.order`), because no order from the search routes.
+`gentle/gentle.sh NETLIST RUNDIR [options]` draws one cell. Its options, stages, the counts that bound them and its report are described in `doc/synthesiser.rst`. Each cell gets 400,000 routing trials, and `gentle_dice_1` is drawn from its stated column order (`cells/gentle_dice_1.order`), because no order from the search routes.
 
 ### Width table
 
-`tests/cases/place/widths.txt` gives the width in sites of every netlist in `tests/cases/place`, beside the width of the kit's cell where a netlist has the kit's sizes, and `make widths` fails where GENTLE draws one wider or narrower. A change that widens a cell must therefore change the table too. Cases that do not route read `none`, within the cell's 400,000 routing trials unless the row states fewer (20,000 for the flat DICE and QNUTL netlists, which need parts and Metal3). The routed cases are listed in `signoff/cases.toml` and must pass the kit's DRC and LVS.
+`tests/cases/place/widths.txt` gives the width in sites of every netlist in `tests/cases/place`, beside the width of the kit's cell where a netlist has the kit's sizes, and `make widths` fails where GENTLE draws one wider or narrower. A change that widens a cell must therefore change the table too. Cases that do not route read `none`, within the cell's 400,000 routing trials unless the row states fewer (20,000 for the flat DICE and QNUTL netlists, which need parts and Metal3). The routed cases are listed in `signoff/cases.toml` and must pass the kit's DRC and LVS. `tests/cases/gds_sums.txt` holds a checksum of the GDS of every library cell and routed case, taken with Magic's date stamps zeroed, so that a change meant to leave the layouts alone can show that it did. A change that moves a shape must write the list again with `tests/gds_sums.py write tests/cases/gds_sums.txt build`.
 
 | Case at the kit's sizes | GENTLE (sites) | Kit (sites) |
 |---|---|---|
