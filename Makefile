@@ -5,7 +5,7 @@ KIND_gentle_tap := -kind tap
 KIND_gentle_fill_1 := -kind fill
 # the DICE latch routes only from its stated column order
 KIND_gentle_dice_1 := -order cells/gentle_dice_1.order
-GENTLE := $(wildcard gentle/*.tcl) gentle/gentle.sh tech/slice.tcl
+GENTLE := $(wildcard gentle/*.tcl gentle/route/*.tcl) gentle/gentle.sh tech/slice.tcl
 PYTHON_EXE ?= python3
 HARDENING_JOBS ?= 2
 LIB_CELLS := gentle_inv_1 gentle_buf_2 gentle_c2_1 gentle_dice_1

@@ -199,7 +199,7 @@ Third review
      - Rounding a half width up would hide a one-step shrink of an
        even-step rule and disable the rule-shrink fault.
      - Every shape is drawn exactly its rule wide, from c - floor(W/2) to
-       c - floor(W/2) + W (``gentle::route::around``).
+       c - floor(W/2) + W (``gentle::route::Around``).
      - ``gentle/tests/layout.test`` (Mn_a one step wider gives pins
        0.205 um wide, M1_a one step short gives trunks 0.155 um tall on
        the transmission-gate case) and the ``rule_shrink`` fault.
@@ -222,7 +222,8 @@ Third review
        place, one more at a split-gate column, and the Metal2 pieces
        (pins and jumpers) against the pin columns. Both are printed in
        ``build/gentle/NAME.txt``.
-     - ``gentle/tests/route.test`` (route-6.1 to route-6.5).
+     - ``gentle/tests/route_estimate.test`` (route_estimate-1.1 to
+       route_estimate-1.5).
    * - T5
      - A well label would let a cell whose well no tap reaches pass a
        user's LVS.
@@ -310,7 +311,8 @@ DICE latch step
        gate contact lies above the other's at one place and below it at
        another. The best DICE ordering has two such pairs (N1 with N3 and
        N2 with N4), so it now needs 8 heights against 6 tracks.
-     - ``gentle/tests/route.test`` (route-6.6 and route-6.7).
+     - ``gentle/tests/route_estimate.test`` (route_estimate-1.6 and
+       route_estimate-1.7).
 
    * - D5
      - GENTLE's own candidates for the DICE latch still do not route with
@@ -344,7 +346,10 @@ DICE latch step
        the room of D6 it routes at 18 sites (try 10 of 17, 184,752
        trials). The choice search also routes ``gentle_c2_1`` at its
        natural 3 sites, where it took 4 before.
-     - ``gentle/tests/route.test`` (route-5.2, route-10.1 to route-10.5),
+     - ``gentle/tests/route_driver.test`` (route_driver-1.2),
+       ``gentle/tests/route_pins.test`` (route_pins-1.1 and route_pins-1.2),
+       ``gentle/tests/route_fixed.test`` (route_fixed-1.1),
+       ``gentle/tests/route_tracks.test`` (route_tracks-1.1 and route_tracks-1.2),
        ``gentle/tests/place.test`` (place-7.1 to place-7.3), signoff's
        drc, lvs, pex, lef and abutment on ``gentle_dice_1``.
 

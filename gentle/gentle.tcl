@@ -127,7 +127,7 @@ proc gentle::run {arguments} {
             lassign [lindex $candidates 0] best best_sites
             lappend report {*}[gentle::route::estimate_lines [gentle::route::estimate $best $ports $uses $best_sites]]
             gentle::route::allow [dict get $options -trials]
-            set found [gentle::route::choose $name $candidates $uses $ports]
+            set found [gentle::route::route_candidates $name $candidates $uses $ports]
             lappend report {*}[dict get $found report]
             lassign [dict get $found chosen] order sites density gates
             set routed [dict get $found routed]
