@@ -228,7 +228,7 @@ Each candidate is tried with these variants in turn, until one routes.
    * - choice search with moves
      - as above, and each segment also moves one of its gate pads or its
        pin to another column within a site of its terminals
-     - ``move_trials`` 10,000 for each placement
+     - ``move_steps`` 10,000 for each placement
 
 Every trial of every stage is counted against the cell's ``-trials``, one
 for each height or place tried for a segment or a jumper and one for each
