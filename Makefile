@@ -81,6 +81,7 @@ unit:
 	$(call suite,unittest-from_liberty,$(PYTHON_EXE) views/verilog/test_from_liberty.py)
 	$(call suite,unittest-handcheck,$(PYTHON_EXE) tests/test_handcheck.py)
 	$(call suite,unittest-char,$(PYTHON_EXE) tests/test_char.py)
+	$(call suite,unittest-spice,$(PYTHON_EXE) tests/test_spice.py)
 	$(call suite,check-handcheck,$(PYTHON_EXE) -m char.handcheck)
 	$(call suite,check-verilog,rm -rf build/verilog && $(PYTHON_EXE) views/verilog/from_liberty.py views/lib/gentle_tt.lib build/verilog \
 		&& diff -r build/verilog views/verilog --exclude='*.py' --exclude=__pycache__)

@@ -91,7 +91,7 @@ def main(argv=None):
         def one(task):
             began = time.time()
             if not isinstance(task, latch.Search):
-                spice.run(task.folder, task.lines)
+                spice.run(task.folder, spice.deck(task.lines))
             return task.parse(task.folder), time.time() - began
 
         # the searches are the longest tables, so they start first

@@ -321,7 +321,7 @@ def setup_captures(folder, netlist, cell, corner, driver, slews, load, lower, up
     clock = (1, (clock_middle - clock_ramp / 2, clock_ramp))
     stop = clock_middle + 3e-9
     tail = [".control", "run", "wrdata q.txt v(q)", "quit", ".endc"]
-    spice.run(folder, latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail))
+    spice.run(folder, spice.deck(latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail)))
     q = np.loadtxt(os.path.join(folder, "q.txt"), ndmin=2)[:, 1]
     high = q >= 0.9 * vdd
     return bool(high.any() and high[int(high.argmax()):].all())
@@ -339,7 +339,7 @@ def measured_delay(folder, netlist, cell, corner, driver, holding, related, slew
         start = [".ic " + " ".join(f"v(x1.{node})={vdd * (1 - value):.9g}" for node, value in holding.items())]
     tail = start + [f".meas tran delay trig v({source}) val={vdd / 2:.9g} rise=1 targ v(q) val={vdd / 2:.9g} rise=1",
                     f".meas tran slew trig v(q) val={vdd * lower:.9g} rise=1 targ v(q) val={vdd * upper:.9g} rise=1"]
-    said = spice.run(folder, latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail))
+    said = spice.run(folder, spice.deck(latch_deck(netlist, cell, corner, driver, data, clock, load, stop, tail)))
     found = {}
     for name in ("delay", "slew"):
         match = re.search(r"^\s*" + name + r"\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)", said, re.M)
@@ -438,7 +438,7 @@ def main(argv=None):
         with open(os.path.join(os.path.dirname(__file__), "cells.toml"), "rb") as f:
             described = tomllib.load(f)[args.latch]
         failed |= not check_latch(args, corner, grid, described)
-    except (OSError, KeyError, HandError, ValueError) as error:
+    except (OSError, KeyError, HandError, spice.SpiceError, ValueError) as error:
         print(f"handcheck: {error}", file=sys.stderr)
         return 2
     return 1 if failed else 0

@@ -9,9 +9,12 @@ from dataclasses import dataclass
 import numpy as np
 
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-TIMEOUT = 900
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
-                    r"unable to open|could not find a valid modelname", re.I | re.M)
+LIMIT = 900  # s
+
+# a measure out of its interval is left to the caller, which finds the value
+# missing, because the write bench expects one whenever a write fails
+FAILED = re.compile(r"^[ \t]*(error|fatal)\b(?!:\s*measure\s)|timestep too small|simulation\(s\) aborted|"
+                    r"no such command|unable to open|could not find a valid modelname|singular matrix", re.I | re.M)
 
 
 class SpiceError(Exception):
@@ -37,7 +40,7 @@ def corners(path):
 
 
 def kit():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    return os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk", "ihp-sg13g2", "libs.tech", "ngspice")
 
 
 # the same sections and order as signoff's own decks
@@ -62,30 +65,59 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, lines):
+def deck(lines):
+    return "\n".join(lines) + "\n.end\n"
+
+
+def prepare(folder, text, name, init):
+    """Writes the deck and, with init, the kit's start-up file, and returns the environment for ngspice."""
     os.makedirs(folder, exist_ok=True)
-    for name in os.listdir(folder):
-        if name.endswith(".txt"):
-            os.remove(os.path.join(folder, name))
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(spiceinit())
-    with open(os.path.join(folder, "deck.cir"), "w") as f:
-        f.write("\n".join(lines) + "\n.end\n")
+    # wrdata files of an earlier run would be read as this one's
+    for old in os.listdir(folder):
+        if old.endswith(".txt"):
+            os.remove(os.path.join(folder, old))
+    env = dict(os.environ)
+    if init:
+        with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as f:
+            f.write(spiceinit())
+        env["SPICE_USERINIT_DIR"] = folder
+    with open(os.path.join(folder, name), "w", encoding="utf-8") as f:
+        f.write(text)
+    return env
 
 
-def run(folder, lines):
-    prepare(folder, lines)
-    env = dict(os.environ, SPICE_USERINIT_DIR=folder)
+def failure(text):
+    found = FAILED.search(text)
+    if found:
+        return text[text.rfind("\n", 0, found.end()) + 1:].split("\n", 1)[0].strip()
+    return None
+
+
+def run(folder, text, name="deck.cir", init=True, limit=LIMIT):
+    """Runs one deck in batch mode and returns the standard output. The folder keeps the deck and ngspice.log.
+
+    Without init the start-up file comes from the caller's environment, as
+    under signoff, which sets its own."""
+    env = prepare(folder, text, name, init)
+    log = os.path.join(folder, "ngspice.log")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SpiceError("ngspice ran over %d s in %s" % (TIMEOUT, folder))
-    with open(os.path.join(folder, "ngspice.log"), "w") as f:
-        f.write(done.stdout + done.stderr)
-    found = FAILED.search(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise SpiceError("ngspice failed in %s: %s" % (folder, found[0] if found else "exit %d" % done.returncode))
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=limit)
+    except FileNotFoundError:
+        raise SpiceError("ngspice not found")
+    except subprocess.TimeoutExpired as expired:
+        with open(log, "w", encoding="utf-8") as f:
+            for part in (expired.stdout, expired.stderr):
+                f.write(part.decode(errors="replace") if isinstance(part, bytes) else part or "")
+        raise SpiceError("ngspice ran past the limit of %g s in %s" % (limit, folder))
+    said = done.stdout + done.stderr
+    with open(log, "w", encoding="utf-8") as f:
+        f.write(said)
+    reasons = ["exit status %d" % done.returncode] if done.returncode else []
+    if found := failure(said):
+        reasons.append(found)
+    if reasons:
+        raise SpiceError("ngspice failed in %s: %s" % (folder, ", ".join(reasons)))
     return done.stdout
 
 
@@ -94,11 +126,14 @@ class Session:
 
     def __init__(self, folder, lines):
         self.folder, self.count = folder, 0
-        prepare(folder, lines)
-        self.log = open(os.path.join(folder, "ngspice.log"), "w")
-        env = dict(os.environ, SPICE_USERINIT_DIR=folder)
-        self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, env=env, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        env = prepare(folder, deck(lines), "deck.cir", True)
+        self.log = open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, env=env, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise SpiceError("ngspice not found")
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
         self.command(["set noaskquit"])
@@ -120,9 +155,9 @@ class Session:
         said = []
         while True:
             try:
-                line = self.lines.get(timeout=TIMEOUT)
+                line = self.lines.get(timeout=LIMIT)
             except queue.Empty:
-                raise SpiceError("ngspice ran over %d s in %s" % (TIMEOUT, self.folder))
+                raise SpiceError("ngspice ran past the limit of %g s in %s" % (LIMIT, self.folder))
             if line is None:
                 raise SpiceError("ngspice stopped in %s" % self.folder)
             self.log.write(line)
@@ -130,9 +165,8 @@ class Session:
                 break
             said.append(line)
         text = "".join(said)
-        found = FAILED.search(text)
-        if found:
-            raise SpiceError("ngspice failed in %s: %s" % (self.folder, found[0]))
+        if found := failure(text):
+            raise SpiceError("ngspice failed in %s: %s" % (self.folder, found))
         return text
 
     def close(self):

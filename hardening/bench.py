@@ -2,6 +2,8 @@ import argparse
 import os
 import sys
 
+from char import spice
+
 from . import HardeningError
 from .config import load_lists, load_pulses
 from .inject import check_nodes, even, judged, simulate
@@ -64,7 +66,7 @@ def main(argv=None):
             lines.append("%-8s stored %d  %-6s %5.1f fC  %-12s %s" % (
                 item.name, state, shape.name, shape.charge * 1e15, "Q lost" if reason else "Q held",
                 reason or "", ))
-    except (HardeningError, OSError, ValueError) as error:
+    except (HardeningError, spice.SpiceError, OSError, ValueError) as error:
         print("hardening.bench: %s" % error, file=sys.stderr)
         return 2
 

@@ -1,16 +1,13 @@
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
+
+from char import spice
 
 from . import HardeningError
 from .pulse import check_charge, pwl, written
 
 PORTS = ("D", "CLK", "NCK", "Q", "VDD", "VSS")
-TIMEOUT = 300
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
-                    r"unable to open|could not find a valid modelname|measure.*failed|singular matrix", re.I | re.M)
 MEASURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", re.I | re.M)
 
 
@@ -156,34 +153,10 @@ def measures(text, names):
     return found
 
 
-def ngspice(folder, deck_text, spiceinit=None):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "hit.cir"), "w", encoding="utf-8") as f:
-        f.write(deck_text)
-    env = dict(os.environ)
-    if spiceinit is not None:
-        with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as f:
-            f.write(spiceinit)
-        env["SPICE_USERINIT_DIR"] = folder
-    try:
-        done = subprocess.run(["ngspice", "-b", "hit.cir"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise HardeningError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise HardeningError("ngspice ran over %d s in %s" % (TIMEOUT, folder))
-    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as f:
-        f.write(done.stdout + done.stderr)
-    found = FAILED.search(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise HardeningError("ngspice failed in %s: %s" % (folder, found[0].strip() if found else
-                                                           "exit %d" % done.returncode))
-    return done.stdout
-
-
-def simulate(folder, netlist, header, lists, hit, pulses, spiceinit=None):
-    """One hit run: the deck, ngspice, and the delivered charges held to the
-    stated one."""
+def simulate(folder, netlist, header, lists, hit, pulses, init=False):
+    """One hit run, with the delivered charges held to the stated one. The
+    study passes init for the kit's start-up file, and under signoff the
+    bench leaves it to signoff."""
     timing = pulses.timing
     levels = {node: lists.level(node, hit.state) for node in hit.nodes}
     subckt, ports = hit_subcircuit(netlist, lists.cell, hit, levels, pulses.tolerance, timing.hit)
@@ -192,7 +165,7 @@ def simulate(folder, netlist, header, lists, hit, pulses, spiceinit=None):
     text = deck(title, header, subckt, ports, lists.cell, hit, timing)
     names = ["q_before", "q_end"] + ["%s_%s" % (kind, node.lower()) for node in hit.nodes
                                      for kind in ("level", "charge")]
-    found = measures(ngspice(folder, text, spiceinit), names)
+    found = measures(spice.run(folder, text, "hit.cir", init), names)
     delivered, worst = {}, 0.0
     for node in hit.nodes:
         delivered[node] = found["charge_%s" % node.lower()]

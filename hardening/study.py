@@ -58,7 +58,8 @@ def main(argv=None):
         with open(netlist_path, encoding="utf-8") as f:
             netlist = f.read()
         check_nodes(netlist, lists)
-        init = spice.spiceinit()
+        # a missing kit model stops the study before the first run
+        spice.spiceinit()
         build = os.path.abspath(args.build)
 
         def search(key):
@@ -71,7 +72,7 @@ def main(argv=None):
                 folder = os.path.join(build, "qcrit", corner.name, shape.name, item.name, "q%d" % state,
                                       "run%d" % count[0])
                 outcome = simulate(folder, netlist, header, lists, even(item.nodes, state, shape, charge), pulses,
-                                   init)
+                                   init=True)
                 return judged(outcome, lists, state, corner.vdd) is not None
 
             return critical_charge(flips, shape.ceiling, pulses.steps)

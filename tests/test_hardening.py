@@ -52,15 +52,14 @@ class Pulse(unittest.TestCase):
 
 
 class Delivered(unittest.TestCase):
-    """The toy cell needs no kit, so the run checks only the source and
-    the simulator's time points."""
+    """The toy cell needs no model of the kit, so the run checks only the
+    source and the simulator's time points."""
     pulses = config.load_pulses(PULSES)
     lists = config.load_lists(case("toy.toml"))
 
     def run_toy(self, shape, state, folder):
         hit = inject.even(("N1",), state, shape, 45 * FC)
-        return inject.simulate(folder, toy_netlist(), ".param vdd=1.2", self.lists, hit, self.pulses,
-                               "set num_threads=1\n")
+        return inject.simulate(folder, toy_netlist(), ".param vdd=1.2", self.lists, hit, self.pulses, init=True)
 
     def test_each_shape_delivers_within_two_percent_at_the_bench_step(self):
         self.assertEqual(self.pulses.timing.step, 10e-12)
@@ -75,13 +74,13 @@ class Delivered(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             shape = self.pulses.shapes[0]
             inject.simulate(folder, toy_netlist(), ".param vdd=1.2", self.lists,
-                            inject.even(("N1",), 1, shape, 45 * FC), self.pulses, "set num_threads=1\n")
+                            inject.even(("N1",), 1, shape, 45 * FC), self.pulses, init=True)
             with open(os.path.join(folder, "hit.cir")) as f:
                 text = f.read()
             self.assertIn("vhit_n1 N1 hit_n1 0", text)
             self.assertIn("ihit_n1 hit_n1 0 pwl(", text)
             inject.simulate(folder, toy_netlist(), ".param vdd=1.2", self.lists,
-                            inject.even(("N1",), 0, shape, 45 * FC), self.pulses, "set num_threads=1\n")
+                            inject.even(("N1",), 0, shape, 45 * FC), self.pulses, init=True)
             with open(os.path.join(folder, "hit.cir")) as f:
                 text = f.read()
             self.assertIn("vhit_n1 hit_n1 N1 0", text)
@@ -89,7 +88,7 @@ class Delivered(unittest.TestCase):
 
     def fake(self, delivered):
         output = "q_before = 1.2\nq_end = 1.2\nlevel_n1 = 1.2\ncharge_n1 = %.6e\n" % delivered
-        return mock.patch.object(inject, "ngspice", return_value=output)
+        return mock.patch.object(inject.spice, "run", return_value=output)
 
     def test_a_run_just_past_two_percent_fails(self):
         shape = self.pulses.shapes[0]

@@ -12,13 +12,16 @@ from dataclasses import dataclass, replace
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, REPO)
+
+from char import spice  # noqa: E402
+
 BUILD = os.path.join(REPO, "build", "bench", "dice_write")
 DECK = os.path.join(HERE, "dice_write.cir")
 EXPORT = os.path.join(REPO, "cells", "export.sh")
 
 CELL = "gentle_dice_1"
 PORTS = ("D", "CLK", "NCK", "Q", "VDD", "VSS")
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 @dataclass(frozen=True)
@@ -49,7 +52,6 @@ STEPS = 8
 WIDTH_FLOOR = 0.15e-6  # wmin of the kit's lv models
 DRIVE_FLOOR = 1.0  # ohm
 DRIVE_CEILING = 4.0  # times the stated drive
-TIMEOUT = 120  # s
 
 VALUES = ("q_high", "n2_high", "n4_high", "q_low", "n2_low", "n4_low")
 DELAYS = ("clkq_rise", "clkq_fall")
@@ -61,10 +63,6 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 
 class BenchError(Exception):
     """A run that gives no verdict."""
-
-
-def pdk_root():
-    return os.environ.get("PDK_ROOT") or "/opt/pdk"
 
 
 def spice_number(text):
@@ -130,19 +128,8 @@ def simulation_netlist(text):
     return "\n".join(lines) + "\n", widths["CLK"][0], widths["NCK"][0]
 
 
-def spiceinit_text(root):
-    osdi = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1"]
-    for name in OSDI:
-        path = os.path.join(osdi, name + ".osdi")
-        if not os.path.isfile(path):
-            raise BenchError("kit OSDI model missing: %s" % path)
-        lines.append("osdi %s" % path)
-    return "\n".join(lines) + "\n"
-
-
-def deck_text(corner, netlist, wn, wp, rdrive, root):
-    models = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+def deck_text(corner, netlist, wn, wp, rdrive):
+    models = os.path.join(spice.kit(), "models")
     if not os.path.isfile(os.path.join(models, "cornerMOSlv.lib")):
         raise BenchError("kit corner library missing under %s" % models)
     with open(DECK, encoding="utf-8") as f:
@@ -155,29 +142,8 @@ def deck_text(corner, netlist, wn, wp, rdrive, root):
 
 
 def simulate(folder, corner, netlist, wn, wp, rdrive):
-    root = pdk_root()
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as f:
-        f.write(spiceinit_text(root))
-    with open(os.path.join(folder, "write.cir"), "w", encoding="utf-8") as f:
-        f.write(deck_text(corner, netlist, wn, wp, rdrive, root))
-
-    env = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    try:
-        done = subprocess.run(["ngspice", "-b", "write.cir"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise BenchError("ngspice ran over %d s in %s" % (TIMEOUT, folder))
-    with open(os.path.join(folder, "ngspice.out"), "w", encoding="utf-8") as f:
-        f.write(done.stdout)
-    with open(os.path.join(folder, "ngspice.err"), "w", encoding="utf-8") as f:
-        f.write(done.stderr)
-    if done.returncode != 0:
-        tail = " | ".join(done.stderr.strip().splitlines()[-3:])
-        raise BenchError("ngspice failed (exit %d) in %s: %s" % (done.returncode, folder, tail))
-    return parse_measures(done.stdout, VALUES, DELAYS)
+    output = spice.run(folder, deck_text(corner, netlist, wn, wp, rdrive), "write.cir")
+    return parse_measures(output, VALUES, DELAYS)
 
 
 # first_ok writes and first_fail does not
@@ -307,7 +273,7 @@ def main(argv=None):
         for corner, job in zip(corners, jobs):
             try:
                 result = job.result()
-            except (BenchError, OSError) as e:
+            except (BenchError, spice.SpiceError, OSError) as e:
                 print("%s: error: %s" % (corner.name, e))
                 status = 2
                 continue

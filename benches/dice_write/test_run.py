@@ -4,6 +4,7 @@ import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.dont_write_bytecode = True  # no __pycache__ in benches/
 
@@ -131,21 +132,21 @@ class Netlist(unittest.TestCase):
 
 class StartUpFile(unittest.TestCase):
     def test_one_thread_and_absolute_models(self):
-        with tempfile.TemporaryDirectory() as root:
+        with tempfile.TemporaryDirectory() as root, mock.patch.dict(os.environ, PDK_ROOT=root):
             osdi = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
             os.makedirs(osdi)
-            for name in run.OSDI:
+            for name in run.spice.OSDI:
                 open(os.path.join(osdi, name + ".osdi"), "w").close()
-            lines = run.spiceinit_text(root).splitlines()
+            lines = run.spice.spiceinit().splitlines()
             self.assertEqual(lines[0], "set num_threads=1")
             self.assertEqual(len(lines), 5)
-            for line, name in zip(lines[1:], run.OSDI):
+            for line, name in zip(lines[1:], run.spice.OSDI):
                 path = line.split(None, 1)[1]
                 self.assertTrue(os.path.isabs(path))
                 self.assertEqual(os.path.basename(path), name + ".osdi")
             os.remove(os.path.join(osdi, "mosvar.osdi"))
-            with self.assertRaisesRegex(run.BenchError, "mosvar"):
-                run.spiceinit_text(root)
+            with self.assertRaisesRegex(run.spice.SpiceError, "mosvar"):
+                run.spice.spiceinit()
 
 
 class Search(unittest.TestCase):

@@ -99,6 +99,8 @@ The figures below come from the `make lib` run after commit f83457d that wrote t
 
 D loads its driver far more while the latch is open than while it holds, because it fights the storage devices. In the capacitance runs of the `make lib` at commit cc33e7c, D drew 38 fF rising and 26 fF falling while open and 3.8 fF while held at tt, and the Liberty gives the mean of those runs. signoff drives every input from an ideal source, so its delay, slew and setup items of `gentle_dice_1` stand in `signoff/pending` as tool rows, and `python3 -m char.handcheck` simulates the setup and the rise of Q from D and from CLK again behind the driver from its own deck.
 
+Every ngspice run of `char/`, the hardening study and the DICE write bench goes through `char/spice.py`. Each run has its own folder, which keeps the deck, `ngspice.log` and a `.spiceinit` that sets one thread and loads the kit's four OSDI models. A run fails when ngspice exits non-zero, prints a line that begins with an error or fatal message, reports a time step too small or a singular matrix, or runs for more than 900 s. A measure out of its interval is not a failure of the run, because the caller finds the value missing and judges it. Under signoff the `dice_hits` bench writes no `.spiceinit` and uses the one that signoff sets.
+
 ## Blocks
 
 The first block (`block/first.v`, 67 instances) places `gentle_inv_1`, `gentle_buf_2`, `gentle_c2_1` and four `gentle_dice_1` latches, whose CLK and NCK come from a `gentle_buf_2` and a `gentle_inv_1`, beside and above the kit's `sg13g2_nand2_1` and `sg13g2_dfrbp_1` in overlapping rows of `gentle_site` and `CoreSite`, with `gentle_tap` at both row ends and every 72 sites and `gentle_fill_1` in every gap. `block/first.tcl` runs OpenROAD with one thread and writes `build/block/first.odb`, `first.def` and the log `first.log`, and `block/merge.py` streams the DEF with the kit's and the cells' GDS into `build/block/first.gds`, which the routed check of `signoff/gentle.toml` judges.
@@ -199,7 +201,7 @@ Each gentle cell inside the block fails lvs when judged on its own (items `insid
 | `views/lef/` | committed LEF abstracts and the SITE |
 | `views/lib/` | Liberty at tt and ss, written by `char/` |
 | `views/verilog/` | Verilog models with specify blocks, and the script that writes them from the Liberty |
-| `char/` | the characteriser, and the hand checks of the C-element's figures and the DICE latch's setup that signoff does not simulate as characterised |
+| `char/` | the characteriser with the ngspice runner that the hardening study and the write bench share, and the hand checks of the C-element's figures and the DICE latch's setup that signoff does not simulate as characterised |
 | `block/` | the first routed block: its netlist, the OpenROAD script, the KLayout merge and the summary that `make block` prints |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | the LEF check, written cases and fault patches |

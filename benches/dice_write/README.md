@@ -54,7 +54,7 @@ The runner prints one line for each corner and exits with one of these codes.
 | 1 | a write failed at the stated driver |
 | 2 | the export or ngspice failed, or a measure is missing or garbled |
 
-Every ngspice run has its own folder under `build/bench/dice_write/` (`CORNER/base`, `CORNER/drive-K`, `CORNER/width-K`), which holds the deck, its output and a `.spiceinit` that sets one thread and loads the kit's four OSDI models by absolute path. `SPICE_USERINIT_DIR` points at that folder, so the bench runs the same with an empty HOME. The two corners run side by side, and the whole bench takes a few seconds.
+Every ngspice run goes through the runner of `char/spice.py` and has its own folder under `build/bench/dice_write/` (`CORNER/base`, `CORNER/drive-K`, `CORNER/width-K`), which holds the deck `write.cir`, `ngspice.log` and a `.spiceinit` that sets one thread and loads the kit's four OSDI models by absolute path. `SPICE_USERINIT_DIR` points at that folder, so the bench runs the same with an empty HOME. The two corners run side by side, and the whole bench takes a few seconds.
 
 ## Status
 
