@@ -5,11 +5,21 @@ import re
 import sys
 import time
 import tomllib
+from typing import NamedTuple
 
 from . import latch, liberty, logic, measure, spice
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+
+
+class Table(NamedTuple):
+    corner: str
+    cell: str
+    kind: str
+    # the arc's case, the pin of a capacitance, or the data edge of a setup
+    # or hold search; None for a latch's capacitance and for leakage
+    item: object = None
 
 
 def load(path):
@@ -72,21 +82,21 @@ def main(argv=None):
                     bench = benches[corner.name, name] = latch.Latch(cell, corner, grid, netlists[name], folder)
                     for kind in ("setup", "hold"):
                         for edge in (1, 0):
-                            tasks[corner.name, name, kind, edge] = bench.constraint(kind, edge)
+                            tasks[Table(corner.name, name, kind, edge)] = bench.constraint(kind, edge)
                     for related in (bench.data, bench.enable):
                         for edge in (1, 0):
-                            tasks[corner.name, name, "arc", (related, edge)] = bench.arc(related, edge)
-                    tasks[corner.name, name, "capacitance"] = bench.capacitance()
-                    tasks[corner.name, name, "leakage"] = bench.leakage()
+                            tasks[Table(corner.name, name, "arc", (related, edge))] = bench.arc(related, edge)
+                    tasks[Table(corner.name, name, "capacitance")] = bench.capacitance()
+                    tasks[Table(corner.name, name, "leakage")] = bench.leakage()
                     continue
                 bench = measure.Bench(cell, corner, grid, netlists[name], folder)
-                tasks[corner.name, name, "leakage"] = bench.leakage()
+                tasks[Table(corner.name, name, "leakage")] = bench.leakage()
                 for pin in cell.inputs:
-                    tasks[corner.name, name, "capacitance", pin] = bench.capacitance(pin)
+                    tasks[Table(corner.name, name, "capacitance", pin)] = bench.capacitance(pin)
                 for pin in cell.off:
-                    tasks[corner.name, name, "capacitance", pin] = bench.capacitance(pin, output=True)
+                    tasks[Table(corner.name, name, "capacitance", pin)] = bench.capacitance(pin, output=True)
                 for case in cell.cases():
-                    tasks[corner.name, name, "arc", case] = bench.arc(case)
+                    tasks[Table(corner.name, name, "arc", case)] = bench.arc(case)
 
         def one(task):
             began = time.time()
@@ -110,24 +120,27 @@ def main(argv=None):
         sources = [os.path.relpath(netlists[name], ROOT) for name in cells]
         lines = liberty.header(library, corner, grid, sources, any(cell.latch for cell in cells.values()))
         for name, cell in cells.items():
-            arcs = {key[3]: value for key, value in results.items() if key[:3] == (corner.name, name, "arc")}
+            mine = {key: value for key, value in results.items() if key.corner == corner.name and key.cell == name}
+            arcs = {key.item: value for key, value in mine.items() if key.kind == "arc"}
+            leakage = mine[Table(corner.name, name, "leakage")]
             if cell.latch:
-                constraints = {(kind, edge): results[corner.name, name, kind, edge]
-                               for kind in ("setup", "hold") for edge in (1, 0)}
-                lines += liberty.latch_group(cell, grid, arcs, constraints, results[corner.name, name, "leakage"],
-                                             results[corner.name, name, "capacitance"], benches[corner.name, name].when)
+                constraints = {(key.kind, key.item): value for key, value in mine.items()
+                               if key.kind in ("setup", "hold")}
+                lines += liberty.latch_group(cell, grid, arcs, constraints, leakage,
+                                             mine[Table(corner.name, name, "capacitance")],
+                                             benches[corner.name, name].when)
                 continue
-            capacitance = {key[3]: value for key, value in results.items() if key[:3] == (corner.name, name, "capacitance")}
-            lines += liberty.cell_group(cell, grid, arcs, results[corner.name, name, "leakage"], capacitance)
+            capacitance = {key.item: value for key, value in mine.items() if key.kind == "capacitance"}
+            lines += liberty.cell_group(cell, grid, arcs, leakage, capacitance)
         lines += ["}"]
         path = os.path.join(ROOT, args.out, library + ".lib")
         with open(path, "w") as f:
             f.write("\n".join(lines) + "\n")
         print("char: wrote %s" % os.path.relpath(path, ROOT))
     for name in cells:
-        spent = [seconds for key, (_, seconds) in done.items() if key[1] == name]
-        runs = sum(found["runs"] for key, (found, _) in done.items() if key[1] == name and len(key) == 4
-                   and key[2] in ("setup", "hold"))
+        spent = [seconds for key, (_, seconds) in done.items() if key.cell == name]
+        runs = sum(found["runs"] for key, (found, _) in done.items()
+                   if key.cell == name and key.kind in ("setup", "hold"))
         print("char: %s: %d tables, %.0f core-s%s" % (name, len(spent), sum(spent),
                                                     ", %d search runs" % runs if runs else ""))
     print("char: %d tables in %.0f s on %d workers" % (len(tasks), time.time() - started, args.jobs))
