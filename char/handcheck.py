@@ -1,28 +1,3 @@
-"""Hand checks of the two C-element figures that signoff does not simulate.
-
-The disable arc: with the driver off, the pull resistor R discharges the
-output node and the load, so Y moves 10% of the supply after
-R (C_Y + C_L) ln(1 / 0.9) and then slews from the lower to the upper
-threshold in R (C_Y + C_L) ln((1 - lower) / (1 - upper)). The turn-off of
-the driver adds a little to the delay, so the check is made at the largest
-load and the fastest input, where the RC term dominates.
-
-The energy: over a rise and a fall the supply charges the output node once,
-so the internal energy of the two edges, which leaves out the load's CV^2,
-is about C_Y VDD^2. It is checked at the middle index point of the arcs
-from A.
-
-The three-state capacitance: the wiring capacitance on Y in the extracted
-netlist plus, for each device with a drain or source on Y, its junction
-capacitance at zero bias (bottom area, STI edge and gate edge, from the
-kit's PSP parameters), its gate overlap and its outer fringe.
-
-The latch's setup: a second simulation, from a deck written here with pulse
-sources, drives D through the stated driver one search step more than the
-setup before the clock closes, and a tenth of the setup less. Q must take the
-new value in the first run and keep it, and must not take it in the second.
-The same deck measures Q's rise from D and from the clock, delay and slew, at
-the middle point of their tables, with .meas, against the Liberty within 5%."""
 import argparse
 import math
 import os
@@ -65,7 +40,7 @@ def within(hand, measured, tolerance=TOLERANCE):
     return 1 / tolerance <= ratio <= tolerance, ratio
 
 
-# --- Liberty ---------------------------------------------------------------
+# Liberty groups and tables
 
 def group_text(text, kind, name):
     start = re.search(r"\b" + kind + r"\s*\(\s*" + re.escape(name) + r"\s*\)\s*\{", text)
@@ -124,6 +99,8 @@ def check_energy(tables, output_cap, vdd):
     energy in pJ."""
     rise, fall = tables["rise_power"], tables["fall_power"]
     middle = rise[len(rise) // 2][len(rise[0]) // 2] + fall[len(fall) // 2][len(fall[0]) // 2]
+    # over a rise and a fall the supply charges Y once, and the internal
+    # energy leaves out the load's share
     hand = output_cap * vdd * vdd
     ok, ratio = within(hand, middle)
     return hand, middle, ok, ratio
@@ -136,7 +113,7 @@ def pin_capacitance(cell, pin):
     return float(match.group(1))
 
 
-# --- kit PSP parameters and the extracted netlist ---------------------------
+# kit PSP parameters and the extracted netlist
 
 def psp_parameters(path):
     """Zero-bias figures of the first model card of each device, with the
@@ -250,13 +227,15 @@ def node_capacitance(netlist, node, levels, psp, vdd, fixed=("VDD", "VSS")):
     return sum(parts.values()), parts
 
 
-# --- the two checks -----------------------------------------------------------
+# disable arc
 
 def check_disable(tables, loads, pull, output_cap, thresholds):
     """Hand against Liberty at the largest load and the fastest input, for
     both edges; pull in kohm and capacitances in pF give ns."""
     lower = thresholds["slew_lower"] / 100
     upper = thresholds["slew_upper"] / 100
+    # the driver's turn-off is left out, which matters least at the largest
+    # load and the fastest input
     rc = pull * (output_cap + loads[-1])
     hand_delay = rc * math.log(1 / 0.9)
     hand_slew = rc * math.log((1 - lower) / (1 - upper))
@@ -269,7 +248,7 @@ def check_disable(tables, loads, pull, output_cap, thresholds):
     return results
 
 
-# --- the latch, by a second simulation ---------------------------------------
+# latch, by a second simulation
 
 def timing_tables(cell, pin, related, kind, forms):
     """The tables of the timing group of pin with this related pin and timing_type."""
@@ -389,7 +368,7 @@ def check_latch(args, corner, grid, described):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="hand checks of the figures that signoff does not simulate")
     parser.add_argument("--liberty", default="views/lib/gentle_tt.lib")
     parser.add_argument("--netlist", default="build/extracted/gentle_c2_1.spice")
     parser.add_argument("--cell", default="gentle_c2_1")

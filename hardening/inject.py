@@ -115,7 +115,7 @@ def hit_subcircuit(text, cell, hit, levels, tolerance, start):
 def deck(title, header, subckt, ports, cell, hit, timing):
     if sorted(p.upper() for p in ports) != sorted(PORTS):
         raise HardeningError("%s has ports %s, not %s" % (cell, " ".join(ports), " ".join(PORTS)))
-    nets = {"D": "d", "CLK": "clk", "NCK": "nck", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    bench_nets = {"D": "d", "CLK": "clk", "NCK": "nck", "Q": "q", "VDD": "vdd", "VSS": "0"}
     stored, opposite = ("{vdd}", "0") if hit.state else ("0", "{vdd}")
     close, swap = timing.close, timing.swap
     length = hit.shape.length
@@ -124,7 +124,7 @@ def deck(title, header, subckt, ports, cell, hit, timing):
              "vd d 0 pwl(0 %s %.6e %s %.6e %s)" % (stored, swap, stored, swap + timing.edge, opposite),
              "vclk clk 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" % (close, close + timing.edge),
              "vnck nck 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (close, close + timing.edge),
-             "xdut %s %s_hit" % (" ".join(nets[p.upper()] for p in ports), cell),
+             "xdut %s %s_hit" % (" ".join(bench_nets[p.upper()] for p in ports), cell),
              "cload q 0 %.6e" % timing.load,
              ".tran %.6e %.6e" % (timing.step, timing.end),
              ".meas tran q_before find v(q) at=%.6e" % timing.hit,
