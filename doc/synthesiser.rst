@@ -201,6 +201,38 @@ at the top of its namespace, beside the cell's routing trial count.
        ``M1_d``.
      - none
 
+Each stage is a file of procs, with a tcltest file of the same name in
+``gentle/tests`` (``route/fixed.tcl`` has ``route_fixed.test``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Stages
+   * - ``gentle/netlist.tcl``
+     - input netlist
+   * - ``gentle/place.tcl``
+     - fingers, columns, order search, stated order
+   * - ``gentle/route/estimate.tcl``
+     - estimate
+   * - ``gentle/route/driver.tcl``
+     - candidate queue (``route_candidates``), the variants of one
+       placement (``RoutePlacement``) and Metal1 area
+   * - ``gentle/route/fixed.tcl``
+     - fixed shapes and pad places
+   * - ``gentle/route/pins.tcl``
+     - terminals, jumpers and pins
+   * - ``gentle/route/segments.tcl``
+     - segments and constraints
+   * - ``gentle/route/tracks.tcl``
+     - left-edge fill, backtracking, untangling and the choice search
+       (``AssignTracks``)
+   * - ``gentle/route/geometry.tcl``
+     - the spacing and Via1 enclosure tests that every stage uses
+   * - ``gentle/paint.tcl``
+     - painting, port labels and the LEF abstract
+
 Each candidate is tried with these variants in turn, until one routes.
 
 .. list-table::
