@@ -4,16 +4,30 @@ set -u
 prog=${0##*/}
 die() { echo "$prog: $*" >&2; exit 1; }
 
-[ $# -eq 2 ] || die "usage: $prog NAME OUTDIR"
+[ $# -eq 2 ] || die "usage: $prog NAME|SCHEMATIC.sch OUTDIR"
 name=$1
 outdir=$2
-case $name in
-    ''|*/*|*.sch) die "NAME must be a bare cell name such as gentle_inv_1, not '$name'" ;;
-esac
-
 here=$(cd "$(dirname "$0")" && pwd) || die "cannot find the cells folder"
-sch=$here/$name.sch
-[ -f "$sch" ] || die "no schematic $sch"
+
+# a bare name is a cell of this folder, and a path to a .sch may lie anywhere
+case $name in
+    *.sch)
+        [ -f "$name" ] || die "no schematic $name"
+        folder=$(cd "$(dirname "$name")" && pwd) || die "cannot enter the folder of $name"
+        sch=$folder/$(basename "$name")
+        name=$(basename "$name" .sch)
+        ;;
+    ''|*/*)
+        die "NAME must be a bare cell name such as gentle_inv_1 or a path to a .sch file, not '$name'"
+        ;;
+    *)
+        sch=$here/$name.sch
+        [ -f "$sch" ] || die "no schematic $sch"
+        ;;
+esac
+case $here in
+    *:*|*[{}]*) die "the cells folder $here holds ':', '{' or '}', which xschem's library path cannot take" ;;
+esac
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 rc=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -41,9 +55,12 @@ trap 'rm -f "$log"' EXIT
 # write the LVS form with plain M cards, and prefix them with X only in a
 # simulation deck (sed 's/^M/XM/'), because the kit's ngspice models define
 # sg13_lv_nmos and sg13_lv_pmos as subcircuits
+#
+# append the cells folder to the library path after the kit's xschemrc has set
+# it, so that a schematic in any folder can place the symbols of cells/
 "$xschem" -n -s -q -x -r \
     --rcfile "$rc" \
-    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1' \
+    --tcl "set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH {:$here}" \
     -o "$outdir" -N "$name.spice" \
     "$sch" </dev/null >"$log" 2>&1
 status=$?

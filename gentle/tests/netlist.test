@@ -54,7 +54,7 @@ proc exportCell {name outdir {extra {}}} {
         }
         file delete -force $home
     }
-    return [file join $outdir $name.spice]
+    return [file join $outdir [file rootname [file tail $name]].spice]
 }
 
 # export and read back
@@ -98,7 +98,7 @@ test netlist-1.1 {good inverter: cell, ports, device values} -body {
 test netlist-1.2 {result dict has exactly the documented keys} -body {
     set c [gentle::netlist::read [file join $cases inv_good.spice]]
     list [dict keys $c] [dict keys [lindex [dict get $c devices] 0]]
-} -result {{cell ports devices directions} {name type drain gate source body w l nf m}}
+} -result {{cell ports devices directions parts subckts} {name type drain gate source body w l nf m}}
 
 test netlist-1.3 {continuation lines join into one device card} -body {
     set c [gentle::netlist::read [file join $cases continuation.spice]]
@@ -118,7 +118,7 @@ test netlist-1.5 {parse a string; model names and keywords in any case} -body {
 
 test netlist-1.6 {a cell with no devices} -body {
     gentle::netlist::parse ".subckt tap VDD VSS\n.ends\n"
-} -result {cell tap ports {VDD VSS} devices {} directions {}}
+} -result {cell tap ports {VDD VSS} devices {} directions {} parts {} subckts {}}
 
 # bad netlists
 
@@ -314,6 +314,54 @@ printf 'MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n.end\n' > "$o/$n"
     }
 } -result {1 1 0}
 
+test netlist-3.11 {export a schematic outside cells/ that places gentle_inv_1.sym twice} -body {
+    set dir [tmpFolder sch]
+    set f [open [file join $dir chain.sch] w]
+    puts $f {v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -100 0 -40 0 {lab=A}
+N 40 0 160 0 {lab=net1}
+N 240 0 300 0 {lab=X}
+N -100 -80 200 -80 {lab=VDD}
+N 0 -80 0 -40 {lab=VDD}
+N 200 -80 200 -40 {lab=VDD}
+N -100 80 200 80 {lab=VSS}
+N 0 40 0 80 {lab=VSS}
+N 200 40 200 80 {lab=VSS}
+C {ipin.sym} -100 0 0 0 {name=p1 lab=A}
+C {opin.sym} 300 0 0 0 {name=p2 lab=X}
+C {iopin.sym} -100 -80 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -100 80 0 1 {name=p4 lab=VSS}
+C {gentle_inv_1.sym} 0 0 0 0 {name=x1}
+C {gentle_inv_1.sym} 200 0 0 0 {name=x2}}
+    close $f
+    try {
+        set c [gentle::netlist::read [exportCell [file join $dir chain.sch] $dir]]
+    } finally {
+        file delete -force $dir
+    }
+    list [dict get $c cell] [dict get $c ports] [dict get $c devices] \
+        [dict get $c parts] [dict keys [dict get $c subckts]] \
+        [summary [dict get $c subckts gentle_inv_1]]
+} -result {chain {A X VDD VSS} {} {{name x1 subckt gentle_inv_1 nets {A A Y net1 VDD VDD VSS VSS}} {name x2 subckt gentle_inv_1 nets {A net1 Y X VDD VDD VSS VSS}}} gentle_inv_1 {{nmos A {VSS Y} VSS 148 26 1 1} {pmos A {VDD Y} VDD 224 26 1 1}}}
+
+test netlist-3.12 {export.sh names a missing .sch path and refuses a path that is not one} -body {
+    set dir [tmpFolder out]
+    try {
+        set missing [file join $dir none.sch]
+        list [catch {exportCell $missing $dir} msg] \
+            [string match "*no schematic $missing*" $msg] \
+            [catch {exportCell [file join $dir none] $dir} msg] \
+            [string match {*NAME must be a bare cell name*} $msg]
+    } finally {
+        file delete -force $dir
+    }
+} -result {1 1 1 1}
+
 # placement cases
 
 test netlist-4.1 {qnutl place case: 64 devices, ports, paper node names} -body {
@@ -354,5 +402,132 @@ test netlist-5.2 {a garbled *.PININFO entry or one naming no port fails with its
         list [catch {gentle::netlist::parse $text} message] [string match "netlist: <string>:2: *" $message]
     }
 } -result {{1 1} {1 1} {1 1}}
+
+# cells built from parts
+
+test netlist-6.1 {two instances of one part: parts, nets, subckts and directions} -body {
+    set c [gentle::netlist::read [file join $cases part_two.spice]]
+    list [dict keys $c] [dict get $c cell] [dict get $c ports] \
+        [dict get $c devices] [dict get $c directions] [dict get $c parts] \
+        [dict keys [dict get $c subckts]]
+} -result {{cell ports devices directions parts subckts} top {A X VDD VSS} {} {A input X output VDD inout VSS inout} {{name x1 subckt gentle_inv_1 nets {A A Y net1 VDD VDD VSS VSS}} {name x2 subckt gentle_inv_1 nets {A net1 Y X VDD VDD VSS VSS}}} gentle_inv_1}
+
+test netlist-6.2 {a part reads as the same part alone would} -body {
+    set c [gentle::netlist::read [file join $cases part_two.spice]]
+    set alone [gentle::netlist::parse ".subckt gentle_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MM2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends"]
+    list [expr {[dict get $c subckts gentle_inv_1] eq $alone}] \
+        [dict get $alone parts] [dict get $alone subckts]
+} -result {1 {} {}}
+
+test netlist-6.3 {two distinct parts, one named in another case, nets in port order} -body {
+    set c [gentle::netlist::read [file join $cases part_distinct.spice]]
+    set subckts [dict get $c subckts]
+    list [dict get $c parts] [dict keys $subckts] \
+        [llength [dict get $subckts gentle_c2_1 devices]] \
+        [dict get $subckts gentle_c2_1 directions]
+} -result {{{name x1 subckt gentle_c2_1 nets {A B B A Y c VDD VDD VSS VSS}} {name x2 subckt gentle_inv_1 nets {A c Y Y VDD VDD VSS VSS}}} {gentle_c2_1 gentle_inv_1} 4 {A input B input Y output VDD inout VSS inout}}
+
+test netlist-6.4 {a flat cell reads as before, with no parts} -body {
+    set c [gentle::netlist::read [file join $cases inv_good.spice]]
+    list [dict get $c parts] [dict get $c subckts] [llength [dict get $c devices]] \
+        [dict get $c directions]
+} -result {{} {} 2 {A input Y output VDD inout VSS inout}}
+
+test netlist-7.1 {a kit cell is not a part} -body {
+    readError part_kit_cell.spice
+} -match glob -result {netlist: *part_kit_cell.spice:3: instance x1: part sg13g2_inv_1 is not in the netlist (kit cells cannot be parts)}
+
+test netlist-7.2 {a part missing from the netlist} -body {
+    readError part_missing.spice
+} -match glob -result {netlist: *part_missing.spice:4: instance x2: part gentle_foo is not in the netlist}
+
+test netlist-7.3 {the simulation form of a kit device inside a part} -body {
+    readError part_kit_device.spice
+} -match glob -result {netlist: *part_kit_device.spice:8: subcircuit instance XM2 in part gentle_inv_1: X instances are not supported for kit devices*}
+
+test netlist-7.4 {node count differs from the port count} -body {
+    readError part_node_count.spice
+} -match glob -result {netlist: *part_node_count.spice:3: instance x1 joins 3 net(s) to part gentle_inv_1, which has 4 port(s) (A Y VDD VSS)}
+
+test netlist-7.5 {parameters on an instance} -body {
+    readError part_parameters.spice
+} -match glob -result {netlist: *part_parameters.spice:4: instance x2 has parameters (m=2)*}
+
+test netlist-7.6 {a part that instantiates itself} -body {
+    readError part_self.spice
+} -match glob -result {netlist: *part_self.spice:9: part gentle_loop instantiates itself (instance x1)}
+
+test netlist-7.7 {a part that holds instances of another part} -body {
+    readError part_nested.spice
+} -match glob -result {netlist: *part_nested.spice:7: part gentle_buf holds instance x1 of gentle_inv_1; a part holds devices only}
+
+test netlist-7.8 {a part with no .ends points at its .subckt line} -body {
+    readError part_no_ends.spice
+} -match glob -result {netlist: *part_no_ends.spice:6: part gentle_inv_1 has no .ends}
+
+test netlist-7.9 {a bad device card inside a part} -body {
+    readError part_garbled.spice
+} -match glob -result {netlist: *part_garbled.spice:8: device MM2 of part gentle_inv_1: expected drain gate source body model*}
+
+test netlist-7.10 {a part with no devices} -body {
+    readError part_no_devices.spice
+} -match glob -result {netlist: *part_no_devices.spice:6: part gentle_empty has no devices}
+
+test netlist-7.11 {a cell with both devices and instances} -body {
+    readError part_mixed.spice
+} -match glob -result {netlist: *part_mixed.spice:4: cell part_mixed holds both devices (MM1 at line 3) and part instances (x1)*}
+
+test netlist-7.12 {supplies swapped on an instance} -body {
+    readError part_supply.spice
+} -match glob -result {netlist: *part_supply.spice:3: instance x1 joins port VDD of part gentle_inv_1 to net VSS*}
+
+test netlist-7.13 {a part supply joined to a net that is not a port of the cell} -body {
+    readError part_supply_port.spice
+} -match glob -result {netlist: *part_supply_port.spice:4: instance x1 joins port VSS of part gentle_inv_1 to VSS, which is not a port of cell part_supply_port*}
+
+test netlist-7.14 {two instance names that differ only in case} -body {
+    readError part_same_instance.spice
+} -match glob -result {netlist: *part_same_instance.spice:4: instance X1 is already defined at line 3}
+
+test netlist-7.15 {a part defined twice} -body {
+    readError part_same_subckt.spice
+} -match glob -result {netlist: *part_same_subckt.spice:11: part gentle_inv_1 is defined twice (.subckt at lines 6 and 11)}
+
+test netlist-7.16 {a part that no instance uses} -body {
+    readError part_unused.spice
+} -match glob -result {netlist: *part_unused.spice:11: part gentle_spare is not used by any instance of cell part_unused}
+
+test netlist-7.17 {more faults of parts, each with its line and the part named} -body {
+    set inv ".subckt inv A Y VDD VSS\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends"
+    set out {}
+    foreach text [list \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\n.subckt more A\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.end" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nR1 A Y 1k\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nmm1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\n*.PININFO Z:O\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS w=1\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n.subckt inv A Y VDD VSS\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends other" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS c\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\n.ends\n$inv\n.subckt C A\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS\n.ends" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv\nMM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n$inv" \
+        ".subckt c A Y VDD VSS\nx1 A Y VDD VSS inv params: m=2\n.ends\n$inv" \
+        ".subckt c A Y VDD VSS\n.ends\nx1 A Y VDD VSS inv\n$inv" \
+    ] {
+        catch {gentle::netlist::parse $text t} msg
+        lappend out [regexp -inline {^netlist: t:\d+:} $msg] \
+            [regexp -inline {part \S+|cell c|instance x1} $msg]
+    }
+    set out
+} -result {{{netlist: t:5:}} {{part inv}} {{netlist: t:6:}} {{part inv}} {{netlist: t:6:}} {{part inv}} {{netlist: t:6:}} {{part inv}} {{netlist: t:5:}} {{part inv}} {{netlist: t:4:}} {{part inv}} {{netlist: t:6:}} {{part inv}} {{netlist: t:2:}} {{cell c}} {{netlist: t:7:}} {{part C}} {{netlist: t:2:}} {{instance x1}} {{netlist: t:3:}} {{cell c}} {{netlist: t:2:}} {{instance x1}} {{netlist: t:3:}} {{instance x1}}}
+
+test netlist-7.18 {the simulation form of a kit device is refused with its own message} -body {
+    readError x_instance.spice
+} -match glob -result {netlist: *x_instance.spice:3: subcircuit instance XM1: X instances are not supported for kit devices (sg13_lv_nmos is a kit model*}
 
 cleanupTests

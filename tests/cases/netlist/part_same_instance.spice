@@ -1,0 +1,10 @@
+* Instances x1 (line 3) and X1 (line 4) differ only in case.
+.subckt part_same_instance A Y VDD VSS
+x1 A n1 VDD VSS gentle_inv_1
+X1 n1 Y VDD VSS gentle_inv_1
+.ends
+
+.subckt gentle_inv_1 A Y VDD VSS
+MM1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MM2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
