@@ -13,10 +13,15 @@ LIBS := build/lib/gentle_tt.lib build/lib/gentle_ss.lib
 CHAR := $(filter-out char/handcheck.py,$(wildcard char/*.py)) $(wildcard char/*.toml)
 HARDENING := $(wildcard hardening/*.py hardening/*.toml hardening/lists/*.toml) char/spice.py char/handcheck.py
 
+# cells built from parts, drawn apart from the library: a buffer of two
+# gentle_inv_1 and the DICE part that the latches are built from
+PARTS := parts_buf gentle_dice_part
+KIND_gentle_dice_part := -order cells/gentle_dice_part.order
+
 PLACE_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/place/*.spice))))
 WIDTHS := tests/cases/place/widths.txt
 
-.PHONY: all cells block lib views hardening test unit widths cases misses signoff clean
+.PHONY: all cells parts parts-cells block lib views hardening test unit widths cases misses signoff clean
 .SECONDARY:
 
 all: cells block lib
@@ -31,6 +36,19 @@ build/netlist/%.spice: cells/%.sch cells/export.sh
 
 build/gentle/%.txt: build/netlist/%.spice $(GENTLE) $(wildcard cells/*.order)
 	gentle/gentle.sh $< build/run/$* -out build $(KIND_$*)
+
+build/netlist/parts_buf.spice: tests/cases/parts/parts_buf.sch cells/gentle_inv_1.sch cells/gentle_inv_1.sym cells/export.sh
+	cells/export.sh $< build/netlist
+
+build/parts/gentle/%.txt: build/netlist/%.spice $(GENTLE) $(wildcard cells/*.order)
+	gentle/gentle.sh $< build/run/parts-$* -out build/parts $(KIND_$*)
+
+parts-cells: $(PARTS:%=build/parts/gentle/%.txt)
+
+# the cells built from parts through the kit's DRC and LVS, and their
+# abstracts beside the library's tap
+parts: parts-cells build/gentle/gentle_tap.txt build/lef/gentle_site.lef
+	signoff run signoff/parts.toml --only drc,lvs,lef,abutment > build/parts/signoff.txt; status=$$?; cat build/parts/signoff.txt; exit $$status
 
 build/lef/gentle_site.lef: gentle/site.tcl tech/slice.tcl gentle/rules.tcl
 	tclsh gentle/site.tcl $@
@@ -95,6 +113,7 @@ unit:
 	$(call suite,unittest-unit_totals,$(PYTHON_EXE) tests/test_unit_totals.py)
 	$(call suite,unittest-block_summary,$(PYTHON_EXE) block/test_summary.py)
 	$(call suite,unittest-gds_sums,$(PYTHON_EXE) tests/test_gds_sums.py)
+	$(call suite,unittest-label_nets,$(PYTHON_EXE) tests/test_label_nets.py)
 	$(PYTHON_EXE) tests/unit_totals.py build/unit
 
 # every netlist of tests/cases/place drawn and its width held to the table,
@@ -102,16 +121,17 @@ unit:
 widths: $(PLACE_CASES:%=build/cases/%.result)
 	tclsh tests/widths.tcl $(WIDTHS) build/cases signoff/cases.toml
 
-build/cases/%.result: tests/cases/place/%.spice $(WIDTHS) $(GENTLE)
+build/cases/%.result: tests/cases/place/%.spice $(WIDTHS) $(GENTLE) $(wildcard tests/cases/place/*.order)
 	@mkdir -p build/cases
 	@trials=$$(tclsh tests/widths.tcl --trials $(WIDTHS) $*) && \
-	{ gentle/gentle.sh $< build/cases/run/$* -out build/cases -trials $$trials > build/cases/$*.out 2>&1; \
+	order=$$(test -f tests/cases/place/$*.order && echo "-order tests/cases/place/$*.order"); \
+	{ gentle/gentle.sh $< build/cases/run/$* -out build/cases -trials $$trials $$order > build/cases/$*.out 2>&1; \
 	  echo "status $$?"; tail -n 1 build/cases/$*.out; } > $@.part && mv $@.part $@
 	@tail -n 1 $@
 
 # the GDS of every cell and routed case held to the committed sums, then the
 # routed cases through the kit's DRC and LVS
-cases: widths cells
+cases: widths cells parts-cells
 	$(PYTHON_EXE) tests/gds_sums.py compare tests/cases/gds_sums.txt build
 	signoff run signoff/cases.toml --only drc,lvs > build/cases/signoff.txt; status=$$?; cat build/cases/signoff.txt; exit $$status
 
@@ -129,6 +149,8 @@ test: all
 	echo "stage unit tests $$(($$(date +%s) - start)) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory cases || exit 1; \
 	echo "stage width table and its cases $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory parts || exit 1; \
+	echo "stage cells built from parts $$(($$(date +%s) - start)) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit 1; \
 	echo "stage signoff run $$(($$(date +%s) - start)) s"
 

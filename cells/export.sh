@@ -30,6 +30,9 @@ case $here in
 esac
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+# the kit's xschemrc takes its own folder from PDK, which a shell set up for
+# another kit may hold
+export PDK=ihp-sg13g2
 rc=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 [ -f "$rc" ] || die "kit xschemrc not found: $rc (is PDK_ROOT right?)"
 

@@ -6,6 +6,7 @@ namespace eval gentle::cuts {
     variable Layers {
         cont {gds CONT type allcont rule Cnt_a cut Cont paint contact}
         via1 {gds VIA1 type via1    rule V1_a  cut Via1 paint via}
+        via2 {gds VIA2 type via2    rule Vn_a  cut Via2 paint via}
     }
 
     variable Style gdsii
@@ -298,7 +299,7 @@ proc gentle::cuts::Lookup {layer} {
     variable loaded
     if {![dict exists $Layers $layer]} {
         return -code error \
-            "cuts: \"$layer\" is not a cut layer (cont or via1)"
+            "cuts: \"$layer\" is not a cut layer (cont, via1 or via2)"
     }
     if {!$loaded} {
         return -code error "cuts: no cut table loaded"

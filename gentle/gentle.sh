@@ -1,6 +1,6 @@
 #!/bin/sh
 set -eu
-usage="usage: gentle/gentle.sh NETLIST RUNDIR [-out DIR] [-kind logic|tap|fill] [-sites N] [-rules FILE] [-order FILE] [-trials N] [-limit N]"
+usage="usage: gentle/gentle.sh NETLIST RUNDIR [-out DIR] [-kind logic|tap|fill] [-sites N] [-rules FILE] [-order FILE] [-orders DIR] [-trials N] [-limit N]"
 
 # every failure ends the output with its reason
 fail() {
@@ -23,12 +23,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 args=""
 while [ $# -gt 0 ]; do
     case $1 in
-        -out|-kind|-sites|-rules|-order|-trials|-limit) ;;
+        -out|-kind|-sites|-rules|-order|-orders|-trials|-limit) ;;
         *) misuse "unknown option $1" ;;
     esac
     [ $# -ge 2 ] || misuse "option $1 has no value"
     case $1 in
-        -out|-rules|-order) value=$(realpath -m "$2") ;;
+        -out|-rules|-order|-orders) value=$(realpath -m "$2") ;;
         *) value=$2 ;;
     esac
     args="$args $1 {$value}"

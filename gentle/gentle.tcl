@@ -2,7 +2,7 @@
 # done, so a stop leaves the output folders as they were
 
 set gentle_root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {rules cuts netlist place route paint} {
+foreach part {rules cuts netlist place route paint parts spacing} {
     source [file join $gentle_root gentle $part.tcl]
 }
 source [file join $gentle_root tech slice.tcl]
@@ -61,12 +61,13 @@ proc gentle::fill_shapes {width} {
 }
 
 proc gentle::usage {} {
-    return "usage: gentle.tcl NETLIST ?-out DIR? ?-kind logic|tap|fill? ?-sites N? ?-rules FILE? ?-order FILE? ?-trials N? ?-limit N?"
+    return "usage: gentle.tcl NETLIST ?-out DIR? ?-kind logic|tap|fill? ?-sites N? ?-rules FILE? ?-order FILE? ?-orders DIR? ?-trials N? ?-limit N?"
 }
 
 proc gentle::options {arguments} {
+    set cells [expr {[info exists ::gentle_root] ? [file join $::gentle_root cells] : "cells"}]
     set options [dict create -rules {} -kind logic -out build -limit 8 -sites 1 -trials $gentle::route::cell_trials \
-        -order {}]
+        -order {} -orders $cells]
     if {[llength $arguments] % 2 == 0} { error [usage] }
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} { error "gentle: unknown option $key" }
@@ -141,8 +142,9 @@ proc gentle::logic_cell {cell options report} {
     return [list $shapes $sites $report]
 }
 
-# views are drawn in the run folder WORK and copied to OUT once all are written
-proc gentle::write_views {cell kind shapes width report work out} {
+# views are drawn in the run folder WORK and copied to OUT once all are written;
+# a cell built from parts names the pin of each port and the nets it labels
+proc gentle::write_views {cell kind shapes width report work out {parts {}}} {
     set name [dict get $cell cell]
     set ports [dict get $cell ports]
     foreach dir {mag gds lef gentle} { file mkdir [file join $work $dir] }
@@ -150,11 +152,16 @@ proc gentle::write_views {cell kind shapes width report work out} {
     load $name -silent
     gentle::paint::bands $width
     gentle::paint::shapes $shapes
-    gentle::paint::ports $ports [gentle::directions $cell] $shapes $width
-    gentle::paint::labels $shapes $ports
+    set pins [expr {$parts eq {} ? {} : [dict get $parts pins]}]
+    gentle::paint::ports $ports [gentle::directions $cell] $shapes $width $pins
+    if {$parts eq {}} {
+        gentle::paint::labels $shapes $ports
+    } else {
+        gentle::paint::labels $shapes $ports [dict get $parts labelled]
+    }
     gentle::paint::implant $width
     select top cell
-    gentle::paint::abstract $name $width [file join $work lef] $kind
+    gentle::paint::abstract $name $width [file join $work lef] $kind [expr {$parts eq {}}]
     set lef [file join $work lef $name.lef]
     set f [open $lef]
     set text [read $f]
@@ -162,7 +169,8 @@ proc gentle::write_views {cell kind shapes width report work out} {
     # OpenROAD warns of the statement that Magic writes, obsolete since LEF 5.6
     regsub -line {^\s*NOWIREEXTENSIONATPIN .*\n} $text {} text
     set f [open $lef w]
-    puts -nonewline $f "# Written by gentle/gentle.tcl with Magic's lef write from cells/$name.sch; do not edit.\n$text"
+    set source [expr {[file exists [file join $::gentle_root cells $name.sch]] ? "cells/$name.sch" : "$name.spice"}]
+    puts -nonewline $f "# Written by gentle/gentle.tcl with Magic's lef write from $source; do not edit.\n$text"
     close $f
     # Magic names a cell after the path it is saved to
     cd [file join $work mag]
@@ -193,6 +201,11 @@ proc gentle::run {arguments} {
     set cell [gentle::netlist::read $netlist]
     set name [dict get $cell cell]
     set kind [dict get $options -kind]
+    set ports [dict get $cell ports]
+    set parts {}
+    if {$kind ne "logic" && [llength [dict get $cell parts]]} {
+        error "gentle: $name is built from parts, so it must be a logic cell, not a $kind"
+    }
     set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source] and [gentle::rules::source tech]" \
         "cuts [gentle::cuts::source]"]
     set site [gentle::slice::get site]
@@ -209,8 +222,26 @@ proc gentle::run {arguments} {
             lappend report "kind fill" "candidates 0"
         }
         logic {
-            lassign [logic_cell $cell $options $report] shapes sites report
+            if {[llength [dict get $cell parts]]} {
+                lassign [gentle::parts::build $cell $options $report] shapes sites report pins
+                set parts [dict create pins $pins labelled [gentle::parts::labelled $shapes $ports]]
+            } else {
+                lassign [logic_cell $cell $options $report] shapes sites report
+            }
         }
+    }
+
+    # storage nodes, and the parts' nodes by their flattened names
+    if {$kind eq "logic"} {
+        set nets [lsort -unique [lmap s $shapes {lindex $s 1}]]
+        lappend report {*}[gentle::spacing::lines $shapes [lsearch -all -inline -regexp $nets {^([^_]+_)?[NX][0-9]+$}]]
+    }
+
+    # a row cell fits between two taps
+    set gap [expr {[gentle::slice::get tap_pitch_sites] - 1}]
+    if {$sites > $gap} {
+        error "gentle: $name is $sites sites wide, past the $gap sites between two taps of a row (one gentle_tap every\
+            [gentle::slice::get tap_pitch_sites] sites); nothing written"
     }
 
     # area, with a logic cell's share of the taps
@@ -222,7 +253,7 @@ proc gentle::run {arguments} {
         lappend report "area with tap share [format %.4f [expr {$width * $height / 40000.0 * $pitch / ($pitch - 1)}]] um2 (one gentle_tap every $pitch sites)"
     }
 
-    write_views $cell $kind $shapes $width $report [file normalize [pwd]] [dict get $options -out]
+    write_views $cell $kind $shapes $width $report [file normalize [pwd]] [dict get $options -out] $parts
     gentle::say "$name: $sites sites, [llength $shapes] shapes"
 }
 

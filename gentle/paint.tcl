@@ -5,6 +5,7 @@ namespace eval gentle::paint {
         ndiff ndiff pdiff pdiff ndiffc ndiffc pdiffc pdiffc poly poly
         polycont polycont gate poly m1 metal1 via1 via1 m2 metal2
         ntapc nsubdiffcont ptapc psubdiffcont ntap nsubdiff ptap psubdiff
+        via2 via2 m3 metal3
     }
 }
 
@@ -42,15 +43,15 @@ proc gentle::paint::in_units {units script} {
 # diffusion and wells first, so that poly over diffusion becomes a transistor
 proc gentle::paint::shapes {shapes} {
     variable magic_types
-    set order {ndiff pdiff ntap ptap gate poly ndiffc pdiffc ntapc ptapc polycont m1 via1 m2}
+    set order {ndiff pdiff ntap ptap gate poly ndiffc pdiffc ntapc ptapc polycont m1 via1 m2 via2 m3}
     foreach layer $order {
         foreach s $shapes {
             lassign $s l net x0 y0 x1 y1
             if {$l ne $layer} continue
-            # Magic writes a via1 cut a border inside the via1 it is painted
+            # Magic writes a via cut a border inside the via it is painted
             # from, so the paint grows by that border around the drawn cut
-            if {$layer eq "via1"} {
-                set border [lindex [gentle::cuts::squares via1] 0]
+            if {$layer in {via1 via2}} {
+                set border [lindex [gentle::cuts::squares $layer] 0]
                 box_at [expr {$x0 - $border}] [expr {$y0 - $border}] [expr {$x1 + $border}] [expr {$y1 + $border}]
             } else {
                 box_at $x0 $y0 $x1 $y1
@@ -74,8 +75,9 @@ proc gentle::paint::pin_of {net shapes} {
     return [lindex $own 0]
 }
 
-# ports: signals on their Metal2 pins, supplies on the rails
-proc gentle::paint::ports {ports directions shapes width} {
+# ports: signals on their Metal2 pins, supplies on the rails; PINS names the
+# pin of a port where its net has several
+proc gentle::paint::ports {ports directions shapes width {pins {}}} {
     set height [gentle::slice::get height]
     set rail [gentle::slice::get rail_width]
     set index 0
@@ -88,7 +90,11 @@ proc gentle::paint::ports {ports directions shapes width} {
             box_at {*}[lrange [gentle::route::box m1 VSS [expr {$width / 2}] 0 $width $rail] 2 5]
             set layer metal1
         } else {
-            set pin [pin_of $p $shapes]
+            if {[dict exists $pins $p]} {
+                set pin [dict get $pins $p]
+            } else {
+                set pin [pin_of $p $shapes]
+            }
             if {$pin eq {}} {
                 error "paint: port $p has no Metal2 pin"
             }
@@ -110,8 +116,10 @@ proc gentle::paint::ports {ports directions shapes width} {
 }
 
 # the abstract: fixed box, class, the site and both flips. A tap or a fill
-# has nothing but its rails to show, and -hide would cover it with poly
-proc gentle::paint::abstract {cell width lefdir kind} {
+# has nothing but its rails to show, and -hide would cover it with poly. A
+# cell built from parts keeps its obstructions as drawn, so that a block
+# reaches its ports between the Metal3 trunks
+proc gentle::paint::abstract {cell width lefdir kind {merged 1}} {
     set height [gentle::slice::get height]
     in_units internal {
         property FIXED_BBOX "0 0 $width $height"
@@ -119,7 +127,7 @@ proc gentle::paint::abstract {cell width lefdir kind} {
     property LEFclass [dict get {logic CORE tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
     property LEFsite gentle_site
     property LEFsymmetry "X Y"
-    if {$kind eq "logic"} {
+    if {$kind eq "logic" && $merged} {
         lef write $lefdir/$cell.lef -hide
     } else {
         lef write $lefdir/$cell.lef
@@ -129,12 +137,14 @@ proc gentle::paint::abstract {cell width lefdir kind} {
 # the storage nodes that the hardening study injects into (N1, X2 and so
 # on) keep their schematic names through extraction, so each is labelled on
 # its widest Metal1 shape. Other internal nets stay unlabelled, because a
-# block's check of the cells inside it reads every label as a pin
-proc gentle::paint::labels {shapes ports} {
+# block's check of the cells inside it reads every label as a pin. NETS,
+# where given, are the nets to label
+proc gentle::paint::labels {shapes ports {nets {}}} {
     set best [dict create]
     foreach s $shapes {
         lassign $s layer net x0 y0 x1 y1
-        if {$layer ne "m1" || $net in $ports || ![regexp {^[NX][0-9]+$} $net]} continue
+        if {$layer ne "m1" || $net in $ports} continue
+        if {$nets eq {} ? ![regexp {^[NX][0-9]+$} $net] : $net ni $nets} continue
         set area [expr {($x1 - $x0) * ($y1 - $y0)}]
         if {![dict exists $best $net] || $area > [lindex [dict get $best $net] 0]} {
             dict set best $net [list $area $x0 $y0 $x1 $y1]

@@ -8,7 +8,7 @@ HEADER, BGNLIB, ENDLIB, BGNSTR = 0x00, 0x01, 0x04, 0x05
 # one layout differ there only. The sums are taken with the stamps zeroed.
 STAMPED = (BGNLIB, BGNSTR)
 STAMP_BYTES = 24
-FOLDERS = ("gds", "cases/gds")
+FOLDERS = ("gds", "cases/gds", "parts/gds")
 
 
 class GdsError(Exception):

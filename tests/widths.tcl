@@ -18,7 +18,7 @@ proc widths::table {path} {
         incr n
         regsub {#.*$} $line {} line
         set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} continue
+        if {![llength $words] || [lindex $words 0] eq "spacing"} continue
         if {[llength $words] ni {3 4}} {
             error "widths: $path:$n: want CASE SITES KIT ?TRIALS?, got: [string trim $line]"
         }
@@ -42,6 +42,43 @@ proc widths::table {path} {
         error "widths: $path: no case"
     }
     return $rows
+}
+
+# spacing rows, SPACING CASE NET NET UM: the least distance between the
+# diffusions of two nets that GENTLE reports for a case, {{case a b um} ...}
+proc widths::spacings {path} {
+    if {[catch {open $path r} channel]} {
+        error "widths: cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        regsub {#.*$} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "spacing"} continue
+        if {[llength $words] != 5 || ![regexp {^[0-9]+\.[0-9]{3}$} [lindex $words 4]]} {
+            error "widths: $path:$n: want spacing CASE NET NET UM with three decimals, got: [string trim $line]"
+        }
+        lappend rows [lrange $words 1 end]
+    }
+    return $rows
+}
+
+# the spacing that a case's report gives for two nets, or "failed: ..."
+proc widths::reported {dir name a b} {
+    set path [file join $dir gentle $name.txt]
+    if {[catch {open $path r} channel]} {
+        return "failed: no report $path"
+    }
+    set text [read $channel]
+    close $channel
+    foreach {x y} [list $a $b $b $a] {
+        if {[regexp -line "^diffusion spacing [list $x] [list $y] (\[0-9.\]+) um$" $text -> um]} { return $um }
+    }
+    return "failed: no spacing of $a and $b in $path"
 }
 
 # what gentle.sh did with a case: a width in sites, "none" where it stopped
@@ -150,6 +187,12 @@ proc widths::main {argv} {
     set problems [compare $rows $dir [netlists [file dirname $table]] [signed $config]]
     dict for {name row} $rows {
         puts [format "widths: %-14s %-5s sites (kit %s)" $name [lindex $row 0] [lindex $row 1]]
+    }
+    foreach row [spacings $table] {
+        lassign $row name a b want
+        set got [reported $dir $name $a $b]
+        puts [format "widths: %-14s %s to %s %s um" $name $a $b $want]
+        if {$got ne $want} { lappend problems "$name: $a to $b $want um in the table, [expr {[string match failed:* $got] ? $got : "$got um now"}]" }
     }
     foreach p $problems { puts "widths: $p" }
     if {[llength $problems]} { return 1 }

@@ -4,6 +4,7 @@ namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
 set work [makeDirectory gentle-run]
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 
 # a netlist exported once for the whole file
 exec [file join $root cells export.sh] gentle_inv_1 [file join $work netlist]
@@ -171,5 +172,51 @@ test gentle-2.5 {an unknown option or one without a value stops with usage and t
     lassign [run $inverter $rundir -out] status2 output2
     list $status1 [lastLine $output1] [regexp {^usage: } $output1] $status2 [lastLine $output2] [file exists $rundir]
 } -result {2 {gentle: unknown option -output} 1 2 {gentle: option -out has no value} 0}
+
+test gentle-3.1 {a row cell at the 71 sites between two taps is drawn, and one a site wider stops with both figures and writes nothing} -body {
+    set buffer [file join $root tests cases place buf.spice]
+    set result {}
+    foreach {room sites} {65 71 66 72} {
+        set order [makeFile "MM2 VDD MM1 VSS\nroom $room\nMM4 Y MM3 Y\nMM4.1 VDD MM3.1 VSS\n" room$room.order $work]
+        set out [file join $work limit$room]
+        lassign [run $buffer [file join $work run_limit$room] -out $out -order $order] status output
+        lappend result $status [lastLine $output] [listing $out]
+    }
+    foreach sites {71 72} {
+        set fill [makeFile ".subckt gentle_fill_$sites VDD VSS\n.ends\n" fill$sites.spice $work]
+        set out [file join $work fill$sites]
+        lassign [run $fill [file join $work run_fill$sites] -out $out -kind fill -sites $sites] status output
+        lappend result $status [lastLine $output] [listing $out]
+    }
+    set result
+} -result {0 {gentle: buf: 71 sites, * shapes} {gds gentle lef mag} 1 {gentle: buf is 72 sites wide, past the 71 sites between two taps of a row (one gentle_tap every 72 sites); nothing written} {} 0 {gentle: gentle_fill_71: 71 sites, 2 shapes} {gds gentle lef mag} 1 {gentle: gentle_fill_72 is 72 sites wide, past the 71 sites between two taps of a row (one gentle_tap every 72 sites); nothing written} {}} -match glob
+
+test gentle-3.2 {a cell built from two gentle_inv_1 parts is drawn with its Metal3 trunk and report} -body {
+    set netlist [file join $root tests cases parts buf2.spice]
+    set out [file join $work parts]
+    lassign [run $netlist [file join $work run_parts] -out $out] status output
+    set f [open [file join $out gentle buf2.txt]]
+    set report [split [read $f] \n]
+    close $f
+    set f [open [file join $out lef buf2.lef]]
+    set lef [read $f]
+    close $f
+    list $status [lastLine $output] [lsearch -all -inline -glob $report "metal3 tracks *"] \
+        [lsearch -all -inline -glob $report "order chosen *"] [regexp {LAYER Metal3 ;\s+RECT} $lef]
+} -result {0 {gentle: buf2: 6 sites, * shapes} {{metal3 tracks 1 of 8}} {{order chosen x1 x2}} 1} -match glob
+
+test gentle-3.3 {two equal parts painted flat put no label text on two nets of the GDS} -body {
+    set netlist [file join $root tests cases parts equal.spice]
+    set out [file join $work equal]
+    lassign [run $netlist [file join $work run_equal] -out $out] status output
+    list $status [exec $python [file join $root tests label_nets.py] [file join $out gds equal.gds]]
+} -result {0 {A VDD VSS X x1_N1 x2_N1}}
+
+test gentle-3.4 {a cell built from parts must be a logic cell} -body {
+    set netlist [file join $root tests cases parts buf2.spice]
+    set out [file join $work parts_fill]
+    lassign [run $netlist [file join $work run_parts_fill] -out $out -kind fill] status output
+    list $status [lastLine $output] [file exists $out]
+} -result {1 {gentle: buf2 is built from parts, so it must be a logic cell, not a fill} 0}
 
 cleanupTests

@@ -94,4 +94,40 @@ test widths-4.1 {no route and one site wider than the kit are misses; the kit's 
     widths::misses [dict create a {none 5 1} b {6 5 1} c {5 5 1} d {4 5 1} e {7 - 1} f {none - 1}]
 } -result {{a: no route, the kit's cell takes 5 sites} {b: 6 sites, the kit's cell takes 5}}
 
+# spacing rows
+
+test widths-5.1 {spacing rows read apart from the cases, and garbled ones fail with their line} -body {
+    set path [makeFile "nand2 4 4\nspacing dice_part N1 N3 1.170\nspacing dice_part N2 N4 1.530 # pair\n" spaced.txt $::work]
+    list [widths::table $path] [widths::spacings $path] \
+        {*}[lmap row {"spacing dice_part N1 1.170" "spacing dice_part N1 N3 1.17" "spacing dice_part N1 N3 x"} {
+            set bad [makeFile "nand2 4 4\n$row\n" bad_spacing.txt $::work]
+            list [catch {widths::spacings $bad} message] [string match "widths: *bad_spacing.txt:2: *" $message]
+        }]
+} -result {{nand2 {4 4 400000}} {{dice_part N1 N3 1.170} {dice_part N2 N4 1.530}} {1 1} {1 1} {1 1}}
+
+test widths-5.2 {a case's report gives the spacing of two nets in either order; a missing report or pair fails} -body {
+    file mkdir [file join $::work gentle]
+    makeFile "width 15 sites\ndiffusion spacing N1 N3 1.170 um\ndiffusion spacing N2 N4 1.530 um\n" dice_part.txt [file join $::work gentle]
+    list [widths::reported $::work dice_part N1 N3] [widths::reported $::work dice_part N4 N2] \
+        [string match "failed: no spacing of N1 and N2 *" [widths::reported $::work dice_part N1 N2]] \
+        [string match "failed: no report *" [widths::reported $::work missing N1 N3]]
+} -result {1.170 1.530 1 1}
+
+test widths-5.3 {a spacing one step nearer or farther than the table fails the run} -body {
+    set dir [file join $::work spaced_run]
+    file mkdir [file join $dir gentle]
+    makeFile "status 0\ngentle: dice_part: 15 sites, 90 shapes" dice_part.result $dir
+    set folder [file join $::work spaced_cases]
+    file mkdir $folder
+    makeFile ".subckt dice_part\n.ends\n" dice_part.spice $folder
+    set config [makeFile "\[library\]\ncells = \[\"dice_part\"\]\n" spaced.toml $::work]
+    set table [makeFile "dice_part 15 -\nspacing dice_part N1 N3 1.170\n" widths.txt $folder]
+    set result {}
+    foreach um {1.170 1.165 1.175} {
+        makeFile "diffusion spacing N1 N3 $um um\n" dice_part.txt [file join $dir gentle]
+        lappend result [widths::main [list $table $dir $config]]
+    }
+    set result
+} -result {0 1 1} -output * -match glob
+
 cleanupTests
