@@ -203,8 +203,11 @@ proc gentle::run {arguments} {
     set kind [dict get $options -kind]
     set ports [dict get $cell ports]
     set parts {}
-    if {$kind ne "logic" && [llength [dict get $cell parts]]} {
-        error "gentle: $name is built from parts, so it must be a logic cell, not a $kind"
+    if {[llength [dict get $cell parts]]} {
+        if {$kind ne "logic"} { error "gentle: $name is built from parts, so it must be a logic cell, not a $kind" }
+        if {[dict get $options -order] ne {}} {
+            error "gentle: $name is built from parts, which take their stated orders from -orders, not -order"
+        }
     }
     set report [list "cell $name" "netlist [file tail $netlist]" "rules [gentle::rules::source] and [gentle::rules::source tech]" \
         "cuts [gentle::cuts::source]"]

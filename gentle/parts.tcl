@@ -438,7 +438,6 @@ proc gentle::parts::Assign {nets ports} {
     variable assign_steps
     variable steps
     set tracks [Tracks]
-    set lower 0
     set spans {}
     foreach net $nets { lappend spans [dict get $net span] }
     set lower [Density $spans]
@@ -624,14 +623,14 @@ proc gentle::parts::combine {cell drawn report} {
     set name [dict get $cell cell]
     set instances [dict get $cell parts]
     set limit [expr {[gentle::slice::get tap_pitch_sites] - 1}]
-    set trials 0
+    set routing 0
     lappend report "parts [llength $instances]"
     foreach instance $instances {
         set part [dict get $instance subckt]
         lappend report "part [dict get $instance name] $part"
     }
     dict for {part entry} $drawn {
-        incr trials [dict get $entry trials]
+        incr routing [dict get $entry trials]
         set how [expr {[dict get $entry stated] ? "from $part.order" : "from its own search"}]
         lappend report "drawn $part [dict get $entry sites] sites $how, routing trials [dict get $entry trials]"
         foreach line [dict get $entry report] { lappend report "  $part: $line" }
@@ -680,7 +679,6 @@ proc gentle::parts::combine {cell drawn report} {
     }
     lassign $best order score shapes sites nets chosen landings
     lassign [Wires $shapes $nets $chosen $landings] shapes pins
-    incr trials $tried
     lappend report "order chosen [lmap k $order {dict get [lindex $instances $k] name}]"
     lappend report "metal3 tracks [llength [lsort -unique $chosen]] of $tracks"
     foreach net $nets y $chosen {
@@ -691,7 +689,7 @@ proc gentle::parts::combine {cell drawn report} {
         lassign $landing pin y
         lappend report "port $port pin x [gentle::slice::um [dict get $pin x]] reaches free metal3 y [gentle::slice::um $y]"
     }
-    lappend report "trials $trials (routing trials of the parts and orders tried)"
+    lappend report "trials $routing routing trials of the parts, $tried orders tried on Metal3"
     lappend report "width $sites sites"
     return [list $shapes $sites $report $pins]
 }

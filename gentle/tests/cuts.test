@@ -127,19 +127,20 @@ proc loadRules {name key value} {
 
 test cuts-1.1 {the kit's Magic tech file gives the cut squares} -body {
     loadKit
-    list [gentle::cuts::squares cont] [gentle::cuts::squares via1] \
-        [gentle::cuts::paint cont] [gentle::cuts::paint via1] \
+    list [gentle::cuts::squares cont] [gentle::cuts::squares via1] [gentle::cuts::squares via2] \
+        [gentle::cuts::paint cont] [gentle::cuts::paint via1] [gentle::cuts::paint via2] \
         [expr {[gentle::cuts::source] eq [magicPath]}]
-} -result {{0 32 36} {1 38 44} 32 40 1}
+} -result {{0 32 36} {1 38 44} {1 38 44} 32 40 40 1}
 
-test cuts-1.2 {raw kit lines: nanometre scale, Cont 0.16 um and Via1 0.19 um} -body {
+test cuts-1.2 {raw kit lines: nanometre scale, Cont 0.16 um, Via1 and Via2 0.19 um} -body {
     set text [cifoutText]
     list [regexp -line {^style gdsii$} $text] \
         [regexp -line {^ scalefactor 10  nanometers$} $text] \
         [regexp -line {^ layer CONT allcont\n(\t[^\n]*\n){3}\tsquares-grid 0 160 180$} $text] \
         [regexp -line {^ layer VIA1 via1\n(\t[^\n]*\n){2}\tsquares-grid 5 190 220$} $text] \
+        [regexp -line {^ layer VIA2 via2\n(\t[^\n]*\n){2}\tsquares-grid 5 190 220$} $text] \
         [regexp -line {^include ihp-sg13g2-cifout$} [readText [requireMagic]]]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test cuts-1.3 {default path comes from PDK_ROOT} -constraints kitFile -body {
     gentle::cuts::load
@@ -278,9 +279,9 @@ test cuts-5.1 {after failed loads the good table is unchanged} \
 test cuts-5.2 {an unknown layer fails} -constraints kitFile -setup {
     loadKit
 } -body {
-    list [catch {gentle::cuts::paint via2} m1] $m1 \
+    list [catch {gentle::cuts::paint via3} m1] $m1 \
         [catch {gentle::cuts::squares poly} m2] $m2
-} -result {1 {cuts: "via2" is not a cut layer (cont or via1)} 1 {cuts: "poly" is not a cut layer (cont or via1)}}
+} -result {1 {cuts: "via3" is not a cut layer (cont, via1 or via2)} 1 {cuts: "poly" is not a cut layer (cont, via1 or via2)}}
 
 test cuts-5.3 {nothing before a load} -setup {
     set i [interp create]

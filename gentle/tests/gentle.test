@@ -212,11 +212,13 @@ test gentle-3.3 {two equal parts painted flat put no label text on two nets of t
     list $status [exec $python [file join $root tests label_nets.py] [file join $out gds equal.gds]]
 } -result {0 {A VDD VSS X x1_N1 x2_N1}}
 
-test gentle-3.4 {a cell built from parts must be a logic cell} -body {
+test gentle-3.4 {a cell built from parts must be a logic cell, and takes no -order} -body {
     set netlist [file join $root tests cases parts buf2.spice]
     set out [file join $work parts_fill]
-    lassign [run $netlist [file join $work run_parts_fill] -out $out -kind fill] status output
-    list $status [lastLine $output] [file exists $out]
-} -result {1 {gentle: buf2 is built from parts, so it must be a logic cell, not a fill} 0}
+    lassign [run $netlist [file join $work run_parts_fill] -out $out -kind fill] status1 output1
+    lassign [run $netlist [file join $work run_parts_fill] -out $out \
+        -order [file join $root tests cases parts inv_right.order]] status2 output2
+    list $status1 [lastLine $output1] $status2 [lastLine $output2] [file exists $out]
+} -result {1 {gentle: buf2 is built from parts, so it must be a logic cell, not a fill} 1 {gentle: buf2 is built from parts, which take their stated orders from -orders, not -order} 0}
 
 cleanupTests
