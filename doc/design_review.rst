@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the plan's three reviews, and of the
+These tables follow each finding of the plan's four reviews, and of the
 steps that built the DICE latch, the first block and the views, into the
 project. A finding whose covering test belongs to a part that is not built
 yet says so, and the part stands in ``signoff/pending``.
@@ -75,8 +75,9 @@ First review
      - ngspice ran on two threads unless its start-up file said otherwise.
      - high
      - Each run folder's start-up file sets one thread.
-     - ``tests/test_char.py`` (StartUp). The search sessions of the latch
-       start ngspice in the same folder, with the same file.
+     - ``tests/test_char.py`` (StartUp) and ``tests/test_spice.py`` (Run),
+       which reads the start-up file of a run folder. The search sessions
+       of the latch start ngspice in the same folder, with the same file.
    * - R9
      - Inverters and buffers only tie the kit, and the tap share was left
        out.
@@ -590,3 +591,65 @@ from the run after commit f83457d); the rows were not run again on it.
      - ``gentle/tests/netlist.test`` (netlist-5.1, netlist-5.2),
        signoff's liberty pin items.
 
+Fourth review
+-------------
+
+These cases concern the cells built from parts and the DICE latch with D
+buffered inside the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Case
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - GENTLE labelled every inner net named like ``N2`` or ``X1``, so
+       equal parts painted flat would carry one label text on several nets,
+       which Magic joins into one net and LVS fails. The QNUTL's ``N6``,
+       ``N8``, ``N10`` and ``N12`` would be inner nets of its parts, which
+       ``signoff extract`` writes as ``x2_N2`` and so on, so the injector
+       would find no ``N6``.
+     - Fixed. A part's inner nets are renamed ``INSTANCE_NAME``
+       (``x1_N1``) when it is painted, and only storage-node names are
+       labelled. Every injected node is a port of its part and a named net
+       of the cell, as ``N1`` to ``N4`` are ports of the DICE part.
+     - ``gentle/tests/gentle.test`` (gentle-3.3: two equal parts, where
+       ``tests/label_nets.py`` finds the labels A, VDD, VSS, X, x1_N1 and
+       x2_N1 each on one net of the GDS), ``gentle/tests/parts.test``
+       (parts-5.1), and the lvs of ``parts_buf`` and ``gentle_dice_part``
+       in ``signoff/parts.toml``. The QNUTL's lvs and hit bench come with
+       the QNUTL (steps 10 and 11) and are not built.
+   * - P2
+     - The tap pitch is 72 sites, so a row has 71 sites between taps and a
+       wider cell cannot be placed. An estimate from the 18-site DICE latch
+       put the QNUTL at 68 to 76 sites.
+     - GENTLE stops past 71 sites with both figures and writes nothing.
+       Neighbouring parts that both end on supply strips share them, but no
+       strip has been shared in the cases drawn so far, because the gate
+       contact pads of both parts come within ``M1_b`` of each other at an
+       overlap of one site. The DICE part carries no output inverter and is
+       15 sites wide. The QNUTL's goal of 64 sites is not reached yet,
+       because the QNUTL is not drawn.
+     - ``gentle/tests/gentle.test`` (gentle-3.1: a buffer drawn from a
+       stated order with room is drawn at 71 sites and stops at 72, and
+       likewise a fill cell), ``gentle/tests/parts.test`` (parts-4.1 and
+       parts-4.2 for the strips). The QNUTL in the block is pending
+       (step 10).
+   * - P3
+     - The DICE latch with D buffered inside the cell was in no step of the
+       order of work, and it routed neither from GENTLE's search nor from
+       eight stated orders of 16 to 23 sites.
+     - The latch is to be built from parts: its input inverter, the DICE
+       part and its output inverter. The DICE part
+       (``cells/gentle_dice_part.sch``, 12 devices, with the write gates
+       into N1 and N3) is drawn from ``cells/gentle_dice_part.order`` at 15
+       sites, with N1 and N3 1.170 um apart and N2 and N4 1.530 um apart.
+       GENTLE's report and ``hardening/spacing.py`` on its GDS give the
+       same figures. The buffered ``gentle_dice_1`` comes next (step 7), so
+       the case stays open there.
+     - drc and lvs of ``gentle_dice_part`` in ``signoff/parts.toml``, and
+       the ``dice_part`` row and spacing rows of the width table. The
+       buffered latch is pending (``plan:cell:gentle_dice_1_parts``).

@@ -29,9 +29,10 @@ Two variables must be exported before `make` is run.
 | `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` | 78 s |
 | `make unit` | runs the unit tests, each suite's output kept in `build/unit`, and ends with one line `unit: N passed, N failed` | 282 s |
 | `make -j2 widths` | draws every netlist of `tests/cases/place` into `build/cases` and fails where a width differs from the table `tests/cases/place/widths.txt` | 388 s |
-| `make cases` | runs `make widths` and `make cells`, holds the GDS of every cell and routed case to the checksums in `tests/cases/gds_sums.txt`, then runs the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 24 s after `make widths` |
+| `make cases` | runs `make widths` and `make cells` and draws the cells built from parts, holds the GDS of every cell, routed case and cell in `build/parts/gds` to the checksums in `tests/cases/gds_sums.txt`, then runs the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 24 s after `make widths` |
+| `make parts` | draws the test cell `parts_buf` (`tests/cases/parts/parts_buf.sch`) and the DICE part `gentle_dice_part` into `build/parts`, then runs `signoff run signoff/parts.toml --only drc,lvs,lef,abutment`, which ends `SIGNOFF PARTIAL` because only four checks run | 60 s TIME-TBD |
 | `make signoff` | runs `signoff run signoff/gentle.toml` and keeps its output in `build/signoff.txt` | 343 s |
-| `make test` | runs `make unit`, `make cases` and `make signoff` | the sum of the three above |
+| `make test` | runs `make unit`, `make cases` (the stage width table and its cases), `make parts` (the stage cells built from parts) and `make signoff`, and prints the time of each stage | the sum of the four above |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing, among them the rows of the width table that do not route or are wider than the kit's cell | 3 s |
 
 The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from the clone at commit 744e9b1 in which `.ci/run` had just passed, run the same way after it had built the cells and the Liberty. `.ci/run` installs what the tests use and runs the same targets.
@@ -40,7 +41,7 @@ The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1
 
 ### Width table
 
-`tests/cases/place/widths.txt` gives the width in sites of every netlist in `tests/cases/place`, beside the width of the kit's cell where a netlist has the kit's sizes, and `make widths` fails where GENTLE draws one wider or narrower. A change that widens a cell must therefore change the table too. Cases that do not route read `none`, within the cell's 400,000 routing trials unless the row states fewer (20,000 for the flat DICE and QNUTL netlists, which need parts and Metal3). The routed cases are listed in `signoff/cases.toml` and must pass the kit's DRC and LVS. `tests/cases/gds_sums.txt` holds a checksum of the GDS of every library cell and routed case, taken with Magic's date stamps zeroed, so that a change meant to leave the layouts alone can show that it did. A change that moves a shape must write the list again with `tests/gds_sums.py write tests/cases/gds_sums.txt build`.
+`tests/cases/place/widths.txt` gives the width in sites of every netlist in `tests/cases/place`, beside the width of the kit's cell where a netlist has the kit's sizes, and `make widths` fails where GENTLE draws one wider or narrower. A change that widens a cell must therefore change the table too. Cases that do not route read `none`, within the cell's 400,000 routing trials unless the row states fewer (20,000 for the flat DICE and QNUTL netlists, which need parts and Metal3, and for `inv5`, five inverters in one flat cell). A case with an order file beside its netlist is drawn from that order. The routed cases are listed in `signoff/cases.toml` and must pass the kit's DRC and LVS. `tests/cases/gds_sums.txt` holds a checksum of the GDS of every library cell, routed case and cell built from parts, taken with Magic's date stamps zeroed, so that a change meant to leave the layouts alone can show that it did. A change that moves a shape must write the list again with `tests/gds_sums.py write tests/cases/gds_sums.txt build`.
 
 | Case at the kit's sizes | GENTLE (sites) | Kit (sites) |
 |---|---|---|
@@ -51,6 +52,22 @@ The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1
 | `aoi21` | 5 | 5 |
 | `oai21` | 5 | 5 |
 | `buf4` | 8 | 8 |
+
+Rows that begin with `spacing` give the least distance between the diffusions of two nets of a case, as the `diffusion spacing` line of its report gives it, and `make widths` fails where the report differs. They hold the two pairs of the DICE part whose single upset flips it.
+
+| Spacing row | Nets | Distance (um) |
+|---|---|---|
+| `dice_part` | N1, N3 | 1.170 |
+| `dice_part` | N2, N4 | 1.530 |
+
+### Cells built from parts
+
+A cell can be built from parts, each a schematic of the project placed as a symbol. The schematic may lie in any folder and places the symbols of `cells/` (such as `cells/gentle_inv_1.sym`). It is exported and drawn as below, and each part is drawn from `PART.order` where the folder given with `-orders DIR` holds one (by default `cells/`), else from its own search. The nets between parts run on Metal3 inside the cell, and the cell must stay within the 71 sites between two taps. The rules and the report are described in the Synthesiser manual, section Cells built from parts.
+
+```sh
+cells/export.sh path/to/NAME.sch build/netlist
+gentle/gentle.sh build/netlist/NAME.spice build/run/NAME -out build [-orders DIR]
+```
 
 ## Cells
 
@@ -181,7 +198,7 @@ Each gentle cell inside the block fails lvs when judged on its own (items `insid
 |---|---|
 | `gentle/` | the synthesiser and its tcltest suites |
 | `tech/` | the slice template and the check of its kit edge values |
-| `cells/` | xschem schematics and the export script |
+| `cells/` | xschem schematics, the symbols that other schematics place as parts, stated orders and the export script |
 | `benches/` | the project's own SPICE benches (the DICE latch write) |
 | `hardening/` | the node-hit injector, the `dice_hits` bench of `signoff/gentle.toml`, the critical-charge study, the spacing measurement, the pulse shapes and the node lists |
 | `views/lef/` | committed LEF abstracts and the SITE |
@@ -190,5 +207,5 @@ Each gentle cell inside the block fails lvs when judged on its own (items `insid
 | `char/` | the characteriser with the ngspice runner that the hardening study and the write bench share, and the hand checks of the C-element's figures and the DICE latch's setup that signoff does not simulate as characterised |
 | `block/` | the first routed block: its netlist, the OpenROAD script, the KLayout merge and the summary that `make block` prints |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | the LEF check, written cases and fault patches |
+| `tests/` | the LEF check, the label check, written cases and fault patches |
 | `doc/` | the design review and the hardening study |
