@@ -199,6 +199,9 @@ proc gentle::parts::Seam {left right width} {
                 if {[gentle::route::TooClose $s $o [Rule Cnt_b] 0]} { return [list $s $o] }
             } elseif {($layer in $contacts && $olayer eq "gate") || ($layer eq "gate" && $olayer in $contacts)} {
                 if {[gentle::route::TooClose $s $o [Rule Cnt_f] 0]} { return [list $s $o] }
+            } elseif {($layer in {gate poly} && $olayer in {ndiff pdiff}) || ($layer in {ndiff pdiff} && $olayer in {gate poly})} {
+                # one part's poly over the other's diffusion would be a gate
+                if {[gentle::route::TooClose $s $o [Rule Gat_d] 0]} { return [list $s $o] }
             }
         }
     }
@@ -679,6 +682,8 @@ proc gentle::parts::combine {cell drawn report} {
     }
     lassign $best order score shapes sites nets chosen landings
     lassign [Wires $shapes $nets $chosen $landings] shapes pins
+    set clash [Clash $shapes]
+    if {$clash ne {}} { error "parts: $name: [join $clash { too near }]" }
     lappend report "order chosen [lmap k $order {dict get [lindex $instances $k] name}]"
     lappend report "metal3 tracks [llength [lsort -unique $chosen]] of $tracks"
     foreach net $nets y $chosen {
@@ -692,6 +697,22 @@ proc gentle::parts::combine {cell drawn report} {
     lappend report "trials $routing routing trials of the parts, $tried orders tried on Metal3"
     lappend report "width $sites sites"
     return [list $shapes $sites $report $pins]
+}
+
+# first pair of shapes of two nets nearer than their spacing on the layers
+# that joining the parts adds to: grown pins, vias and trunks
+proc gentle::parts::Clash {shapes} {
+    foreach {layer rule} {m2 Mn_b via2 Vn_b m3 Mn_b} {
+        set own [lsearch -all -inline -exact -index 0 $shapes $layer]
+        set space [Rule $rule]
+        for {set i 0} {$i < [llength $own]} {incr i} {
+            set a [lindex $own $i]
+            foreach b [lrange $own [expr {$i + 1}] end] {
+                if {[lindex $a 1] ne [lindex $b 1] && [gentle::route::TooClose $a $b $space 0]} { return [list $a $b] }
+            }
+        }
+    }
+    return {}
 }
 
 # nets that keep a label: the cell's own storage nodes, and a part's as its

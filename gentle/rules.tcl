@@ -17,7 +17,7 @@ namespace eval gentle::rules {
             M1_a    length   M1_b    length   M1_c    length   M1_c1   length
             V1_a    length   V1_b    length   V1_c    length   V1_c1   length
             Mn_a    length   Mn_b    length   Mn_c    length
-            Vn_a    length   Vn_c    length   Vn_c1   length
+            Vn_a    length   Vn_b    length   Vn_c    length   Vn_c1   length
             NW_a    length   NW_b    length   NW_c    length   NW_d    length
             NW_e    length   NW_f    length
             pSD_a   length   pSD_b   length   pSD_c   length   pSD_c1  length

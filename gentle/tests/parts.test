@@ -211,6 +211,26 @@ test parts-4.2 {an inverter with its supplies on the right keeps its strip besid
     array unset gentle::parts::shares
 } -result {{{Y Y} {VDD VSS}} {{VDD VSS} {Y Y}} {0 {}} 9 {{order chosen x1 x2 x3}}}
 
+test parts-4.3 {a share that would put one part's gate over the other's diffusion is refused} -constraints kitFile -body {
+    set diffusion {pdiff pdiff 0 436 300 660}
+    set gate [list gate g [expr {300 + [gentle::rule Gat_d] - 1}] 400 [expr {326 + [gentle::rule Gat_d]}] 700]
+    set clear [list gate g [expr {300 + [gentle::rule Gat_d]}] 400 [expr {326 + [gentle::rule Gat_d]}] 700]
+    list [llength [gentle::parts::Seam [list $diffusion] [list $gate] 960]] \
+        [llength [gentle::parts::Seam [list $diffusion] [list $clear] 960]]
+} -result {2 0}
+
+test parts-4.4 {grown pins, vias and trunks of two nets are checked at their spacing, and one step nearer fails, in either order} -constraints kitFile -body {
+    set result {}
+    foreach {layer rule} {m2 Mn_b via2 Vn_b m3 Mn_b} {
+        set space [gentle::rule $rule]
+        set a [list $layer a 0 0 40 100]
+        set b [list $layer b [expr {40 + $space}] 0 [expr {80 + $space}] 100]
+        set c [list $layer c [expr {40 + $space - 1}] 0 [expr {80 + $space}] 100]
+        lappend result [llength [gentle::parts::Clash [list $a $b]]] [llength [gentle::parts::Clash [list $c $a]]]
+    }
+    set result
+} -result {0 2 0 2 0 2}
+
 test parts-5.1 {two equal parts keep their inner nets apart, each named as the flattened schematic names it} -constraints kitFile -body {
     lassign [build equal] shapes
     gentle::parts::labelled $shapes {A X VDD VSS}

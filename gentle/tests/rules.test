@@ -134,7 +134,7 @@ test rules-1.3 {every declared rule is loaded as an integer} -setup {
         if {[gentle::rules::kind $n] ni {length area count}} {lappend bad $n}
     }
     list [llength [gentle::rules::names]] $bad
-} -result {52 {}}
+} -result {53 {}}
 
 test rules-1.4 {default paths come from PDK_ROOT} -constraints kitFile -body {
     gentle::rules::load
@@ -292,7 +292,7 @@ test rules-6.3 {undeclare leaves the standard table} -constraints kitFile -body 
     list [expr {"V1_b1_nr" in [gentle::rules::names]}] \
         [llength [gentle::rules::names]] \
         [catch {gentle::rule V1_b1_nr}]
-} -result {0 52 1}
+} -result {0 53 1}
 
 test rules-6.4 {declaring after a load needs a new load} -constraints kitFile -setup {
     loadKit
