@@ -21,21 +21,21 @@ Two variables must be exported before `make` is run.
 
 | Command | What it does | Time on two cores |
 |---|---|---|
-| `make -j2 cells` | exports the schematics, draws every cell into `build/mag`, `build/gds` and `build/lef` with its report in `build/gentle`, and writes `build/lef/gentle_site.lef` | 152 s |
+| `make -j2 cells` | exports the schematics, draws every cell into `build/mag`, `build/gds` and `build/lef` with its report in `build/gentle`, and writes `build/lef/gentle_site.lef` | 244 s |
 | `make block` | places and routes the first block in `build/block`, and prints its instance counts and detailed-route violations | 12 s |
 | `make lib` | extracts the logic cells and the latch with `signoff extract` and characterises them at tt and ss into `build/lib` | 109 s |
 | `make` | runs `cells`, `block` and `lib` | not timed |
 | `make views` | copies the built LEF and Liberty over the committed ones in `views/lef` and `views/lib`, and writes `views/verilog` from the typical Liberty | under 1 s |
 | `make hardening` | searches the critical charge of every node list of `gentle_dice_1` at tt and ss and measures the spacing of its injected pairs, into `build/hardening` | 78 s |
-| `make unit` | runs the unit tests, each suite's output kept in `build/unit`, and ends with one line `unit: N passed, N failed` | 282 s |
-| `make -j2 widths` | draws every netlist of `tests/cases/place` into `build/cases` and fails where a width differs from the table `tests/cases/place/widths.txt` | 388 s |
-| `make cases` | runs `make widths` and `make cells` and draws the cells built from parts, holds the GDS of every cell, routed case and cell in `build/parts/gds` to the checksums in `tests/cases/gds_sums.txt`, then runs the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 24 s after `make widths` |
-| `make parts` | draws the test cell `parts_buf` (`tests/cases/parts/parts_buf.sch`) and the DICE part `gentle_dice_part` into `build/parts`, then runs `signoff run signoff/parts.toml --only drc,lvs,lef,abutment`, which ends `SIGNOFF PARTIAL` because only four checks run | 60 s TIME-TBD |
+| `make unit` | runs the unit tests, each suite's output kept in `build/unit`, and ends with one line `unit: N passed, N failed` | 328 s |
+| `make -j2 widths` | draws every netlist of `tests/cases/place` into `build/cases` and fails where a width differs from the table `tests/cases/place/widths.txt` | 404 s |
+| `make cases` | runs `make widths` and `make cells` and draws the cells built from parts, holds the GDS of every cell, routed case and cell in `build/parts/gds` to the checksums in `tests/cases/gds_sums.txt`, then runs the routed cases through the kit's DRC and LVS (`signoff run signoff/cases.toml --only drc,lvs`) | 21 s after `make widths` and `make parts` |
+| `make parts` | draws the test cell `parts_buf` (`tests/cases/parts/parts_buf.sch`) and the DICE part `gentle_dice_part` into `build/parts`, then runs `signoff run signoff/parts.toml --only drc,lvs,lef,abutment`, which ends `SIGNOFF PARTIAL` because only four checks run | 33 s |
 | `make signoff` | runs `signoff run signoff/gentle.toml` and keeps its output in `build/signoff.txt` | 343 s |
 | `make test` | runs `make unit`, `make cases` (the stage width table and its cases), `make parts` (the stage cells built from parts) and `make signoff`, and prints the time of each stage | the sum of the four above |
 | `make misses` | runs the listed misses of `signoff/pending` and prints them without failing, among them the rows of the width table that do not route or are wider than the kit's cell | 3 s |
 
-The times were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `unit`, `widths` and `cases` come from the clone at commit 744e9b1 in which `.ci/run` had just passed, run the same way after it had built the cells and the Liberty. `.ci/run` installs what the tests use and runs the same targets.
+The times of `block`, `lib`, `hardening`, `signoff`, `views` and `misses` were measured in a fresh clone at commit cc33e7c, with `taskset -c 0,1` on this project's 8-core machine and an empty HOME, running `cells`, `block`, `lib`, `hardening`, `unit`, `signoff`, `views` and `misses` in that order, so that each found what the ones before it had built. The times of `cells`, `widths`, `parts`, `cases` and `unit` come from a fresh clone at commit fe50bc1, run the same way in the order `cells`, `widths`, `parts`, `unit`, `cases`, `lib` and `unit` again. The first `unit` failed on `check-handcheck`, which reads the extracted netlists that `make lib` writes, and the time given is that of the second. `.ci/run` installs what the tests use and runs the same targets.
 
 `gentle/gentle.sh NETLIST RUNDIR [options]` draws one cell. Its options, stages, the counts that bound them and its report are described in `doc/synthesiser.rst`. Each cell gets 400,000 routing trials, and `gentle_dice_1` is drawn from its stated column order (`cells/gentle_dice_1.order`), because no order from the search routes.
 
