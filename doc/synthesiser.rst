@@ -423,7 +423,8 @@ neighbour is moved left by whole sites, the most first, and the first
 overlap with a clean seam is kept. The seam must pass the router's clash
 test and also the spacings that the router never meets between its own
 columns: ``Act_b`` between diffusions that no bridge joins, ``Cnt_b``
-between contacts and ``Cnt_f`` between a contact and a gate. The two strips
+between contacts, ``Cnt_f`` between a contact and a gate, and ``Gat_d``
+between one part's poly and the other part's diffusion. The two strips
 are then joined by a diffusion bridge in each row, and by a Metal1 bridge
 where their straps are closer than ``M1_b``.
 
@@ -459,6 +460,10 @@ Every port of the cell also needs a landing, so that a block can reach it
 with a Via2. One of its pins, tried from the left, must reach a track where
 no trunk comes within ``Mn_b`` of the Metal3 of a Via2 placed there. That
 pin is grown to the track and carries the port's label.
+
+Once the order is chosen, the grown pins, the Via2 and the trunks of every
+two nets are checked against ``Mn_b`` (Metal2 and Metal3) and ``Vn_b``
+(Via2), and the run stops with both shapes named where a pair is nearer.
 
 Order search
 ~~~~~~~~~~~~
