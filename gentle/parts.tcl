@@ -9,17 +9,10 @@ namespace eval gentle::parts {
     variable order_seed 1
     variable kept_orders 200
     variable assign_steps 100000
-    variable state 1
 }
 
 proc gentle::parts::Rule {name} {
     return [gentle::rule $name]
-}
-
-proc gentle::parts::random {range} {
-    variable state
-    set state [expr {(1664525 * $state + 1013904223) & 0xFFFFFFFF}]
-    return [expr {($state * $range) >> 32}]
 }
 
 # Metal3 track heights inside the slice, at the block's 0.42 um pitch and clear
@@ -308,7 +301,6 @@ proc gentle::parts::Orders {instances drawn joined limit} {
     variable order_moves
     variable order_seed
     variable kept_orders
-    variable state
     set n [llength $instances]
     set scored {}
     if {$n <= $exhaustive_parts} {
@@ -317,7 +309,9 @@ proc gentle::parts::Orders {instances drawn joined limit} {
         }
         set how "exhaustive, [llength $scored] orders of $n parts"
     } else {
-        set state $order_seed
+        # the placer's generator, seeded here, because every part has been
+        # placed by now
+        set gentle::place::state $order_seed
         set current [Range $n]
         set score [Bound $current $instances $drawn $joined $limit]
         set seen [dict create $current $score]
@@ -359,10 +353,10 @@ proc gentle::parts::Permutations {items} {
 # two places swapped, or one part moved to another place
 proc gentle::parts::Move {order} {
     set n [llength $order]
-    set i [random $n]
-    set j [random [expr {$n - 1}]]
+    set i [gentle::place::random $n]
+    set j [gentle::place::random [expr {$n - 1}]]
     if {$j >= $i} { incr j }
-    if {[random 2]} {
+    if {[gentle::place::random 2]} {
         set a [lindex $order $i]
         lset order $i [lindex $order $j]
         lset order $j $a
