@@ -455,7 +455,8 @@ step's characterisation runs and the signoff runs named in each row.
      - The C-element carries three-state enable and disable arcs only,
        and the enable arcs carry its switching delay. When A and B switch
        together the output is 2 to 20% slower than the enable tables over
-       most of the grid, and up to 3.4 times slower at 1 ns input slews.
+       most of the grid, and several times slower than either input's table
+       at 1 ns input slews and the least load.
        Liberty cannot state that case, so a design must leave margin
        where both inputs can arrive together.
      - The liberty and arcs checks.
@@ -463,7 +464,9 @@ step's characterisation runs and the signoff runs named in each row.
      - The enable arcs start from an output held at the other rail for
        1.5 ns, as signoff does. After a long hold the rise from A is 1 to
        14 ps later than the tables (35% at tt with a 1 ns input slew and
-       the least load).
+       the least load). After the output has floated for nanoseconds, as it
+       does in use once the other input has switched, the rise is later
+       still.
      - None in the tables. ``char/measure.py`` states the hold it
        assumes.
      - Not covered.

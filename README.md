@@ -84,9 +84,9 @@ Widths are those that `make` reports in `build/gentle/NAME.txt`. The logic cells
 
 ## Views
 
-`char/` characterises each cell on the netlist that `signoff extract` writes, with ngspice at the corners of the locked limits (tt: 1.20 V, 25 C; ss: 1.08 V, 125 C, worst-case R and C), into `views/lib/gentle_tt.lib` and `gentle_ss.lib`. Tables are 7 input slews by 7 loads (`char/grid.toml`), with the kit's thresholds and units. `gentle_c2_1` is a three-state cell (`function "!A"`, `three_state "A ^ B"`) with enable arcs and disable arcs measured against a 100 kohm pull to the other rail. Its tables hold for one input switching at a time; when A and B switch together it can be slower, by up to 3.4 times at 1 ns input slews. The Verilog delays are the tables' middle entries at tt.
+`char/` characterises each cell on the netlist that `signoff extract` writes, with ngspice at the corners of the locked limits (tt: 1.20 V, 25 C; ss: 1.08 V, 125 C, worst-case R and C), into `views/lib/gentle_tt.lib` and `gentle_ss.lib`. The views cover these two corners only. At 1.08 V and -40 C `gentle_dice_1` writes a 1 several times more slowly than at ss and its setup of D rising exceeds the ss table, so the views do not bound cold operation. Tables are 7 input slews by 7 loads (`char/grid.toml`), with the kit's thresholds and units. `gentle_c2_1` is a three-state cell (`function "!A"`, `three_state "A ^ B"`). Its enable arcs start from Y held at the other rail and let go just before the input edge, as signoff's arcs check does, and its disable arcs are measured against a 100 kohm pull to the other rail. The tables hold for one input switching onto an output that has just been released. After the other input has switched and left Y floating, as before every edge in use, the edge is later than the tables, most at slow inputs and small loads (design review, C2). When A and B switch together the cell is several times slower than either input's table at 1 ns input slews and the least load. The Verilog delays are the tables' middle entries at tt.
 
-`gentle_dice_1` is a `latch` group (enable CLK, data_in D) whose output Q has a D-to-Q arc and a CLK-to-Q `rising_edge` arc, each 5 slews by 5 loads, and whose D pin has setup and hold against CLK falling on 2 by 2 slews (D by CLK, 0.01 and 1 ns). NCK is driven as the complement of CLK in every run, and the cell's `[[cell]]` entry in `signoff/gentle.toml` declares the pair legal. D writes N2 and N4 through the write gates, so the delay, energy and setup runs drive D through 1.55 kohm at tt and 2.41 kohm at ss, the chord resistance of the pull-up of `sg13g2_inv_2` (`benches/dice_write`). Delays from D are taken from the source's half-supply crossing, so they include the driver's own lag. Hold is searched with D driven directly, because a stiff driver corrupts the held value soonest.
+`gentle_dice_1` is a `latch` group (enable CLK, data_in D) whose output Q has a D-to-Q arc and a CLK-to-Q `rising_edge` arc, each 5 slews by 5 loads, and whose D pin has setup and hold against CLK falling on 2 by 2 slews (D by CLK, 0.01 and 1 ns). NCK is driven as the complement of CLK in every run, and the cell's `[[cell]]` entry in `signoff/gentle.toml` declares the pair legal. D writes N2 and N4 through the write gates, so the delay, energy and setup runs drive D through 1.55 kohm at tt and 2.41 kohm at ss, the chord resistance of the pull-up of `sg13g2_inv_2` (`benches/dice_write`). Delays from D are taken from the source's half-supply crossing, so they include the driver's own lag. The tables are therefore the delays behind the weakest permitted driver. Behind a stiffer driver Q comes sooner, from CLK as well as from D (signoff's ideal-source items are 18 to 130% shorter, `signoff/pending`), so the tables must not be taken as least delays in a hold check after Q. Hold is searched with D driven directly, because a stiff driver corrupts the held value soonest. Each entry is found with D steady on the other side of the edge, so setup and hold do not bound a window together. D that arrives at the setup time must stay past the hold entry, because the latch settles late at its setup (design review, L5).
 
 Setup and hold are found by bisection in one ngspice session per table. A 128 ps bracket (16 ps where the nearest point found gives a good guess) moves until it holds the edge and is then halved a fixed number of times, to 1 ps. A setup point fails when Q takes the wrong value, or when Q reaches its new value and later leaves it by more than 10% of the supply. Setup is searched at the least and the greatest Q load and the table takes the larger, and hold at the least load, where a disturbance of Q shows most. Pin capacitance is charge over swing, averaged over the open and held states. Leakage is given in all six states of D, CLK and the held Q. The Verilog model stores D while CLK is high, and its `$setuphold` takes the largest entries of the setup and hold tables.
 
